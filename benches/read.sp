@@ -1,0 +1,10 @@
+* Whole-macro read access and energy
+.include ../cells/sram5t_16x16.spice
+.include harness.spice
+.include stimulus/read.spice
+
+.control
+save clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 i(vdd) i(vdda)
+run
+wrdata read.dat clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 i(vdd) i(vdda)
+.endc

@@ -1,0 +1,125 @@
+Design notes
+============
+
+These notes record how the first circuit of the macro was sized and what went wrong on the way. Every figure names the run that made it. All figures here come from the schematic, with the estimated wire loads of ``cells/array_wires.spice``, simulated in ngspice 45 with the kit's models.
+
+Write window
+------------
+
+The cell was sized from one DC run per corner, before any transient. Each run gives three levels.
+
+* The node-A ceiling during write-1. One 0 cell is written 1 while node B is held at VDD, so that the loop is broken, with its bitline at VDD, its word line at VDD (or at 1.095 VDD for a boost), VL1 through the footer with the bypass off, and 15 cells of the row holding 1.
+* VM_B, the trip point of the inverter driven by node A, from that inverter with its input tied to its output.
+* The read-0 peak. Node A of a 0 cell with its bitline at VDD and its word line at VDD, all 16 cells of the row at 0 and the bypass on.
+
+Mean and sigma come from 200 mismatch samples at each corner (kit mismatch models, every device drawn on its own). A margin is the difference of two levels less four times the root-sum-square of their sigmas. The boost column uses 1.095 VDD, the largest linear capacitor kick that keeps the word line at 1.445 V at 1.32 V.
+
+.. list-table:: Window table, schematic, DC with 200 mismatch samples per corner (sigma in mV)
+   :header-rows: 1
+
+   * - Corner
+     - Ceiling, no boost (V)
+     - Ceiling, boost (V)
+     - VM_B (V)
+     - Read-0 peak (V)
+     - Write margin, no boost (V)
+     - Write margin, boost (V)
+     - Read margin (V)
+   * - sf, 1.14 V, -40 C
+     - 0.587 (11.0)
+     - 0.676 (12.2)
+     - 0.474 (5.5)
+     - 0.248 (9.4)
+     - +0.064
+     - +0.149
+     - +0.183
+   * - ss, 1.14 V, -40 C
+     - 0.594 (11.1)
+     - 0.684 (12.1)
+     - 0.467 (5.4)
+     - 0.239 (9.7)
+     - +0.077
+     - +0.164
+     - +0.184
+   * - tt, 1.20 V, 27 C
+     - 0.568 (10.2)
+     - 0.653 (12.5)
+     - 0.442 (5.6)
+     - 0.257 (8.1)
+     - +0.080
+     - +0.157
+     - +0.146
+   * - fs, 1.32 V, 85 C
+     - 0.559 (8.1)
+     - 0.635 (10.5)
+     - 0.434 (5.6)
+     - 0.285 (7.2)
+     - +0.086
+     - +0.153
+     - +0.112
+   * - ff, 1.32 V, 85 C
+     - 0.549 (7.7)
+     - 0.622 (9.8)
+     - 0.443 (5.7)
+     - 0.295 (7.0)
+     - +0.068
+     - +0.133
+     - +0.112
+
+The same levels at the crossings, from a sensitivity run on the threshold shifts alone, leave at least +68 mV of write margin and +101 mV of read margin (fs at 1.14 V and 85 C).
+
+The word-line boost was dropped. The table shows a four-sigma window at every corner and crossing without it, so the word-line drivers run from vdd and no device ever sees more than the supply. The smallest write margin is +64 mV at sf and the smallest read margin is +101 mV at fs, 1.14 V, 85 C. The window is wider than the plan expected because the kit's NMOS threshold falls with channel length up to about 0.5 um. A long access device (0.6/0.4 um) lets node A climb higher, and a long M12 (0.5/0.5 um) pulls VM_B down, while M11 keeps the minimum length and so the highest threshold, which weakens it most once VL1 is lifted.
+
+Cell and row sizes
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W/L (um)
+     - Reason
+   * - M13, access
+     - 0.6/0.4
+     - Lower threshold than a minimum channel, so a written 1 climbs higher. Read-0 current is 63 uA at ss.
+   * - M11, node-A pull-down on VL1
+     - 0.4/0.13
+     - Highest threshold, so it weakens most when VL1 is lifted, and still holds the read-0 peak near 0.25 V.
+   * - P11, node-A pull-up
+     - 0.15/0.13
+     - Minimum. It only restores node A once node B has fallen.
+   * - P12, node-B pull-up
+     - 0.3/0.6
+     - Weak and long to pull VM_B down, yet node B still reaches 90% within 0.57 ns of the clear phase at ss.
+   * - M12, node-B pull-down
+     - 0.5/0.5
+     - Low threshold gives a low VM_B that hardly moves across corners. It is also the main standby leakage path.
+   * - Footer
+     - 10/0.13, four fingers
+     - Lifts VL1 to about 0.43 V at sf while one cell is written 1.
+   * - Bypass
+     - 16 fingers of 1.5/0.13
+     - 32 ohm at ss. VL1 rises 31 to 49 mV during an all-zero read.
+   * - Precharge
+     - 1.5/0.13 PMOS
+     - Restores a bitline from 0 to 98% in 0.31 ns at ss.
+
+Estimated wire loads
+--------------------
+
+The wire estimate assumes a cell pitch of 2.8 um by 2.4 um, 6 um of row end for the footer and 8 um of column end for the precharge, write driver and sense amplifier. Bitlines, word lines and bypass gate lines take 0.2 fF/um and the wider VL1 rail 0.15 fF/um. With devices, a bitline carries about 30 fF (25 fF was budgeted, because the write driver and sense input add 11 fF) and a VL1 rail about 46 fF (30 fF was budgeted, because the footer gate alone is about 13 fF).
+
+Design failures
+---------------
+
+Standby leakage is twenty times the limit
+   The long M12 that sets a low VM_B has the low threshold of a long channel in this kit, so a stored 0 leaks through it. A 16-cell row leaks 14.5 nA per bit for a checkerboard at ff, 85 C, 1.32 V (DC, schematic), against 700 pA per bit for the whole macro. VL1 barely lifts in standby, because the 24 um of off bypass holds it near 10 to 20 mV. A cell with every NMOS at 0.13 um leaks about 1.1 nA per bit, but its write window closes at sf without a boost, and a linear boost large enough breaks the 1.5 V drain limit at 1.32 V. Not fixed yet: the row stays open in signoff/pending with its figure.
+
+A latch with an NMOS pass device never took a 1
+   The first write-driver latch passed din through one NMOS, which could not overcome the keeper, so its node stuck at 0.36 V. It now uses a transmission gate with a long keeper.
+
+The cell bench took 34 s per sample
+   A 1 mV DC sweep for the trip point, a 16 ns sequence and 21-device write drivers made each sample too slow for 500 samples in CI. The trip point now comes from the inverter with its input tied to its output (0.4413 V, equal to the sweep's to 0.003 mV at tt), the sequence is 10.4 ns and the driver has 17 devices.
+
+Figures that named a stale or shadowed vector
+   A ``let trip`` vector shadowed the node named ``trip``, and a check on ``write0_rest_v`` required a positive value although a new 0 rests about 0.2 mV below ground once the bypass opens. Every measure now starts from a sentinel and prints its figure only when its events were found.

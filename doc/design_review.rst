@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan of the macro was read against its specification before any circuit was drawn. Each fault below comes with the case that shows it, how serious it is, the change that answers it and the bench case or row that covers it. The first eleven came from the first reading of the plan and the last five from a second one. Both readings worked by hand, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Input latches that are open while clk is low let a later read change the row of a write that is still in its clear phase. Writing 0x0000 to row 5 and then reading row 6 leaves row 5 at 0xFFFF and clears row 6.
+     - high
+     - The latches close at the rising edge and open again only after the access has ended. Setup and hold are 0.3 ns against the rising edge.
+     - ``macro`` bench: every input changes 0.3 ns after each edge, and a write is followed by a read of another row (row 15, then row 0).
+   * - 2
+     - The falling edges are not ordered. The precharge can pull up a freshly written 0 column while its word line is still high on a lifted VL1, and a read that drops the bypass before the word line leaves its 0 cells in the write-1 condition.
+     - high
+     - An end-of-access timer watches a replica word line and releases the drivers, the bypass and the precharge only once it is below 0.3 V.
+     - ``control`` bench (``wl_at_release_v`` row) and ``macro`` at every corner.
+   * - 3
+     - The access-time model counted the decoder twice, because the sense delay already starts at the word-line enable, and treated a slow bitline as a late output rather than a read error.
+     - high
+     - Access is control delay plus sense delay plus sense resolution plus output delay. The bitline swing at sae enters the failure probability.
+     - ``model_access`` row (the model is not built yet, so the row is pending).
+   * - 4
+     - Mismatch rows run only at the typical corner never judge write-1 at sf -40 C or disturb at fs 85 C.
+     - high
+     - The four sampled rows run at all five corners.
+     - ``write1_mean``, ``write1_sigma``, ``read0_peak_mean`` and ``read0_peak_sigma`` rows.
+   * - 5
+     - A 0 written while VL1 is still lifted from the set phase rests near the trip point when the word line falls, because one cell needs about 1.8 ns to drain VL1.
+     - high
+     - The bypass closes for the clear phase, so every new 0 settles on a grounded VL1. A 1 cell has M11 off and is not disturbed by it.
+     - ``cell`` bench single-0 write (``write0_time`` and ``write0_rest`` rows, every sample at every corner).
+   * - 6
+     - Without an assist there is no write-1 window from sf -40 C to fs 85 C. Node A reaches about 0.49 V at sf -40 C, which needs a trip point below 0.39 V, and that trip point falls to about 0.19 V at fs 85 C.
+     - high
+     - A set-phase word-line boost, kept only if the window table shows it is needed.
+     - Window table in the design notes, ``write1`` and ``read0`` rows at every corner.
+   * - 7
+     - The weak P12 that a low trip point needs cannot lift node B within a 1 ns clear phase and slows the end of write-1.
+     - high
+     - The boost raises the usable trip point, so P12 can be much stronger. The clear phase is set from the measured write-0 time.
+     - ``write0_time`` row at every corner, ``macro_corners``.
+   * - 8
+     - Standby current at ff 85 C 1.32 V is two to five times the limit, from a wide M12 and from minimum-size periphery on vdd.
+     - high
+     - M12 near minimum width once the boost raises the trip point, a footer near 10 um, stacked or long devices on the periphery's standby paths. The row counts both supplies and prints the array part and VL1 beside it.
+     - ``standby_leakage`` row with ``leak_array_pa_per_bit`` and ``vl1_v``.
+   * - 9
+     - The cell bench misses the worst cases. Read-0 disturb is worst with an all-zero row and write-1 is worst right after a read of the same row, when VL1 starts near 0 V.
+     - medium
+     - Each sample reads an all-zero row, writes a single 0, reads that row and then writes the cell to 1. The VL1 rail capacitance is in the wire estimate.
+     - ``cell`` bench.
+   * - 10
+     - The whole-macro benches never apply the worst patterns, and a dout bit that does not change gives no edge to time.
+     - medium
+     - Row 15 is written 0xFFFE then 0xFFFF and row 0 0x0000, and the read bench toggles every dout bit between reads and reads an all-zero row.
+     - ``macro`` and ``read`` benches.
+   * - 11
+     - Mirrored rows that share VL1 let a write-1 in one row lift the other row's zeros, and the two footers halve the lift.
+     - high
+     - Every row keeps its own VL1 rail. Mirrored rows share only vss.
+     - ``macro`` writes zeros to rows 1 and 14 and reads them last. LVS of the drawn array (not drawn yet).
+   * - 12
+     - After a read ends while clk is still high, latches that reopen at once take a stray address and we = 1 that is legal until the next setup time, and the falling edge then starts a clear phase in the stray row.
+     - high
+     - The latches reopen only when clk is low and the access has ended. A write flag set only at the rising edge drives both write phases.
+     - ``macro``, ``read`` and ``words`` benches drive every input to a different command, row and word from 0.3 ns after each edge until 3 ns before the next, across the high phase.
+   * - 13
+     - The short pattern uses rows 0, 1, 14 and 15 only, whose upper three address bits are equal, so a decoder that ignores an address bit passes.
+     - medium
+     - A distinct word is written to each of the 16 addresses and all 16 are read back at the typical corner.
+     - ``words`` bench (``macro_words`` row).
+   * - 14
+     - A capacitive boost scales with the supply, so the selected word line and the off devices of the drivers see about 1.55 V at 1.32 V, above the 1.5 V drain limit.
+     - high
+     - The boost is sized so that the word line stays below 1.5 V at 1.32 V.
+     - ``cell`` bench ``wl_peak_v`` (``wl_peak`` row at every corner).
+   * - 15
+     - No minimum clock low time is given, yet the clear phase, word-line fall and precharge all happen while clk is low. A clock that is high for 8 ns and low for 2 ns keeps to the stated interface and loses the next access.
+     - medium
+     - The datasheet gives a minimum low phase that covers the clear phase, word-line fall, precharge and setup.
+     - The whole-macro benches alternate between the shortest high phase (4 ns) and the shortest low phase (4 ns).
+   * - 16
+     - A Gaussian tail on the write-1 time hides cells that cannot be written, because the time grows without bound as the margin closes.
+     - high
+     - The model computes write failure from the write margin in volts at the 3 ns limit.
+     - ``model_bit_fail`` row (the model is not built yet, so the rule stands in its pending entry).

@@ -1,0 +1,1 @@
+"""Measurements on sram5t_16x16 simulation results."""

@@ -1,0 +1,71 @@
+# sram5t_16x16
+
+sram5t_16x16 is a 256-bit static RAM macro (16 words of 16 bits) for the L0 scratch cache of a small processor, built on IHP SG13G2 with sg13_lv MOS devices only, for 1.14 to 1.32 V and -40 to 85 C. It stores each bit in a single-bitline 5T cell and writes a whole row at a time, so no cell is ever half-selected.
+
+A 5T cell passes a 1 through one NMOS access device, so the written level arrives a threshold below the word line and must still cross the trip point of the opposite inverter while node A's own pull-down fights it. The macro answers this with row source lifting. The sources of node A's pull-downs in one row share a rail, VL1, which reaches ground through a diode-connected NMOS footer. A bypass switch shorts the footer only while that row is read and during the clear phase of a write. During the set phase of a write the cell current lifts VL1, which weakens the pull-down, and a small word-line boost raises the level node A can reach.
+
+## Block diagram
+
+```
+   clk ce we addr[3:0] din[15:0]                         vref
+     |  |  |     |        |                                |
+ +---v--v--v-----v--+     |                                |
+ | control          |     |                                |
+ | input latches,   |  +--v------------------+             |
+ | phases, end-of-  |->| write_driver x16    |             |
+ | access timer     |  +--+------------------+             |
+ +--+----+----+-----+     | bl[15:0]                       |
+    |    |    |   +-------v---------------------+          |
+    |    |    +-->| sram_array: 16 sram_row,    |          |
+    |    |        | own VL1, footer, bypass,    |          |
+    | +--v------+ | 16 precharge                |          |
+    | |row_     |-> wl[15:0], byp[15:0]         |          |
+    | |decoder  | +-------+---------------------+          |
+    | +--^------+         | bl[15:0]                       |
+    |    | vwl    +-------v---------------------+          |
+    |  wl_boost   | sense_amp x16, output latch |<---------+
+    |             +-------+---------------------+
+    +-> sense_delay --sae-^       dout[15:0]
+```
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | A rising edge starts an access. High phase at least 4 ns, low phase at least 4 ns, period 10 ns. |
+| ce | input | Chip enable. Low at a rising edge leaves the macro in standby for that cycle. |
+| we | input | Write enable. |
+| addr[3:0] | input | Word (row) address. |
+| din[15:0] | input | Write data. |
+| dout[15:0] | output | Read data, held until the next read. |
+| vref | analog input | Sense reference, VDD - 100 mV. |
+| vdda | supply | Array core (cells and precharge), at the vdd level. |
+| vdd, vss | supply | Periphery supply and common ground. |
+
+ce, we, addr and din need 0.3 ns of setup and 0.3 ns of hold against the rising edge of clk.
+
+## Results
+
+RESULTS_TABLE
+
+## Using the project
+
+You need ngspice, GNU make, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off tool. The kit must be installed under `$PDK_ROOT/ihp-sg13g2`.
+
+| Command | What it does |
+|---|---|
+| `make` | Runs the macro bench at the typical corner and prints its results. |
+| `make test` | Runs the tests of the measurement code, then `signoff run` on every configuration in signoff/. |
+
+`signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints before it runs.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | One SPICE subcircuit a file, one file a block |
+| benches/ | ngspice benches and the stimulus generator |
+| sram5t/ | Measurement code used by the benches |
+| signoff/ | Sign-off configuration, the specification's locked limits and the open items |
+| tests/ | Tests of the measurement code, with their cases and planted faults |
+| doc/ | Design review, design notes |
