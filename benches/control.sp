@@ -79,11 +79,13 @@ cbyp14 byp14 0 52f
 cbyp15 byp15 0 52f
 
 * load the column signals of 16 columns
+* Each value is the input capacitance of 16 precharge devices, write drivers or sense amplifiers
+* with about 15 fF of wire.
 cpre pre_b 0 55f
 cset wr_set 0 35f
 cclr wr_clr 0 90f
 clatch lat_en 0 30f
-csae sae 0 130f
+csae sae 0 370f
 ckick kick 0 10f
 
 .control

@@ -136,11 +136,11 @@ xrd_n1 rd act_b vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u p
 xrd_n2 rd we_l vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 
 * flag a write
-xwf_p1 wflag_b act_late vdd vdd sg13_lv_pmos w=0.5u l=0.26u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xwf_p2 wflag_b we_l vdd vdd sg13_lv_pmos w=0.5u l=0.26u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xwf_n1 wflag_b act_late wf_s1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xwf_p1 wflag_b act vdd vdd sg13_lv_pmos w=1u l=0.15u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xwf_p2 wflag_b we_l vdd vdd sg13_lv_pmos w=1u l=0.15u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xwf_n1 wflag_b act wf_s1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 xwf_n2 wf_s1 we_l vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
-xwi_p wflag wflag_b vdd vdd sg13_lv_pmos w=0.6u l=0.26u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xwi_p wflag wflag_b vdd vdd sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xwi_n wflag wflag_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * enter the clear phase at the falling clk edge
@@ -160,9 +160,9 @@ xcb_n2 cb_s1 act_late vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3
 * drive the set phase
 xsb_p1 set_b clear_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xsb_p2 set_b wflag vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xsb_n1 set_b clear_b sb_s1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
-xsb_n2 sb_s1 wflag vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
-xws_p wr_set set_b vdd vdd sg13_lv_pmos w=1.5u l=0.26u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xsb_n1 set_b clear_b sb_s1 vss sg13_lv_nmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.28u pd=2.28u
+xsb_n2 sb_s1 wflag vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.28u pd=2.28u
+xws_p wr_set set_b vdd vdd sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xws_n wr_set set_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * drive the clear phase
@@ -170,8 +170,8 @@ xcn_p1 clear_nb clear vdd vdd sg13_lv_pmos w=0.5u l=0.26u as=0.17p ad=0.17p ps=1
 xcn_p2 clear_nb wflag vdd vdd sg13_lv_pmos w=0.5u l=0.26u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcn_n1 clear_nb clear cn_s1 vss sg13_lv_nmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 xcn_n2 cn_s1 wflag vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-xwc_p wr_clr clear_nb vdd vdd sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xwc_n wr_clr clear_nb vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xwc_p wr_clr clear_nb vdd vdd sg13_lv_pmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xwc_n wr_clr clear_nb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * kick the boost once the replica word line is up
 xrb_p rep_b wl_rep vdd vdd sg13_lv_pmos w=0.5u l=0.26u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -206,12 +206,12 @@ xeo_p1 en_ok byp_late_b vdd vdd sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.
 xeo_p2 en_ok we_b vdd vdd sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xeo_n1 en_ok byp_late_b eo_s1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 xeo_n2 eo_s1 we_b vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
-xwe_p1 wl_en_b en_ok vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xwe_p2 wl_en_b act vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xwe_p3 wl_en_b stop_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xwe_n1 wl_en_b en_ok we_s1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xwe_n2 we_s1 act we_s2 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xwe_n3 we_s2 stop_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xen_p1 wl_en_b en_ok vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xen_p2 wl_en_b act vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xen_p3 wl_en_b stop_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xen_n1 wl_en_b en_ok en_s1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xen_n2 en_s1 act en_s2 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xen_n3 en_s2 stop_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xwd_p wl_en wl_en_b vdd vdd sg13_lv_pmos w=2.5u l=0.2u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xwd_n wl_en wl_en_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

@@ -170,13 +170,13 @@ xw15_n3 w15_s2 high3 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.
 * The output stages of the word-line drivers sit on a rail that follows vwl only during an
 * access, and it also carries the boost. In standby the header and the 17 pull-ups are off in
 * series, which cuts their leakage at the fast hot corner from about 180 nA to 7 nA. The rail
-* comes up with byp_en in a read and with wl_en in a write. The header is sized for a 10-90%
-* word-line rise under 150 ps at the slow corner while the row and the replica both charge.
+* comes up with byp_en in a read and with wl_en in a write. The row and the replica charge
+* through the header together, which adds about 70 ps to the word-line rise at the slow corner.
 xwr_p1 wr_mid wl_en vdd vdd sg13_lv_pmos w=1.2u l=0.26u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 xwr_p2 rail_off byp_en wr_mid vdd sg13_lv_pmos w=1.2u l=0.26u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 xwr_n1 rail_off wl_en vss vss sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xwr_n2 rail_off byp_en vss vss sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xwr_head wl_rail rail_off vwl vwl sg13_lv_pmos w=16u l=0.2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xwr_head wl_rail rail_off vwl vwl sg13_lv_pmos w=24u l=0.2u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 
 * delay the row enable
 * Two stages between wl_en and the row gates give the rail header time to turn on in a write.

@@ -8,12 +8,16 @@ xsm_bl gate_bl sae bl vdd sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u
 xsm_ref gate_ref sae vref vdd sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * hold capacitors
-* About 4 fF each limits the droop of the sampled gates as the tail falls.
-xcl_bl vss gate_bl vss vss sg13_lv_nmos w=0.3u l=1.0u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xcl_ref vss gate_ref vss vss sg13_lv_nmos w=0.3u l=1.0u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* A few fF each limits the droop of the sampled gates as the tail falls. PMOS gates over an
+* n-well at vdd carry no bias while bl sits at vdd, so unlike an NMOS gate (1.8 nA from bl at
+* ff 85 C) they draw no tunnelling current in standby.
+xcl_bl vdd gate_bl vdd vdd sg13_lv_pmos w=2.0u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcl_ref vdd gate_ref vdd vdd sg13_lv_pmos w=2.0u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * clocked tail
-xtail tail sae vss vss sg13_lv_nmos w=4.0u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Two devices in series hold the standby leakage of the tail path near 3.6 nA at ff 85 C.
+xtail1 tail sae tail_stack vss sg13_lv_nmos w=6.0u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xtail2 tail_stack sae vss vss sg13_lv_nmos w=6.0u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * input pair
 * 0.78 um2 each, 6.2 mV of offset sigma for the pair.
@@ -35,23 +39,24 @@ xrs_ref out_ref sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.6
 xeq mid_bl sae mid_ref vdd sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * matched buffers
-* Equal loads on out_bl and out_ref whatever the state of the output latch.
-xbp_set set out_bl vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
-xbn_set set out_bl vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xbp_reset reset out_ref vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
-xbn_reset reset out_ref vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* Equal loads on out_bl and out_ref whatever the state of the output latch. The PMOS devices
+* here and in the latch feedback use 0.26 um channels, which leak a sixth as much at ff 85 C.
+xbp_set set out_bl vdd vdd sg13_lv_pmos w=1.6u l=0.26u as=0.54p ad=0.54p ps=3.88u pd=3.88u
+xbn_set set out_bl vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xbp_reset reset out_ref vdd vdd sg13_lv_pmos w=1.6u l=0.26u as=0.54p ad=0.54p ps=3.88u pd=3.88u
+xbn_reset reset out_ref vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.48u pd=1.48u
 
 * output latch
-xhp1 stack_hold reset vdd vdd sg13_lv_pmos w=1.6u l=0.13u as=0.54p ad=0.54p ps=3.88u pd=3.88u
-xhp2 hold hold_b stack_hold vdd sg13_lv_pmos w=1.6u l=0.13u as=0.54p ad=0.54p ps=3.88u pd=3.88u
-xhn1 hold reset vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xhp1 stack_hold reset vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.82p ad=0.82p ps=5.48u pd=5.48u
+xhp2 hold hold_b stack_hold vdd sg13_lv_pmos w=2.4u l=0.26u as=0.82p ad=0.82p ps=5.48u pd=5.48u
+xhn1 hold reset vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 xhn2 hold hold_b vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.48u pd=1.48u
-xkp1 stack_hold_b set vdd vdd sg13_lv_pmos w=1.6u l=0.13u as=0.54p ad=0.54p ps=3.88u pd=3.88u
-xkp2 hold_b hold stack_hold_b vdd sg13_lv_pmos w=1.6u l=0.13u as=0.54p ad=0.54p ps=3.88u pd=3.88u
-xkn1 hold_b set vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xkp1 stack_hold_b set vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.82p ad=0.82p ps=5.48u pd=5.48u
+xkp2 hold_b hold stack_hold_b vdd sg13_lv_pmos w=2.4u l=0.26u as=0.82p ad=0.82p ps=5.48u pd=5.48u
+xkn1 hold_b set vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 xkn2 hold_b hold vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.48u pd=1.48u
 
 * output driver
-xdp dout hold_b vdd vdd sg13_lv_pmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdp dout hold_b vdd vdd sg13_lv_pmos w=2.4u l=0.26u as=0.82p ad=0.82p ps=5.48u pd=5.48u
 xdn dout hold_b vss vss sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends sense_amp

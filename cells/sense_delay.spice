@@ -2,8 +2,8 @@
 .subckt sense_delay wl_en rd sae vdd vss
 
 * delay wl_en
-* Stacked minimum-length pull-downs set most of the delay, so it follows the NMOS corner of
-* the cell read current. The long pull-ups and the stacks keep the chain's leakage low.
+* Stacked pull-downs and long pull-ups give slow stages that leak little. Four stages leave
+* the bitline more than four times the 200 mV it needs at the slow corner.
 xd1_p tap1 wl_en vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xd1_n1 tap1 wl_en tap1_s1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xd1_n2 tap1_s1 wl_en tap1_s2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
@@ -28,7 +28,7 @@ xsn_n1 sae_b tap4 sn_s1 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u
 xsn_n2 sn_s1 rd vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * drive sae
-* The load is 16 sense amplifiers and the wire, about 130 fF.
-xsd_p sae sae_b vdd vdd sg13_lv_pmos w=5u l=0.2u as=1.70p ad=1.70p ps=10.68u pd=10.68u
-xsd_n sae sae_b vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* The load is 16 sense amplifiers and the wire, about 370 fF.
+xsd_p sae sae_b vdd vdd sg13_lv_pmos w=8u l=0.2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xsd_n sae sae_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends sense_delay

@@ -11,7 +11,7 @@ VDD = 1.2
 EDGE = 100e-12
 WIDTH = 16
 
-# clk rises at 10, 20 and 30 ns; dout words and bit delays after each rising edge
+# rising clk edges, each followed by a dout word that bit i reaches after its own delay
 CLOCK_RISES = [10e-9, 20e-9, 30e-9]
 INITIAL_WORD = 0xA5A5
 READS = [
