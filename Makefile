@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all macro stimulus test pytest signoff clean
+.PHONY: all macro stimulus netlists test pytest signoff clean
 
 all: macro
 
@@ -15,7 +15,7 @@ macro: stimulus
 stimulus:
 	$(PYTHON) benches/stimulus.py
 
-test: stimulus pytest signoff
+test: stimulus netlists pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests
@@ -28,3 +28,8 @@ signoff:
 
 clean:
 	rm -rf build
+
+# regenerate the netlists that a script types out
+netlists:
+	$(PYTHON) cells/generate/control.py > cells/control.spice
+	$(PYTHON) cells/generate/sense_delay.py > cells/sense_delay.spice

@@ -1,4 +1,5 @@
 * Whole-macro harness
+.include stimulus/power_up.spice
 
 * supplies and reference
 vdd vdd 0 {vdd}

@@ -109,6 +109,15 @@ Estimated wire loads
 
 The wire estimate assumes a cell pitch of 2.8 um by 2.4 um, 6 um of row end for the footer and 8 um of column end for the precharge, write driver and sense amplifier. Bitlines, word lines and bypass gate lines take 0.2 fF/um and the wider VL1 rail 0.15 fF/um. With devices, a bitline carries about 30 fF (25 fF was budgeted, because the write driver and sense input add 11 fF) and a VL1 rail about 46 fF (30 fF was budgeted, because the footer gate alone is about 13 fF).
 
+Periphery
+---------
+
+The periphery is static CMOS on sg13_lv devices. In this kit a longer NMOS channel leaks more at ff, 85 C, while a longer PMOS channel leaks less, so devices that are off between accesses are narrow NMOS or PMOS with 0.2 to 0.26 um channels. The 17 output stages of the word-line drivers share a rail fed by a 24/0.2 um PMOS header that is on only while wl_en or byp_en is high, which cuts their standby leakage from 182 nA to 1.7 nA at the cost of about 70 ps on the word-line rise. The bypass drivers take byp_en itself as their pull-up rail.
+
+The end-of-access timer watches wl_rep, a replica word line driven from wl_en by its own wl_driver and loaded by 16 access-device gates and the wire of one word line. Its detector trips at 0.25 to 0.45 V over the corners.
+
+The sense amplifier is a current-latched comparator whose inputs are sampled onto two held gates as sae rises, so the charge that the input pair draws when its tail turns on stays off the bitline. Each input device is 3.0/0.26 um (0.78 um2) and each NMOS latch device 4.0/0.26 um. Matched buffers feed a NOR output latch and a driver for 20 fF.
+
 Design failures
 ---------------
 
@@ -123,3 +132,24 @@ The cell bench took 34 s per sample
 
 Figures that named a stale or shadowed vector
    A ``let trip`` vector shadowed the node named ``trip``, and a check on ``write0_rest_v`` required a positive value although a new 0 rests about 0.2 mV below ground once the bypass opens. Every measure now starts from a sentinel and prints its figure only when its events were found.
+
+A plain current-latched sense amplifier pulled the bitline down
+   With its input gate wired straight to the bitline, the kickback of the input pair took 137 to 155 mV off a 20 fF bitline at each sense, and the offset grew above 40 mV. The inputs are now sampled onto held gates as sae rises.
+
+Sampled gates drooped and the latch stalled
+   Without hold capacitance the sampled gates followed the tail down, and at ss -40 C the outputs sat near 0.55 V for 150 to 300 ps. Each sampled gate now carries a PMOS gate capacitor, the tail is driven by sae directly, and the middle nodes are equalized instead of reset. An NMOS gate capacitor was tried first and drew 1.8 nA from the bitline at ff 85 C through its gate, so the PMOS, whose gate and n-well both sit at vdd in standby, replaced it.
+
+The output latch showed hysteresis and decisions alternated
+   A NAND latch on the sense nodes loaded them unequally (20 to 40 mV of hysteresis), and the middle nodes kept a memory of the last decision (6 mV of dither). Matched buffers and an equalizer fixed both.
+
+Input latches closed late at ss
+   The latches took the loaded lat_en output, so at ss an address that changed 0.3 ns after the edge still got in. They now take the internal enable, and lat_en is an output only.
+
+An odd delay chain broke the operating point, and the word line rose before the bypass
+   An odd stage count left a chain with no consistent DC state, so the chains are kept even. On reads the bypass reached 90% after the word line reached 50% until an extra inverter and a stronger byp_en driver were added.
+
+The write drivers started after the word line
+   wr_set rose 0.4 ns after the word line, which left the bitlines floating while a 0 cell could pull them down. wr_set now leads the word line by 0.2 ns.
+
+The standby bench ran for more than 35 minutes
+   ngspice caps its time step at the print step unless told otherwise, so 4 us of standby at 100 ps steps cost more than all of the active cycles. The standby bench now lets ngspice take steps of up to 1 ns.
