@@ -118,6 +118,50 @@ The end-of-access timer watches wl_rep, a replica word line driven from wl_en by
 
 The sense amplifier is a current-latched comparator whose inputs are sampled onto two held gates as sae rises, so the charge that the input pair draws when its tail turns on stays off the bitline. Each input device is 3.0/0.26 um (0.78 um2) and each NMOS latch device 4.0/0.26 um. Matched buffers feed a NOR output latch and a driver for 20 fF.
 
+Timing
+------
+
+The control bench (``benches/control.sp``) reads row 5, writes row 10 and reads row 6 while every input changes 0.3 ns after each edge and again in mid-cycle. The figures below are from that bench and from the read bench, schematic, with the sense delay at two stages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss -40 C
+     - ff 85 C
+     - sf -40 C
+     - fs 85 C
+   * - Bypass at 90% less word line at 50% on a read (ns)
+     - -0.28
+     - -0.39
+     - -0.20
+     - -0.35
+     - -0.21
+   * - Word line 10 to 90% (ns)
+     - 0.213
+     - 0.242
+     - 0.172
+     - 0.190
+     - 0.218
+   * - Clear phase, clk fall to word-line fall (ns)
+     - 1.49
+     - 1.85
+     - 1.14
+     - 1.56
+     - 1.33
+
+The word line is never above 10 uV when the bypass, the write drivers or the precharge are released, and no other word line rises above 0.3 V while the inputs change. The word-line rise misses its 0.15 ns budget at every corner but ff, because the 0.6/0.4 um access devices make a word line about 48 fF. The clear phase reaches 2.01 ns at the ss 85 C crossing, just over its 2.0 ns budget. Neither is a row of the specification, and both are left for the next pass on the decoder.
+
+The shortest low phase of clk that the control needs is 3.8 ns at ss 85 C (3.6 ns at ss -40 C). After a write the access ends 2.51 ns after the falling edge, and the precharge restore and the input setup add 1.3 ns. The datasheet value is 4 ns, and the whole-macro benches alternate between 4 ns high and 4 ns low phases.
+
+At sae the bitline of a read 0 is at 0.48 V at ss -40 C and 0.36 V at ss 85 C against a reference of 1.04 V (read bench with bl0 and sae saved), so the sense amplifier sees more than three times the 200 mV it needs.
+
+Sense amplifier
+---------------
+
+These figures come from ``benches/sense_offset.sp``, schematic, run with ngspice outside sign-off. Offset sigma over 20 mismatch samples at tt is 11.0 mV with a mean of +3.9 mV (with MIM hold capacitors, before the change to PMOS gate capacitors). Nominal offsets with the PMOS hold capacitors are -0.8 mV (tt), +0.4 mV (ss) and -1.0 mV (ff), and sae to dout takes 0.55, 0.69 and 0.42 ns. The input capacitance on the bitline is 8.5 fF with sae low, and the kickback lifts a floating 20 fF bitline by 14 to 19 mV, upward, so a 1 is never upset.
+
 Design failures
 ---------------
 
@@ -153,3 +197,94 @@ The write drivers started after the word line
 
 The standby bench ran for more than 35 minutes
    ngspice caps its time step at the print step unless told otherwise, so 4 us of standby at 100 ps steps cost more than all of the active cycles. The standby bench now lets ngspice take steps of up to 1 ns.
+
+Cells left at their metastable point drew 0.44 mA
+   At ss -40 C the operating point left the cells of rows that are never written at their metastable point, where they drew about 0.44 mA from vdda for the whole run and doubled the read energy to 8.3 pJ. The whole-macro benches now start every cell in a fixed pseudo-random state (``benches/stimulus/power_up.spice``), which stands for the undefined state at power-up.
+
+Standby leakage, attempts
+-------------------------
+
+The standby row is not met. Three cells were tried, each with the same row model at ff, 85 C, 1.32 V (DC, schematic, checkerboard), and each is recorded here as one attempt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - M13
+     - M12
+     - P12
+     - Footer
+     - Leakage per bit, cell and bitline
+     - Worst write margin without boost
+     - Worst read margin
+   * - 1, chosen
+     - 0.6/0.4
+     - 0.5/0.5
+     - 0.3/0.6
+     - 10 um
+     - 9.8 + 1.4 nA
+     - +0.064 V
+     - +0.118 V
+   * - 2, stacked M12
+     - 0.5/0.2
+     - two of 0.3/0.2
+     - 0.15/1.0
+     - 2 um
+     - 0.97 + 0.71 nA
+     - -0.009 V
+     - +0.075 V
+   * - 3, minimum channels
+     - 0.5/0.13
+     - 0.3/0.13
+     - 0.15/1.0
+     - 1 um
+     - 0.78 + 0.31 nA
+     - -0.069 V
+     - +0.042 V
+
+Only the first keeps a write window without a boost, and even the third leaks more than the limit before the periphery is counted. The whole macro with the first cell leaks 17280 pA per bit (15378 pA per bit on vdda) with VL1 at 49 mV (standby bench at ff, schematic). The periphery leaks about 1.9 nA per bit, of which the control, decoder and sense delay give 205 nA in all (DC, ff 85 C, clk low) and each sense amplifier about 12 nA. A way forward has to cut M12's leakage without losing the trip point, for example with a stacked M12 and M11 together with a word-line boost that is clamped below 1.5 V at 1.32 V, and has to switch the periphery supply off in standby.
+
+CPU budget
+----------
+
+One cell-bench sample takes about 6.5 s of CPU (15 runs in 97 s with ``signoff sim signoff/sram.toml cell --samples 2``). A macro run takes 4.3 minutes at tt (162 ns), the words run about 9 minutes (342 ns), a read run about 2.5 minutes (82 ns) and the standby run 16.5 minutes at ff (4.7 us, 64 active cycles). ngspice runs with ``method=gear`` and KLU, which took a 32 ns macro run from 98 s to 39 s.
+
+.. list-table:: CPU budget of ``make test`` on 8 cores
+   :header-rows: 1
+
+   * - Run
+     - Count
+     - CPU minutes each
+     - CPU minutes
+   * - cell, 100 samples and one nominal run at five corners
+     - 505
+     - 0.11
+     - 55
+   * - macro, five corners
+     - 5
+     - 4.5
+     - 23
+   * - words, tt
+     - 1
+     - 9
+     - 9
+   * - read, tt and ss at -40 and 85 C
+     - 3
+     - 2.5
+     - 8
+   * - control, five corners
+     - 5
+     - 0.5
+     - 3
+   * - standby, ff
+     - 1
+     - 16.5
+     - 17
+   * - planted fault, macro at five corners
+     - 5
+     - 4.5
+     - 23
+   * - Total
+     -
+     -
+     - about 140, about 20 minutes of wall time, with the standby run (16.5 minutes) as the longest single run

@@ -46,7 +46,19 @@ ce, we, addr and din need 0.3 ns of setup and 0.3 ns of hold against the rising 
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the schematic with estimated wire loads, simulated with `signoff sim` on the benches of signoff/sram.toml. The array is not drawn yet, so no figure comes from an extracted layout, and the model is not built yet. signoff/pending lists every row that is not met and every part that is not built.
+
+| Row | Limit | Figure | Corner | Source, run |
+|---|---|---|---|---|
+| Pattern written and read back, whole macro | 0 errors | 0 | tt, ss, ff, sf, fs | schematic, `signoff sim signoff/sram.toml macro` |
+| Distinct word at each of the 16 addresses | 0 errors | 0 | tt | schematic, `signoff sim signoff/sram.toml words --corner tt` |
+| Read access, clock to output | at most 5 ns | 2.69 ns (-40 C), 2.94 ns (85 C) | ss, 1.14 V | schematic, `signoff sim signoff/sram.toml read` (the row asks for the extracted array) |
+| Read access, stretch | at most 2.5 ns | 2.16 ns | tt | schematic, same run |
+| Read energy | at most 6 pJ | 4.60 pJ | tt | schematic, same run |
+| Write-1 time, mean + 4 sigma | within 3 ns | see doc/design_notes.rst | all five | schematic, cell bench, 100 samples a corner in `make test` |
+| Read-0 disturb margin to the trip point | above 0 | see doc/design_notes.rst | all five | schematic, cell bench, 100 samples a corner in `make test` |
+| Standby leakage, both supplies | at most 700 pA per bit | 17280 pA per bit (not met) | ff, 85 C, 1.32 V | schematic, `signoff sim signoff/sram.toml standby --corner ff` |
+| Retention after standby | 0 errors | 0 | ff, 85 C, 1.32 V | schematic, same run |
 
 ## Using the project
 
