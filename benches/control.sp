@@ -5,7 +5,7 @@
 .include ../cells/wl_replica.spice
 
 * supply the blocks
-* vwl is tied to vdd, so the write here is timed without the boost.
+* vwl is tied to vdd, as in the macro.
 vdd vdd 0 {vdd}
 
 * clock at 10 ns with the shortest high phase, 4 ns
@@ -34,7 +34,7 @@ ra3 a3_source a3 100
 
 * place the blocks
 xcontrol clk ce we a0 a1 a2 a3 sae wl_rep la0 la1 la2 la3 lat_en rd
-+ pre_b wl_en byp_en wr_set wr_clr kick vdd 0 control
++ pre_b wl_en byp_en wr_set wr_clr vdd 0 control
 xdecoder la0 la1 la2 la3 wl_en byp_en vdd
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + byp0 byp1 byp2 byp3 byp4 byp5 byp6 byp7 byp8 byp9 byp10 byp11 byp12 byp13 byp14 byp15
@@ -86,7 +86,6 @@ cset wr_set 0 35f
 cclr wr_clr 0 90f
 clatch lat_en 0 30f
 csae sae 0 370f
-ckick kick 0 10f
 
 .control
 set num_threads=1

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Stimulus generator
-
-Writes the PWL input sources and the expected read words of the whole-macro
-benches into benches/stimulus/. Run it again after changing a pattern.
-"""
+"""Whole-macro stimulus"""
 
 import json
 import random

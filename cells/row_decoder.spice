@@ -168,7 +168,7 @@ xw15_n3 w15_s2 high3 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.
 
 * switch the word-line rail
 * The output stages of the word-line drivers sit on a rail that follows vwl only during an
-* access, and it also carries the boost. In standby the header and the 17 pull-ups are off in
+* access. In standby the header and the 17 pull-ups are off in
 * series, which cuts their leakage at the fast hot corner from about 180 nA to 7 nA. The rail
 * comes up with byp_en in a read and with wl_en in a write. The row and the replica charge
 * through the header together, which adds about 70 ps to the word-line rise at the slow corner.

@@ -16,7 +16,7 @@
 
 * timing and word lines
 xcontrol clk ce we addr0 addr1 addr2 addr3 sae wl_rep la0 la1 la2 la3 lat_en rd
-+ pre_b wl_en byp_en wr_set wr_clr kick vdd vss control
++ pre_b wl_en byp_en wr_set wr_clr vdd vss control
 * The word-line drivers run from vdd because the cell writes without a boost.
 xdecoder la0 la1 la2 la3 wl_en byp_en vdd
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15

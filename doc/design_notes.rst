@@ -68,7 +68,7 @@ Mean and sigma come from 200 mismatch samples at each corner (kit mismatch model
 
 The same levels at the crossings, from a sensitivity run on the threshold shifts alone, leave at least +68 mV of write margin and +101 mV of read margin (fs at 1.14 V and 85 C).
 
-The word-line boost was dropped. The table shows a four-sigma window at every corner and crossing without it, so the word-line drivers run from vdd and no device ever sees more than the supply. The smallest write margin is +64 mV at sf and the smallest read margin is +101 mV at fs, 1.14 V, 85 C. The window is wider than the plan expected because the kit's NMOS threshold falls with channel length up to about 0.5 um. A long access device (0.6/0.4 um) lets node A climb higher, and a long M12 (0.5/0.5 um) pulls VM_B down, while M11 keeps the minimum length and so the highest threshold, which weakens it most once VL1 is lifted.
+The word-line boost was dropped. The table shows a four-sigma window at every corner and crossing without it, so the word-line drivers run from vdd, the control has no boost kick, and no device ever sees more than the supply. The smallest write margin is +64 mV at sf and the smallest read margin is +101 mV at fs, 1.14 V, 85 C. The window is wider than the plan expected because the kit's NMOS threshold falls with channel length up to about 0.5 um. A long access device (0.6/0.4 um) lets node A climb higher, and a long M12 (0.5/0.5 um) pulls VM_B down, while M11 keeps the minimum length and so the highest threshold, which weakens it most once VL1 is lifted.
 
 Cell and row sizes
 ------------------
@@ -118,6 +118,59 @@ The end-of-access timer watches wl_rep, a replica word line driven from wl_en by
 
 The sense amplifier is a current-latched comparator whose inputs are sampled onto two held gates as sae rises, so the charge that the input pair draws when its tail turns on stays off the bitline. Each input device is 3.0/0.26 um (0.78 um2) and each NMOS latch device 4.0/0.26 um. Matched buffers feed a NOR output latch and a driver for 20 fF.
 
+Cell bench
+----------
+
+The cell bench reads an all-zero row, writes a single 0 over 1s, reads that row and then writes the cell under test to 1, with the word line from a real wl_driver. These figures come from the cell bench in ``make test`` (``signoff run signoff/sram.toml``), schematic, 100 mismatch samples a corner with every device drawn on its own.
+
+.. list-table:: Cell bench, schematic, mean and sigma over 100 samples
+   :header-rows: 1
+
+   * - Corner
+     - Write-1 time (ns)
+     - Write-1 mean + 4 sigma (ns)
+     - Read-0 peak (V)
+     - Read-0 peak mean + 4 sigma (V)
+     - Trip point, nominal (V)
+     - Slowest write-0 (ns)
+   * - tt
+     - 0.629 / 0.021
+     - 0.713
+     - 0.2271 / 0.0062
+     - 0.252
+     - 0.441
+     - 0.540
+   * - ss
+     - 1.070 / 0.054
+     - 1.287
+     - 0.2133 / 0.0078
+     - 0.245
+     - 0.467
+     - 0.574
+   * - ff
+     - 0.439 / 0.012
+     - 0.487
+     - 0.2655 / 0.0056
+     - 0.288
+     - 0.443
+     - 0.521
+   * - sf
+     - 0.842 / 0.040
+     - 1.001
+     - 0.2238 / 0.0076
+     - 0.254
+     - 0.474
+     - 0.535
+   * - fs
+     - 0.509 / 0.014
+     - 0.563
+     - 0.2504 / 0.0055
+     - 0.272
+     - 0.433
+     - 0.522
+
+The highest level of a new 0 after its word line falls is 1.7 mV, and the word line peaks at 1.383 V at fs, 1.32 V, because it couples above the supply when the drivers switch.
+
 Timing
 ------
 
@@ -160,7 +213,7 @@ At sae the bitline of a read 0 is at 0.48 V at ss -40 C and 0.36 V at ss 85 C ag
 Sense amplifier
 ---------------
 
-These figures come from ``benches/sense_offset.sp``, schematic, run with ngspice outside sign-off. Offset sigma over 20 mismatch samples at tt is 11.0 mV with a mean of +3.9 mV (with MIM hold capacitors, before the change to PMOS gate capacitors). Nominal offsets with the PMOS hold capacitors are -0.8 mV (tt), +0.4 mV (ss) and -1.0 mV (ff), and sae to dout takes 0.55, 0.69 and 0.42 ns. The input capacitance on the bitline is 8.5 fF with sae low, and the kickback lifts a floating 20 fF bitline by 14 to 19 mV, upward, so a 1 is never upset.
+These figures come from ``benches/sense_offset.sp``, schematic, run with ngspice outside sign-off (models mos_tt_mismatch with seeds 1 to 20 for the samples). Offset sigma over 20 mismatch samples at tt is 8.9 mV with a mean of +2.5 mV and a largest sample of +25.8 mV. With only 20 samples the sigma is known to about 16%, so the 12 mV budget is met but not by a wide margin. Nominal offsets are -0.8 mV (tt), +0.4 mV (ss) and -1.0 mV (ff), and sae to dout takes 0.55, 0.69 and 0.42 ns. The input capacitance on the bitline is 8.5 fF with sae low, and the kickback lifts a floating 20 fF bitline by 14 to 19 mV, upward, so a 1 is never upset.
 
 Design failures
 ---------------
@@ -287,4 +340,6 @@ One cell-bench sample takes about 6.5 s of CPU (15 runs in 97 s with ``signoff s
    * - Total
      -
      -
-     - about 140, about 20 minutes of wall time, with the standby run (16.5 minutes) as the longest single run
+     - about 140
+
+The whole of ``.ci/run`` took 31 minutes on a clean clone with 8 cores (spec check 1532 s, planted fault 262 s). The standby run is the longest single run, so more cores gain little, and on 2 cores the same budget comes to about 70 minutes.
