@@ -40,17 +40,17 @@ The plan of the macro was read against its specification before any circuit was 
    * - 6
      - Without an assist there is no write-1 window from sf -40 C to fs 85 C. Node A reaches about 0.49 V at sf -40 C, which needs a trip point below 0.39 V, and that trip point falls to about 0.19 V at fs 85 C.
      - high
-     - A set-phase word-line boost, kept only if the window table shows it is needed.
+     - A set-phase word-line boost, kept only if the window table shows it is needed. The table shows a four-sigma window at every corner without it, because long access and M12 channels have a lower threshold in this kit, so the boost was dropped.
      - Window table in the design notes, ``write1`` and ``read0`` rows at every corner.
    * - 7
      - The weak P12 that a low trip point needs cannot lift node B within a 1 ns clear phase and slows the end of write-1.
      - high
-     - The boost raises the usable trip point, so P12 can be much stronger. The clear phase is set from the measured write-0 time.
+     - A long M12 (0.5/0.5 um) sets the low trip point, so P12 can be 0.3/0.6 um and still lift node B within 0.57 ns of the clear phase at ss. The clear phase is set from the measured write-0 time.
      - ``write0_time`` row at every corner, ``macro_corners``.
    * - 8
      - Standby current at ff 85 C 1.32 V is two to five times the limit, from a wide M12 and from minimum-size periphery on vdd.
      - high
-     - M12 near minimum width once the boost raises the trip point, a footer near 10 um, stacked or long devices on the periphery's standby paths. The row counts both supplies and prints the array part and VL1 beside it.
+     - Stacked or long devices on the periphery's standby paths and a header on the word-line driver rail. The row counts both supplies and prints the array part and VL1 beside it. Not yet met: the long M12 that sets the trip point leaks, and the row stands open at 17280 pA per bit.
      - ``standby_leakage`` row with ``leak_array_pa_per_bit`` and ``vl1_v``.
    * - 9
      - The cell bench misses the worst cases. Read-0 disturb is worst with an all-zero row and write-1 is worst right after a read of the same row, when VL1 starts near 0 V.
@@ -80,7 +80,7 @@ The plan of the macro was read against its specification before any circuit was 
    * - 14
      - A capacitive boost scales with the supply, so the selected word line and the off devices of the drivers see about 1.55 V at 1.32 V, above the 1.5 V drain limit.
      - high
-     - The boost is sized so that the word line stays below 1.5 V at 1.32 V.
+     - The boost was dropped (case 6), so the word-line drivers run from vdd. The word line still overshoots the supply slightly when its drivers switch, so its peak is measured.
      - ``cell`` bench ``wl_peak_v`` (``wl_peak`` row at every corner).
    * - 15
      - No minimum clock low time is given, yet the clear phase, word-line fall and precharge all happen while clk is low. A clock that is high for 8 ns and low for 2 ns keeps to the stated interface and loses the next access.

@@ -3,8 +3,6 @@
 import json
 from pathlib import Path
 
-import numpy as np
-
 from . import measure, waveform
 
 BITS = 16
@@ -32,6 +30,7 @@ def read_access(data, pattern, vdd):
     schedule = _reads(pattern)
     times, energies = [], []
     reads = schedule["reads"]
+    current = trace["i_vdd"] + trace["i_vdda"]
 
     # time and integrate every read whose word differs in each bit from the read before
     for previous, read in zip(reads, reads[1:]):
@@ -42,7 +41,6 @@ def read_access(data, pattern, vdd):
         stop = start + schedule["period_ns"] * 1e-9
         edge_search = start - schedule["period_ns"] * 1e-9 / 4
         times.append(measure.access_time(trace["time"], trace["clk"], dout, vdd, previous["word"], read["word"], after=edge_search))
-        current = trace["i_vdd"] + trace["i_vdda"]
         energies.append(measure.energy(trace["time"], current, vdd, start, stop))
     if not times:
         raise ValueError(f"{pattern}: no read toggles every bit")
