@@ -13,20 +13,25 @@ def _reads(pattern):
     return json.loads(Path(pattern).read_text())
 
 
+def _load(data, extra=()):
+    """The trace of clk, the dout bits and any extra vectors, with the dout bits as a list."""
+    trace = waveform.read_wrdata(data, ["clk"] + [f"dout{bit}" for bit in range(BITS)] + list(extra))
+    return trace, [trace[f"dout{bit}"] for bit in range(BITS)]
+
+
+def _strobes(schedule):
+    return [(read["strobe_ns"] * 1e-9, read["word"]) for read in schedule["reads"]]
+
+
 def macro_errors(data, pattern, vdd):
     """Wrong or undecided dout bits at the strobe of every read."""
-    names = ["clk"] + [f"dout{bit}" for bit in range(BITS)]
-    trace = waveform.read_wrdata(data, names)
-    dout = [trace[f"dout{bit}"] for bit in range(BITS)]
-    strobes = [(read["strobe_ns"] * 1e-9, read["word"]) for read in _reads(pattern)["reads"]]
-    return measure.read_errors(trace["time"], dout, vdd, strobes)
+    trace, dout = _load(data)
+    return measure.read_errors(trace["time"], dout, vdd, _strobes(_reads(pattern)))
 
 
 def read_access(data, pattern, vdd):
     """Worst clock-to-output time over the reads that toggle every bit, and the largest energy of one read cycle."""
-    names = ["clk"] + [f"dout{bit}" for bit in range(BITS)] + ["i_vdd", "i_vdda"]
-    trace = waveform.read_wrdata(data, names)
-    dout = [trace[f"dout{bit}"] for bit in range(BITS)]
+    trace, dout = _load(data, ["i_vdd", "i_vdda"])
     schedule = _reads(pattern)
     times, energies = [], []
     reads = schedule["reads"]
@@ -50,11 +55,8 @@ def read_access(data, pattern, vdd):
 def standby(data, pattern, vdd):
     """Supply current per bit and VL1 in each standby cycle, and the bits read back wrong after them."""
     rows = [f"vl1_{row}" for row in range(16)]
-    names = ["clk"] + [f"dout{bit}" for bit in range(BITS)] + ["i_vdd", "i_vdda"] + rows
-    trace = waveform.read_wrdata(data, names)
+    trace, dout = _load(data, ["i_vdd", "i_vdda"] + rows)
     schedule = _reads(pattern)
-    dout = [trace[f"dout{bit}"] for bit in range(BITS)]
-    strobes = [(read["strobe_ns"] * 1e-9, read["word"]) for read in schedule["reads"]]
     leak, leak_array, vl1, drift = [], [], [], []
     for edge in schedule["standby_edges_ns"]:
         start, stop = ((edge + offset) * 1e-9 for offset in STANDBY_WINDOW_NS)
@@ -63,11 +65,12 @@ def standby(data, pattern, vdd):
         array = measure.energy(trace["time"], trace["i_vdda"], vdd, start, stop)
         leak.append(total / vdd / seconds / (BITS * 16))
         leak_array.append(array / vdd / seconds / (BITS * 16))
-        vl1.append(max(measure.value_at(trace["time"], trace[row], stop) for row in rows))
-        drift.append(max(abs(measure.value_at(trace["time"], trace[row], stop) - measure.value_at(trace["time"], trace[row], start))
-                         for row in rows))
+        settled = [measure.value_at(trace["time"], trace[row], stop) for row in rows]
+        earlier = [measure.value_at(trace["time"], trace[row], start) for row in rows]
+        vl1.append(max(settled))
+        drift.append(max(abs(late - early) for late, early in zip(settled, earlier)))
     return {"leak_pa_per_bit": measure.worst(leak, "max") * 1e12,
             "leak_array_pa_per_bit": measure.worst(leak_array, "max") * 1e12,
             "vl1_v": measure.worst(vl1, "max"),
             "vl1_drift_mv": measure.worst(drift, "max") * 1e3,
-            "errors": measure.read_errors(trace["time"], dout, vdd, strobes)}
+            "errors": measure.read_errors(trace["time"], dout, vdd, _strobes(schedule))}

@@ -1,7 +1,5 @@
 """Tests of the whole-macro bench figures"""
 
-import filecmp
-import importlib.util
 from pathlib import Path
 
 import pytest
@@ -16,14 +14,8 @@ def case(name):
     return CASES / f"{name}.dat", CASES / f"{name}.json"
 
 
-def test_bench_cases_match_their_script(tmp_path):
-    spec = importlib.util.spec_from_file_location("make_bench_cases", CASES / "make_bench_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    module.main(tmp_path)
-    for made in sorted(tmp_path.iterdir()):
-        print(f"comparing {made.name}")
-        assert filecmp.cmp(made, CASES / made.name, shallow=False), made.name
+def test_bench_cases_match_their_script(regenerate_cases):
+    regenerate_cases("make_bench_cases.py")
 
 
 def test_macro_reads_back_clean():

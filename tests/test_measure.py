@@ -1,6 +1,5 @@
 """Tests of the waveform reader and the measurements."""
 
-import importlib.util
 import math
 from pathlib import Path
 
@@ -22,13 +21,6 @@ def close(expected):
     return pytest.approx(expected, rel=1e-9, abs=0)
 
 
-def load_make_cases():
-    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 @pytest.fixture(scope="module")
 def read_sequence():
     wave = read_wrdata(CASES / "read_named.txt")
@@ -37,10 +29,8 @@ def read_sequence():
 
 # cases on disk
 
-def test_cases_match_their_script(tmp_path):
-    load_make_cases().main(tmp_path)
-    for fresh in sorted(tmp_path.iterdir()):
-        assert fresh.read_text() == (CASES / fresh.name).read_text(), fresh.name
+def test_cases_match_their_script(regenerate_cases):
+    regenerate_cases("make_cases.py")
 
 
 # reader

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Transistor-level gate helpers for the generated control netlists"""
-import sys
 
 def dev(name, d, g, s, kind, w, l=None):
     if kind == "n":

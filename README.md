@@ -52,9 +52,9 @@ The figures below come from the schematic with estimated wire loads, simulated w
 |---|---|---|---|---|
 | Pattern written and read back, whole macro | 0 errors | 0 | tt, ss, ff, sf, fs | schematic, `signoff sim signoff/sram.toml macro` |
 | Distinct word at each of the 16 addresses | 0 errors | 0 | tt | schematic, `signoff sim signoff/sram.toml words --corner tt` |
-| Read access, clock to output | at most 5 ns | 2.69 ns (-40 C), 2.94 ns (85 C) | ss, 1.14 V | schematic, `signoff sim signoff/sram.toml read` (the row asks for the extracted array) |
+| Read access, clock to output | at most 5 ns | 2.70 ns (-40 C), 2.93 ns (85 C) | ss, 1.14 V | schematic, read bench in `make test` (the row asks for the extracted array) |
 | Read access, stretch | at most 2.5 ns | 2.16 ns | tt | schematic, same run |
-| Read energy | at most 6 pJ | 4.60 pJ | tt | schematic, same run |
+| Read energy | at most 6 pJ | 4.58 pJ | tt | schematic, same run |
 | Write-1 time, mean + 4 sigma | within 3 ns | 1.29 ns (worst mean and worst sigma, both at ss) | all five | schematic, cell bench, 100 samples a corner, `make test` |
 | Read-0 disturb margin, trip point less mean + 4 sigma of the peak | above 0 | 0.136 V (trip 0.433 V at fs, mean 0.266 V at ff, sigma 7.8 mV at ss) | all five | schematic, cell bench, 100 samples a corner, `make test` |
 | Write-0 time, every sample | at most 1.0 ns | 0.574 ns | all five | schematic, same run |
