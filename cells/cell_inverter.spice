@@ -1,8 +1,11 @@
 * Cell inverter driven by node A
 .subckt cell_inverter in out vdda vss
-* Long channels bring the trip point down, because the kit's 0.13 um
-* channels have the highest threshold. Note that the same low threshold makes
-* M12 leak about 20 nA in a stored 0 at ff, 85 C.
-xp12 out in vdda vdda sg13_lv_pmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm12 out in vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* weak long pull-up for a low trip point
+xp12 out in vdda vdda sg13_lv_pmos w=0.15u l=1.0u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* stacked pull-down
+* A stored 0 puts VL1 on both gates. Two minimum channels in series leak a fifth of one,
+* and the kit's minimum NMOS channel has the least leakage per um.
+xm12a out in mid vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.034p ps=1.08u pd=0.34u
+xm12b mid in vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.034p ad=0.068p ps=0.34u pd=1.08u
 .ends cell_inverter
