@@ -33,3 +33,15 @@ clean:
 netlists:
 	$(PYTHON) cells/generate/control.py > cells/control.spice
 	$(PYTHON) cells/generate/sense_delay.py > cells/sense_delay.spice
+
+# drawn array and the cell states of its read bench
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+.PHONY: layout layout-picture
+
+layout:
+	$(KLAYOUT_PYTHON) layout/sram_array.py
+	$(PYTHON) benches/array_state.py
+
+layout-picture:
+	$(KLAYOUT_PYTHON) layout/sram_array.py --png doc/layout.png
