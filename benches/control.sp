@@ -1,11 +1,11 @@
 * Control, decoder and sense timing
 .include ../cells/control.spice
 .include ../cells/row_decoder.spice
+.include ../cells/wl_boost.spice
 .include ../cells/sense_delay.spice
 .include ../cells/wl_replica.spice
 
 * supply the blocks
-* vwl is tied to vdd, as in the macro.
 vdd vdd 0 {vdd}
 
 * clock at 10 ns with the shortest high phase, 4 ns
@@ -33,9 +33,10 @@ ra2 a2_source a2 100
 ra3 a3_source a3 100
 
 * place the blocks
-xcontrol clk ce we a0 a1 a2 a3 sae wl_rep la0 la1 la2 la3 lat_en rd
-+ pre_b wl_en byp_en wr_set wr_clr vdd 0 control
-xdecoder la0 la1 la2 la3 wl_en byp_en vdd
+xcontrol clk ce we a0 a1 a2 a3 sae wl_rep la0 la1 la2 la3 lat_open lat_close rd
++ pre_b wl_en byp_en wr_set wr_clr boost vdd 0 control
+xboost boost vwl vdd 0 wl_boost
+xdecoder la0 la1 la2 la3 wl_en byp_en vwl
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + byp0 byp1 byp2 byp3 byp4 byp5 byp6 byp7 byp8 byp9 byp10 byp11 byp12 byp13 byp14 byp15
 + wl_rep vdd 0 row_decoder
@@ -60,7 +61,7 @@ xload13 wl13 0 wl_replica
 xload14 wl14 0 wl_replica
 xload15 wl15 0 wl_replica
 
-* load the bypass lines with 16 fingers of 1.5 um and the wire
+* load the bypass lines with 16 bypass fingers and the wire, rounded up
 cbyp0 byp0 0 52f
 cbyp1 byp1 0 52f
 cbyp2 byp2 0 52f
@@ -84,14 +85,15 @@ cbyp15 byp15 0 52f
 cpre pre_b 0 55f
 cset wr_set 0 35f
 cclr wr_clr 0 90f
-clatch lat_en 0 30f
+clat_open lat_open 0 20f
+clat_close lat_close 0 20f
 csae sae 0 370f
 
 .control
 set num_threads=1
 echo "control bench: read row 5, write row 10, read row 6"
 save clk vdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ byp5 byp6 byp10 byp_en pre_b wr_clr sae lat_en
++ byp5 byp6 byp10 byp_en pre_b wr_set wr_clr sae lat_open vwl
 tran 5p 58n
 echo "control bench: measuring"
 
@@ -127,6 +129,10 @@ let byp_release2 = -1
 let byp_release3 = -1
 let clr_release = -1
 let reopen = -1
+let set_rise = -1
+let clr_rise = -1
+let boost_up = -1
+let boost_down = -1
 
 * find the edges
 meas tran clk_read1 when v(clk)=$&half rise=3
@@ -153,7 +159,12 @@ meas tran byp_release1 when v(byp_en)=$&high90 fall=1
 meas tran byp_release2 when v(byp_en)=$&high90 fall=2
 meas tran byp_release3 when v(byp_en)=$&high90 fall=3
 meas tran clr_release when v(wr_clr)=$&high90 fall=1
-meas tran reopen when v(lat_en)=$&half rise=1 from=36n
+meas tran reopen when v(lat_open)=$&half rise=1 from=36n
+meas tran set_rise when v(wr_set)=$&half rise=1
+meas tran clr_rise when v(wr_clr)=$&half rise=1
+let boost_mark = supply + 0.05
+meas tran boost_up when v(vwl)=$&boost_mark rise=1
+meas tran boost_down when v(vwl)=$&boost_mark fall=1
 
 * check that every event was found
 let found = (clk_read1 gt 0) * (clk_write gt 0) * (clk_read2 gt 0) * (clk_write_fall gt 0)
@@ -163,7 +174,8 @@ let found = found * (sae_fall1 gt 0) * (sae_fall2 gt 0)
 let found = found * (rise_read1 gt 0) * (rise_write gt 0) * (rise_read2 gt 0)
 let found = found * (pre_release1 gt 0) * (pre_release2 gt 0) * (pre_release3 gt 0)
 let found = found * (byp_release1 gt 0) * (byp_release2 gt 0) * (byp_release3 gt 0) * (clr_release gt 0)
-let found = found * (reopen gt 0)
+let found = found * (reopen gt 0) * (set_rise gt 0) * (clr_rise gt 0)
+let found = found * (boost_up gt 0) * (boost_down gt boost_up)
 
 * take the highest word line at every instant
 let wl_top = v(wl0)
@@ -188,6 +200,27 @@ let release_worst = 0
 foreach release $&pre_release1 $&pre_release2 $&pre_release3 $&byp_release1 $&byp_release2 $&byp_release3 $&clr_release
   meas tran level find wl_top at=$release
   let release_worst = release_worst + (level - release_worst) * (level gt release_worst)
+end
+
+* measure the boost
+* The boost is vwl above the supply 1 ns into the kick, and the peak includes the overshoot.
+* The bypass of the written row must stay off from wr_set rising to the falling clk edge,
+* where the clear phase starts.
+meas tran wl_write_peak max v(wl10) from=32n to=42n
+meas tran vwl_peak max v(vwl) from=32n to=42n
+meas tran wl_any_peak max wl_top from=0 to=58n
+meas tran vwl_any_peak max v(vwl) from=0 to=58n
+meas tran vwl_read1 max v(vwl) from=0 to=31.9n
+meas tran vwl_read2 max v(vwl) from=42n to=58n
+meas tran byp_set_peak max v(byp10) from=$&set_rise to=$&clk_write_fall
+let boost_settled = boost_up + 1n
+meas tran vwl_boosted find v(vwl) at=$&boost_settled
+
+* check the other word lines while vwl is boosted
+let idle_worst = 0
+foreach row 0 1 2 3 4 5 6 7 8 9 11 12 13 14 15
+  meas tran idle_peak max v(wl$row) from=$&boost_up to=$&boost_down
+  let idle_worst = idle_worst + (idle_peak - idle_worst) * (idle_peak gt idle_worst)
 end
 
 * check the rows that are not addressed
@@ -243,6 +276,14 @@ else
   let t_write_end_ns = 1e9 * (pre_release2 - clk_write_fall)
   let t_write_reopen_ns = 1e9 * (reopen - clk_write_fall)
   let wl_at_release_v = release_worst
+  let wl_boost_v = vwl_boosted - supply
+  let wl_write_peak_v = wl_write_peak
+  let wl_peak_v = wl_any_peak + (vwl_any_peak - wl_any_peak) * (vwl_any_peak gt wl_any_peak)
+  let read_boost_v = vwl_read1 + (vwl_read2 - vwl_read1) * (vwl_read2 gt vwl_read1) - supply
+  let t_boost_after_set_ns = 1e9 * (boost_up - set_rise)
+  let t_boost_release_ns = 1e9 * (boost_down - clr_rise)
+  let byp_in_set_v = byp_set_peak
+  let wl_idle_boost_v = idle_worst
   echo "t_clk_wl_ns = $&t_clk_wl_ns"
   echo "t_wl_sae_ns = $&t_wl_sae_ns"
   echo "t_byp_before_wl_ns = $&t_byp_before_wl_ns"
@@ -252,6 +293,14 @@ else
   echo "t_clear_ns = $&t_clear_ns"
   echo "t_write_end_ns = $&t_write_end_ns"
   echo "t_write_reopen_ns = $&t_write_reopen_ns"
+  echo "wl_boost_v = $&wl_boost_v"
+  echo "wl_write_peak_v = $&wl_write_peak_v"
+  echo "wl_peak_v = $&wl_peak_v"
+  echo "read_boost_v = $&read_boost_v"
+  echo "t_boost_after_set_ns = $&t_boost_after_set_ns"
+  echo "t_boost_release_ns = $&t_boost_release_ns"
+  echo "byp_in_set_v = $&byp_in_set_v"
+  echo "wl_idle_boost_v = $&wl_idle_boost_v"
 end
 echo "stray_wl = $&stray_wl"
 echo "stray_sae = $&stray_sae"

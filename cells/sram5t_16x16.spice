@@ -2,6 +2,7 @@
 
 .include control.spice
 .include row_decoder.spice
+.include wl_boost.spice
 .include wl_replica.spice
 .include sram_array.spice
 .include array_wires.spice
@@ -15,10 +16,10 @@
 + vref vdda vdd vss
 
 * timing and word lines
-xcontrol clk ce we addr0 addr1 addr2 addr3 sae wl_rep la0 la1 la2 la3 lat_en rd
-+ pre_b wl_en byp_en wr_set wr_clr vdd vss control
-* The word-line drivers run from vdd because the cell writes without a boost.
-xdecoder la0 la1 la2 la3 wl_en byp_en vdd
+xcontrol clk ce we addr0 addr1 addr2 addr3 sae wl_rep la0 la1 la2 la3 lat_open lat_close rd
++ pre_b wl_en byp_en wr_set wr_clr boost vdd vss control
+xboost boost vwl vdd vss wl_boost
+xdecoder la0 la1 la2 la3 wl_en byp_en vwl
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + byp0 byp1 byp2 byp3 byp4 byp5 byp6 byp7 byp8 byp9 byp10 byp11 byp12 byp13 byp14 byp15
 + wl_rep vdd vss row_decoder
@@ -38,22 +39,22 @@ xwires bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + vss array_wires
 
 * column periphery
-xwrite0 din0 lat_en wr_set wr_clr bl0 vdd vss write_driver
-xwrite1 din1 lat_en wr_set wr_clr bl1 vdd vss write_driver
-xwrite2 din2 lat_en wr_set wr_clr bl2 vdd vss write_driver
-xwrite3 din3 lat_en wr_set wr_clr bl3 vdd vss write_driver
-xwrite4 din4 lat_en wr_set wr_clr bl4 vdd vss write_driver
-xwrite5 din5 lat_en wr_set wr_clr bl5 vdd vss write_driver
-xwrite6 din6 lat_en wr_set wr_clr bl6 vdd vss write_driver
-xwrite7 din7 lat_en wr_set wr_clr bl7 vdd vss write_driver
-xwrite8 din8 lat_en wr_set wr_clr bl8 vdd vss write_driver
-xwrite9 din9 lat_en wr_set wr_clr bl9 vdd vss write_driver
-xwrite10 din10 lat_en wr_set wr_clr bl10 vdd vss write_driver
-xwrite11 din11 lat_en wr_set wr_clr bl11 vdd vss write_driver
-xwrite12 din12 lat_en wr_set wr_clr bl12 vdd vss write_driver
-xwrite13 din13 lat_en wr_set wr_clr bl13 vdd vss write_driver
-xwrite14 din14 lat_en wr_set wr_clr bl14 vdd vss write_driver
-xwrite15 din15 lat_en wr_set wr_clr bl15 vdd vss write_driver
+xwrite0 din0 lat_open lat_close wr_set wr_clr bl0 vdd vss write_driver
+xwrite1 din1 lat_open lat_close wr_set wr_clr bl1 vdd vss write_driver
+xwrite2 din2 lat_open lat_close wr_set wr_clr bl2 vdd vss write_driver
+xwrite3 din3 lat_open lat_close wr_set wr_clr bl3 vdd vss write_driver
+xwrite4 din4 lat_open lat_close wr_set wr_clr bl4 vdd vss write_driver
+xwrite5 din5 lat_open lat_close wr_set wr_clr bl5 vdd vss write_driver
+xwrite6 din6 lat_open lat_close wr_set wr_clr bl6 vdd vss write_driver
+xwrite7 din7 lat_open lat_close wr_set wr_clr bl7 vdd vss write_driver
+xwrite8 din8 lat_open lat_close wr_set wr_clr bl8 vdd vss write_driver
+xwrite9 din9 lat_open lat_close wr_set wr_clr bl9 vdd vss write_driver
+xwrite10 din10 lat_open lat_close wr_set wr_clr bl10 vdd vss write_driver
+xwrite11 din11 lat_open lat_close wr_set wr_clr bl11 vdd vss write_driver
+xwrite12 din12 lat_open lat_close wr_set wr_clr bl12 vdd vss write_driver
+xwrite13 din13 lat_open lat_close wr_set wr_clr bl13 vdd vss write_driver
+xwrite14 din14 lat_open lat_close wr_set wr_clr bl14 vdd vss write_driver
+xwrite15 din15 lat_open lat_close wr_set wr_clr bl15 vdd vss write_driver
 
 xsense0 bl0 vref sae dout0 vdd vss sense_amp
 xsense1 bl1 vref sae dout1 vdd vss sense_amp

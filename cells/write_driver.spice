@@ -1,16 +1,23 @@
 * Bitline write driver
-.subckt write_driver din lat_en wr_set wr_clr bl vdd vss
-* data latch, transparent while lat_en is high
-* The keeper is long so that the input gate can overwrite it without a
-* switch of its own.
-xplb len_b lat_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnlb len_b lat_en vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnin q lat_en din vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpin q len_b din vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpf qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.subckt write_driver din lat_open lat_close wr_set wr_clr bl vdd vss
+* data latch, transparent while lat_open is high
+* lat_open and lat_close come straight from the control, so the latch closes within two
+* gates of the rising clk edge. The loaded lat_en it took before closed 0.48 ns after clk at
+* ss -40 C, and din changing at the stated hold time reached the latch node.
+xnin q lat_open din vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpin q lat_close din vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* output of the latch
+xpf qb q vdd vdd sg13_lv_pmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnf qb q vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* keeper
+* The keeper is weak so that the input gate can overwrite it without a switch of its own.
 xpk q qb vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnk q qb vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The NMOS keeper is two minimum devices in series, because a long NMOS channel leaks
+* more in this kit (2 nA at 0.15/0.5 um at ff 85 C).
+xnk1 q qb nk vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.026p ps=0.98u pd=0.34u
+xnk2 nk qb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.026p ad=0.051p ps=0.34u pd=0.98u
 
 * pull-up gate, low while wr_set or (wr_clr and q)
 xpa1 pu1 wr_clr vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u

@@ -34,7 +34,8 @@ def nor(name, out, ins, pw, nw, pl=None):
         nxt = out if i == len(ins) - 1 else f"{name}_m{i+1}"
         lines.append(dev(f"{name}_p{i+1}", nxt, x, node, "p", pw, pl))
         node = nxt
-    lines += [dev(f"{name}_n{i+1}", out, x, "vss", "n", nw) for i, x in enumerate(ins)]
+    widths = nw if isinstance(nw, (list, tuple)) else [nw] * len(ins)
+    lines += [dev(f"{name}_n{i+1}", out, x, "vss", "n", w) for i, (x, w) in enumerate(zip(ins, widths))]
     return lines
 
 def chain(prefix, first, count, tap):
