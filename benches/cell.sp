@@ -3,11 +3,12 @@
 .include ../cells/array_wires.spice
 .include ../cells/write_driver.spice
 .include ../cells/wl_driver.spice
+.include ../cells/wl_boost.spice
 .include ../cells/sense_amp.spice
 
 * Stand-in for 15 idle cells on one bitline
 .subckt column_load bl vss
-xm13 bl vss vss vss sg13_lv_nmos w=9u l=0.4u as=3.06p ad=3.06p ps=28.2u pd=28.2u
+xm13 bl vss vss vss sg13_lv_nmos w=6u l=0.2u as=2.04p ad=2.04p ps=22.2u pd=22.2u
 .ends column_load
 
 * supplies
@@ -29,17 +30,33 @@ vsel sel_src 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 1.1n 0 1.15n {vdd} 2n {vdd} 2.05n 
 vset set_src 0 pwl(0 0 2n 0 2.05n {vdd} 3.5n {vdd} 3.55n 0 7.1n 0 7.15n {vdd})
 vclr clr_src 0 pwl(0 0 3.5n 0 3.55n {vdd} 4.8n {vdd} 4.85n 0)
 vlat lat_src 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 4.8n 0 4.85n {vdd} 7.1n {vdd} 7.15n 0)
+vlatc latc_src 0 pwl(0 0 2n 0 2.05n {vdd} 4.8n {vdd} 4.85n 0 7.1n 0 7.15n {vdd})
 vdin din_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 6n 0 6.05n {vdd})
 rpre pre_src pre_b 1k
-rbyp byp_src byp 1k
+rbyp byp_src byp_in 1k
 rsel sel_src sel_b 1k
 rset set_src wr_set 1k
 rclr clr_src wr_clr 1k
-rlat lat_src lat_en 1k
+rlat lat_src lat_open 1k
+rlatc latc_src lat_close 1k
 rdin din_src din0 1k
 
-* word line
-xwld sel_b wl vdd vdd 0 wl_driver
+* bypass line through a driver like the decoder's
+* The bypass channel charge lands on VL1 as byp falls, so the edge must be as
+* steep as in the macro for write-1 to start from the VL1 level that the macro
+* leaves after a read of the same row.
+xbyp_bp byp_mid byp_in vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbyp_bn byp_mid byp_in 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbyp_dp byp byp_mid vdd vdd sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xbyp_dn byp byp_mid 0 0 sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* word line on the boosted rail
+* boost rises 0.4 ns after wr_set, once the word line is up, and falls with
+* the set phase, as the control drives it.
+vboost boost_src 0 pwl(0 0 2.4n 0 2.45n {vdd} 3.45n {vdd} 3.5n 0 7.5n 0 7.55n {vdd})
+rboost boost_src boost 1k
+xboost boost vwl vdd 0 wl_boost
+xwld sel_b wl vwl vdd 0 wl_driver
 
 * selected row, cell under test in column 0
 xrow bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 wl byp vl1 vdda 0 sram_row
@@ -104,22 +121,22 @@ xpre12 bl12 pre_b vdda vdda sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.6
 xpre13 bl13 pre_b vdda vdda sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpre14 bl14 pre_b vdda vdda sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpre15 bl15 pre_b vdda vdda sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xwrite0 din0 lat_en wr_set wr_clr bl0 vdd 0 write_driver
-xwrite1 vdd lat_en wr_set wr_clr bl1 vdd 0 write_driver
-xwrite2 vdd lat_en wr_set wr_clr bl2 vdd 0 write_driver
-xwrite3 vdd lat_en wr_set wr_clr bl3 vdd 0 write_driver
-xwrite4 vdd lat_en wr_set wr_clr bl4 vdd 0 write_driver
-xwrite5 vdd lat_en wr_set wr_clr bl5 vdd 0 write_driver
-xwrite6 vdd lat_en wr_set wr_clr bl6 vdd 0 write_driver
-xwrite7 vdd lat_en wr_set wr_clr bl7 vdd 0 write_driver
-xwrite8 vdd lat_en wr_set wr_clr bl8 vdd 0 write_driver
-xwrite9 vdd lat_en wr_set wr_clr bl9 vdd 0 write_driver
-xwrite10 vdd lat_en wr_set wr_clr bl10 vdd 0 write_driver
-xwrite11 vdd lat_en wr_set wr_clr bl11 vdd 0 write_driver
-xwrite12 vdd lat_en wr_set wr_clr bl12 vdd 0 write_driver
-xwrite13 vdd lat_en wr_set wr_clr bl13 vdd 0 write_driver
-xwrite14 vdd lat_en wr_set wr_clr bl14 vdd 0 write_driver
-xwrite15 vdd lat_en wr_set wr_clr bl15 vdd 0 write_driver
+xwrite0 din0 lat_open lat_close wr_set wr_clr bl0 vdd 0 write_driver
+xwrite1 vdd lat_open lat_close wr_set wr_clr bl1 vdd 0 write_driver
+xwrite2 vdd lat_open lat_close wr_set wr_clr bl2 vdd 0 write_driver
+xwrite3 vdd lat_open lat_close wr_set wr_clr bl3 vdd 0 write_driver
+xwrite4 vdd lat_open lat_close wr_set wr_clr bl4 vdd 0 write_driver
+xwrite5 vdd lat_open lat_close wr_set wr_clr bl5 vdd 0 write_driver
+xwrite6 vdd lat_open lat_close wr_set wr_clr bl6 vdd 0 write_driver
+xwrite7 vdd lat_open lat_close wr_set wr_clr bl7 vdd 0 write_driver
+xwrite8 vdd lat_open lat_close wr_set wr_clr bl8 vdd 0 write_driver
+xwrite9 vdd lat_open lat_close wr_set wr_clr bl9 vdd 0 write_driver
+xwrite10 vdd lat_open lat_close wr_set wr_clr bl10 vdd 0 write_driver
+xwrite11 vdd lat_open lat_close wr_set wr_clr bl11 vdd 0 write_driver
+xwrite12 vdd lat_open lat_close wr_set wr_clr bl12 vdd 0 write_driver
+xwrite13 vdd lat_open lat_close wr_set wr_clr bl13 vdd 0 write_driver
+xwrite14 vdd lat_open lat_close wr_set wr_clr bl14 vdd 0 write_driver
+xwrite15 vdd lat_open lat_close wr_set wr_clr bl15 vdd 0 write_driver
 
 * trip point of the node-A-driven inverter
 * Its input is tied to its output, which settles exactly where a DC sweep
@@ -142,7 +159,7 @@ xtrip inverter_trip inverter_trip vdda 0 cell_inverter
 .ic v(xcol13.a)={vdd} v(xcol13.b)=0 v(xcol14.a)=0 v(xcol14.b)={vdd} v(xcol15.a)={vdd} v(xcol15.b)=0
 
 .control
-save vdd wl wr_clr xrow.xc0.a xrow.xc0.b inverter_trip
+save vdd wl wr_clr vl1 xrow.xc0.a xrow.xc0.b inverter_trip
 tran 20p 10.4n
 let supply = v(vdd)[0]
 let half = 0.5 * supply
@@ -173,6 +190,11 @@ let a_high = -999
 meas tran wl_up when v(wl)=$&half rise=1 from=7n
 meas tran a_high when v(xrow.xc0.a)=$&high rise=1 from=7n
 
+let vl1_at_start = -999
+if wl_up > 0
+  meas tran vl1_at_start find v(vl1) at=$&wl_up
+end
+
 let wl_top = -999
 meas tran wl_top max v(wl)
 
@@ -195,6 +217,10 @@ end
 if wl_up > 0 & a_high > wl_up & a_high < wl_up + 3e-9
   let t_write1_ns = (a_high - wl_up) * 1e9
   print t_write1_ns
+end
+if vl1_at_start > -999
+  let vl1_start_v = vl1_at_start
+  print vl1_start_v
 end
 if wl_top > -999
   let wl_peak_v = wl_top

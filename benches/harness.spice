@@ -2,6 +2,8 @@
 .include stimulus/power_up.spice
 
 * supplies and reference
+* vref stays 100 mV below vdda. A lower vref widens the read-1 margin at the bitline but takes
+* the same amount off the read-0 margin at the sampled sense gates, which limit at ss -40 C.
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 vreference vref_source 0 {vdd-0.1}

@@ -16,10 +16,10 @@ def main(bench):
     pattern = Path(__file__).parent / "stimulus" / f"{bench}.json"
     data = folder / f"{bench}.dat"
     print(f"reading {data}")
-    if bench in ("macro", "words"):
+    if bench in ("macro", "words", "timing"):
         found = {"errors": figures.macro_errors(data, pattern, vdd)}
     elif bench == "read":
-        found = figures.read_access(data, pattern, vdd)
+        found = figures.read_bench(data, pattern, vdd)
     elif bench == "standby":
         found = figures.standby(data, pattern, vdd)
     else:

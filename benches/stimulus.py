@@ -8,23 +8,32 @@ from pathlib import Path
 
 PERIOD_NS = 10.0
 FIRST_EDGE_NS = 2.0
-EDGE_NS = 0.1
-HOLD_NS = 0.3
-SETUP_NS = 3.0
 SOURCE_OHMS = 100
 STROBE_BEFORE_EDGE_NS = 0.5
 HIGH_PHASES_NS = (4.0, 6.0)
 
+# stated input window against the rising clk edge
+SETUP_NS = 0.3
+HOLD_NS = 0.3
+
+# Inputs of the function benches settle early, so that only the timing bench judges the window.
+RELAXED = {"setup_ns": 3.0, "hold_ns": HOLD_NS, "edge_ns": 0.1}
+EXACT = {"setup_ns": SETUP_NS, "hold_ns": HOLD_NS, "edge_ns": 0.02}
+WINDOWS = {"timing": EXACT}
+
+STIMULUS = Path(__file__).parent / "stimulus"
+
 CHECKERBOARD = 0xAAAA
 INVERSE = 0x5555
 
-# Each step is ("idle",), ("write", row, word) or ("read", row); reads expect what the pattern wrote.
+# Each step is ("idle",), ("standby",), ("write", row, word) or ("read", row); reads expect what the pattern wrote.
 PATTERNS = {
     "macro": [("idle",), ("idle",),
               ("write", 1, 0x0000), ("write", 14, 0x0000),
               ("write", 15, 0xFFFE), ("read", 15), ("write", 15, 0xFFFF), ("read", 15),
-              ("write", 0, 0x0000), ("read", 0), ("write", 0, CHECKERBOARD),
-              ("write", 15, INVERSE), ("read", 0), ("read", 15), ("read", 1), ("read", 14)],
+              ("write", 0, 0x0000), ("read", 0), ("write", 0, CHECKERBOARD), ("write", 15, INVERSE),
+              # read rows 0 and 1 twice each, with the other row read in between
+              ("read", 0), ("read", 1), ("read", 0), ("read", 1), ("read", 15), ("read", 14)],
     "read": [("idle",), ("idle",),
              ("write", 15, 0xFFFF), ("write", 0, 0x0000),
              ("read", 15), ("read", 0), ("read", 15), ("idle",)],
@@ -39,16 +48,29 @@ def word_of_row(row):
 PATTERNS["words"] = ([("idle",), ("idle",)] + [("write", row, word_of_row(row)) for row in range(16)]
                      + [("read", row) for row in range(16)])
 
+# Rows 3 and 8 are each other's junk address, and each is written twice with complementary words.
+FIRST_WORD = 0x5AC3
+SECOND_WORD = 0x96E1
+PATTERNS["timing"] = [("idle",), ("idle",),
+                      ("write", 3, FIRST_WORD), ("write", 8, SECOND_WORD), ("read", 3),
+                      ("write", 3, FIRST_WORD ^ 0xFFFF), ("read", 8), ("write", 8, SECOND_WORD ^ 0xFFFF),
+                      ("read", 3), ("read", 8)]
+
+# The first standby is left by reading each row and writing its inverse, which is also the wake-up case.
 checkerboard_rows = [CHECKERBOARD if row % 2 == 0 else INVERSE for row in range(16)]
 PATTERNS["standby"] = ([("idle",), ("idle",)] + [("write", row, checkerboard_rows[row]) for row in range(16)]
-                       + [("standby",)] + [("read", row) for row in range(16)]
-                       + [("write", row, checkerboard_rows[row] ^ 0xFFFF) for row in range(16)]
+                       + [("standby",)]
+                       + [step for row in reversed(range(16))
+                          for step in (("read", row), ("write", row, checkerboard_rows[row] ^ 0xFFFF))]
                        + [("standby",)] + [("read", row) for row in range(16)])
 
-STANDBY_NS = 2000.0
+# An access leaves VL1 below ground, and at ff 85 C it climbs back to its standby level with a
+# time constant near 250 ns, so the current is averaged from 800 ns into each standby.
+STANDBY_NS = 1400.0
+STANDBY_WINDOW_NS = (800.0, 1390.0)
 
 # Let the standby cycles take long steps. ngspice caps the step at the print step unless told
-# otherwise, and 2 us at 100 ps steps cost more than all the active cycles.
+# otherwise, and standby at 100 ps steps costs more than all the active cycles.
 MAX_STEP_NS = {"standby": 1.0}
 
 
@@ -61,32 +83,42 @@ def edges(steps):
     return times, now
 
 
-def pwl(points):
+def pwl(changes, edge):
+    """PWL text of a signal that ramps over edge ns to each (start of ramp in ns, level)."""
     text, last = [], None
-    for time, level in points:
-        if last is not None and level == last:
-            continue
+    for start, level in changes:
         if last is None:
             text.append(f"0 {level}")
+        elif level != last:
+            text.append(f"{start:.4f}n {last}")
+            text.append(f"{start + edge:.4f}n {level}")
         else:
-            text.append(f"{time:.4f}n {last}")
-            text.append(f"{time + EDGE_NS:.4f}n {level}")
+            continue
         last = level
     return " ".join(text)
 
 
-def build(name, steps):
-    times, stop = edges(steps)
-    written, expected, inputs = {}, [], {}
+def check_reads(name, expected):
+    """A read that never happens leaves dout as it was, so no two reads in a row may expect the same word."""
+    for previous, read in zip(expected, expected[1:]):
+        if previous["word"] == read["word"]:
+            sys.exit(f"{name}: reads at {previous['edge_ns']} and {read['edge_ns']} ns both expect {read['word']:#06x}")
 
-    # settle the inputs of each step before its edge, with junk in between
+
+def build(name, steps, folder=STIMULUS):
+    window = WINDOWS.get(name, RELAXED)
+    edge = window["edge_ns"]
+    times, stop = edges(steps)
+    written, expected, accesses, inputs = {}, [], [], {}
+
+    # settle each input exactly at the setup time and leave exactly at the hold time, with junk in between
     def drive(signal, values, junk):
-        points = [(0.0, values[0])]
+        changes = [(0.0, values[0])]
         for index in range(1, len(steps)):
-            previous = times[index - 1]
-            points.append((previous + HOLD_NS, junk[index]))
-            points.append((times[index] - SETUP_NS, values[index]))
-        inputs[signal] = points
+            changes.append((times[index - 1] + window["hold_ns"], junk[index]))
+            changes.append((times[index] - window["setup_ns"] - edge, values[index]))
+        changes.append((times[-1] + window["hold_ns"], junk[-1]))
+        inputs[signal] = changes
 
     ce, we, rows, words = [], [], [], []
     for step in steps:
@@ -95,14 +127,21 @@ def build(name, steps):
         we.append(kind == "write")
         rows.append(step[1] if kind in ("write", "read") else 0)
         words.append(step[2] if kind == "write" else 0)
+
+    # list the accesses and the word each read expects
     for index, step in enumerate(steps):
+        if step[0] not in ("write", "read"):
+            continue
+        accesses.append({"edge_ns": times[index], "kind": step[0], "row": step[1]})
         if step[0] == "write":
             written[step[1]] = step[2]
-        elif step[0] == "read":
-            if step[1] not in written:
-                sys.exit(f"{name}: row {step[1]} is read before it is written")
-            strobe = (times[index + 1] if index + 1 < len(steps) else times[index] + PERIOD_NS) - STROBE_BEFORE_EDGE_NS
-            expected.append({"edge_ns": times[index], "strobe_ns": strobe, "row": step[1], "word": written[step[1]]})
+            continue
+        if step[1] not in written:
+            sys.exit(f"{name}: row {step[1]} is read before it is written")
+        following = times[index + 1] if index + 1 < len(steps) else times[index] + PERIOD_NS
+        expected.append({"edge_ns": times[index], "strobe_ns": following - STROBE_BEFORE_EDGE_NS,
+                         "row": step[1], "word": written[step[1]]})
+    check_reads(name, expected)
 
     # mid-cycle junk: the other command, a different row and the inverted word
     def level(flag):
@@ -115,28 +154,29 @@ def build(name, steps):
     for bit in range(16):
         drive(f"din{bit}", [level(word >> bit & 1) for word in words], [level(not word >> bit & 1) for word in words])
 
+    # clk crosses 50% at each edge time and stays low through a standby
     clock = [(0.0, "0")]
-    for index, edge in enumerate(times):
-        high = STANDBY_NS / 2 if steps[index][0] == "standby" else HIGH_PHASES_NS[index % 2]
-        clock += [(edge - EDGE_NS / 2, "{vdd}"), (edge + high - EDGE_NS / 2, "0")]
+    for index, time in enumerate(times):
+        high = HIGH_PHASES_NS[index % 2]
+        clock += [(time - edge / 2, "{vdd}"), (time + high - edge / 2, "0")]
     inputs["clk"] = clock
 
     lines = [f"* {name} bench stimulus", "* Generated by benches/stimulus.py; do not edit.", ""]
-    for signal, points in inputs.items():
-        lines.append(f"v{signal} {signal}_source 0 pwl({pwl(points)})")
+    for signal, changes in inputs.items():
+        lines.append(f"v{signal} {signal}_source 0 pwl({pwl(changes, edge)})")
         lines.append(f"r{signal} {signal}_source {signal} {SOURCE_OHMS}")
     step = MAX_STEP_NS.get(name)
     lines.append(f".tran 100p {stop:.1f}n" + (f" 0 {step}n" if step else ""))
-    folder = Path(__file__).parent / "stimulus"
+    schedule = {"generated_by": "benches/stimulus.py", "period_ns": PERIOD_NS, **window,
+                "edges_ns": times, "stop_ns": stop,
+                "standby_edges_ns": [time for time, step in zip(times, steps) if step[0] == "standby"],
+                "standby_ns": STANDBY_NS, "standby_window_ns": STANDBY_WINDOW_NS, "accesses": accesses, "reads": expected}
     (folder / f"{name}.spice").write_text("\n".join(lines) + "\n")
-    (folder / f"{name}.json").write_text(json.dumps({"generated_by": "benches/stimulus.py", "period_ns": PERIOD_NS,
-                                                     "edges_ns": times, "stop_ns": stop,
-                                                     "standby_edges_ns": [time for time, step in zip(times, steps) if step[0] == "standby"],
-                                                     "reads": expected}, indent=1) + "\n")
+    (folder / f"{name}.json").write_text(json.dumps(schedule, indent=1) + "\n")
     print(f"{name}: {len(steps)} cycles, {len(expected)} reads, {stop:.0f} ns")
 
 
-def power_up(seed=5):
+def power_up(seed=5, folder=STIMULUS):
     """A fixed pseudo-random start state for every cell.
 
     Without it the operating point leaves the cells that are never written at their metastable
@@ -149,11 +189,15 @@ def power_up(seed=5):
             one = draw.random() < 0.5
             cell = f"xdut.xarray.xrow{row}.xc{column}"
             lines.append(f".ic v({cell}.a)={'{vdd}' if one else '0'} v({cell}.b)={'0' if one else '{vdd}'}")
-    (Path(__file__).parent / "stimulus" / "power_up.spice").write_text("\n".join(lines) + "\n")
+    (folder / "power_up.spice").write_text("\n".join(lines) + "\n")
     print("power_up: 256 cells")
 
 
-if __name__ == "__main__":
+def main(folder=STIMULUS):
     for pattern_name, pattern in PATTERNS.items():
-        build(pattern_name, pattern)
-    power_up()
+        build(pattern_name, pattern, folder)
+    power_up(folder=folder)
+
+
+if __name__ == "__main__":
+    main()

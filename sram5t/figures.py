@@ -6,7 +6,6 @@ from pathlib import Path
 from . import measure, waveform
 
 BITS = 16
-STANDBY_WINDOW_NS = (1500.0, 1950.0)
 
 
 def _reads(pattern):
@@ -29,10 +28,26 @@ def macro_errors(data, pattern, vdd):
     return measure.read_errors(trace["time"], dout, vdd, _strobes(_reads(pattern)))
 
 
-def read_access(data, pattern, vdd):
-    """Worst clock-to-output time over the reads that toggle every bit, and the largest energy of one read cycle."""
-    trace, dout = _load(data, ["i_vdd", "i_vdda"])
+def accessed_rows(schedule):
+    """Rows that the pattern writes or reads, in the order in which the benches save their VL1 and bypass."""
+    return sorted({access["row"] for access in schedule["accesses"]})
+
+
+def read_bench(data, pattern, vdd):
+    """Access time, read energy, sense margins and the VL1 level that each access leaves."""
     schedule = _reads(pattern)
+    rows = accessed_rows(schedule)
+    bitlines = [f"bl{bit}" for bit in range(BITS)]
+    rails = [f"vl1_{row}" for row in rows] + [f"byp{row}" for row in rows]
+    trace, dout = _load(data, ["i_vdd", "i_vdda", "sae", "vref"] + bitlines + rails)
+    found = read_access(trace, dout, schedule, vdd)
+    found.update(read_margins(trace, schedule, vdd))
+    found.update(vl1_after_access(trace, schedule, vdd))
+    return found
+
+
+def read_access(trace, dout, schedule, vdd):
+    """Worst clock-to-output time over the reads that toggle every bit, and the largest energy of one read cycle."""
     times, energies = [], []
     reads = schedule["reads"]
     current = trace["i_vdd"] + trace["i_vdda"]
@@ -48,29 +63,74 @@ def read_access(data, pattern, vdd):
         times.append(measure.access_time(trace["time"], trace["clk"], dout, vdd, previous["word"], read["word"], after=edge_search))
         energies.append(measure.energy(trace["time"], current, vdd, start, stop))
     if not times:
-        raise ValueError(f"{pattern}: no read toggles every bit")
+        raise ValueError("no read toggles every bit")
     return {"t_access_ns": measure.worst(times, "max") * 1e9, "energy_pj": measure.worst(energies, "max") * 1e12}
 
 
+def read_margins(trace, schedule, vdd):
+    """Smallest read-0 and read-1 margins against vref at sae over every read."""
+    bitlines = [trace[f"bl{bit}"] for bit in range(BITS)]
+    zeros, ones = [], []
+    for read in schedule["reads"]:
+        start = read["edge_ns"] * 1e-9
+        stop = start + schedule["period_ns"] * 1e-9
+        margin0, margin1 = measure.sense_margins(trace["time"], trace["sae"], trace["vref"], bitlines, vdd,
+                                                 read["word"], start, stop)
+        if margin0 is not None:
+            zeros.append(margin0)
+        if margin1 is not None:
+            ones.append(margin1)
+    return {"read0_margin_v": measure.worst(zeros, "min"), "read1_margin_v": measure.worst(ones, "min")}
+
+
+def vl1_after_access(trace, schedule, vdd, delay=1e-9):
+    """Lowest VL1 of the accessed row during the cycle, and its level delay after the bypass falls, worst of each kind."""
+    found = {}
+    for kind in ("read", "write"):
+        lows, rests = [], []
+        for access in schedule["accesses"]:
+            if access["kind"] != kind:
+                continue
+            start = access["edge_ns"] * 1e-9
+            stop = start + schedule["period_ns"] * 1e-9
+            low, rest = measure.rail_after_release(trace["time"], trace[f"vl1_{access['row']}"], trace[f"byp{access['row']}"],
+                                                   vdd, start, stop, delay)
+            lows.append(low)
+            rests.append(rest)
+        found[f"vl1_low_{kind}_v"] = measure.worst(lows, "min")
+        found[f"vl1_rest_{kind}_v"] = measure.worst(rests, "min")
+    return found
+
+
 def standby(data, pattern, vdd):
-    """Supply current per bit and VL1 in each standby cycle, and the bits read back wrong after them."""
+    """Supply current per bit and VL1 at the end of each standby cycle, how far they still move, and the bits read back wrong."""
     rows = [f"vl1_{row}" for row in range(16)]
     trace, dout = _load(data, ["i_vdd", "i_vdda"] + rows)
     schedule = _reads(pattern)
-    leak, leak_array, vl1, drift = [], [], [], []
+    if not schedule["standby_edges_ns"]:
+        raise ValueError("the pattern has no standby cycle")
+    time = trace["time"]
+    total = trace["i_vdd"] + trace["i_vdda"]
+    leak, leak_array, vl1, drift, settle = [], [], [], [], []
     for edge in schedule["standby_edges_ns"]:
-        start, stop = ((edge + offset) * 1e-9 for offset in STANDBY_WINDOW_NS)
-        seconds = stop - start
-        total = measure.energy(trace["time"], trace["i_vdd"] + trace["i_vdda"], vdd, start, stop)
-        array = measure.energy(trace["time"], trace["i_vdda"], vdd, start, stop)
-        leak.append(total / vdd / seconds / (BITS * 16))
-        leak_array.append(array / vdd / seconds / (BITS * 16))
-        settled = [measure.value_at(trace["time"], trace[row], stop) for row in rows]
-        earlier = [measure.value_at(trace["time"], trace[row], start) for row in rows]
-        vl1.append(max(settled))
-        drift.append(max(abs(late - early) for late, early in zip(settled, earlier)))
+        start, stop = ((edge + offset) * 1e-9 for offset in schedule["standby_window_ns"])
+        middle = (start + stop) / 2
+
+        # average the supply current over the window
+        leak.append(-measure.mean_level(time, total, start, stop) / (BITS * 16))
+        leak_array.append(-measure.mean_level(time, trace["i_vdda"], start, stop) / (BITS * 16))
+
+        # compare the two halves of the window, current by its mean and VL1 by its end points
+        settle.append(measure.relative_change(measure.mean_level(time, total, start, middle),
+                                              measure.mean_level(time, total, middle, stop)))
+        for row in rows:
+            early, late = measure.value_at(time, trace[row], middle), measure.value_at(time, trace[row], stop)
+            settle.append(measure.relative_change(early, late))
+            drift.append(abs(late - measure.value_at(time, trace[row], start)))
+            vl1.append(late)
     return {"leak_pa_per_bit": measure.worst(leak, "max") * 1e12,
             "leak_array_pa_per_bit": measure.worst(leak_array, "max") * 1e12,
             "vl1_v": measure.worst(vl1, "max"),
             "vl1_drift_mv": measure.worst(drift, "max") * 1e3,
-            "errors": measure.read_errors(trace["time"], dout, vdd, _strobes(schedule))}
+            "settle_pct": measure.worst(settle, "max") * 100,
+            "errors": measure.read_errors(time, dout, vdd, _strobes(schedule))}

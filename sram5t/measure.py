@@ -178,3 +178,52 @@ def mean_sigma(samples):
     if np.any(np.isnan(samples)):
         raise MeasureError("a sample is NaN")
     return float(np.mean(samples)), float(np.std(samples, ddof=1))
+
+
+def sense_margins(time, sae, vref, bitlines, vdd, word, after, before):
+    """Margins of the bitlines against vref when sae first rises through vdd/2 between after and before.
+
+    Returns (read-0 margin, read-1 margin): vref less the highest bitline whose bit in word is 0,
+    and the lowest bitline whose bit is 1 less vref. A margin is None when no bit of word has
+    that value.
+    """
+    width = len(bitlines)
+    if width == 0:
+        raise MeasureError("no bitlines given")
+    if not 0 <= word < 2 ** width:
+        raise MeasureError(f"word {word:#x} does not fit {width} bits")
+    moment = crossing(time, sae, vdd / 2, "rise", after=after)
+    if moment >= before:
+        raise MeasureError(f"sae does not rise between {after:g} and {before:g} s")
+    reference = value_at(time, vref, moment)
+    levels = [value_at(time, line, moment) for line in bitlines]
+    zeros = [level for bit, level in enumerate(levels) if not (word >> bit) & 1]
+    ones = [level for bit, level in enumerate(levels) if (word >> bit) & 1]
+    margin0 = reference - max(zeros) if zeros else None
+    margin1 = min(ones) - reference if ones else None
+    return margin0, margin1
+
+
+def rail_after_release(time, rail, switch, vdd, start, stop, delay):
+    """Lowest rail level between start and stop, and the rail level delay after switch falls through vdd/2.
+
+    The fall is the first one after start, and it must come before stop.
+    """
+    release = crossing(time, switch, vdd / 2, "fall", after=start)
+    if release >= stop:
+        raise MeasureError(f"the switch does not fall between {start:g} and {stop:g} s")
+    return trough(time, rail, start, stop), value_at(time, rail, release + delay)
+
+
+def mean_level(time, value, start, stop):
+    """Time average of value between start and stop."""
+    window_time, window_value = _window(time, value, start, stop)
+    area = float(np.sum(0.5 * (window_value[1:] + window_value[:-1]) * np.diff(window_time)))
+    return area / (stop - start)
+
+
+def relative_change(early, late):
+    """|late - early| as a fraction of |late|."""
+    if late == 0:
+        raise MeasureError("no relative change against zero")
+    return abs(late - early) / abs(late)

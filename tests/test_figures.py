@@ -1,13 +1,16 @@
 """Tests of the whole-macro bench figures"""
 
+import json
 from pathlib import Path
 
 import pytest
 
-from sram5t import figures, waveform
+from sram5t import figures, measure, waveform
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.2
+READ_NAMES = (["clk"] + [f"dout{bit}" for bit in range(16)] + ["i_vdd", "i_vdda", "sae", "vref"]
+              + [f"bl{bit}" for bit in range(16)] + ["vl1_0", "vl1_15", "byp0", "byp15"])
 
 
 def case(name):
@@ -26,25 +29,75 @@ def test_macro_with_inverted_sense_fails_every_bit():
     assert figures.macro_errors(*case("bench_macro_inverted"), VDD) == 32
 
 
-def test_read_takes_the_slower_read_and_the_larger_energy():
-    found = figures.read_access(*case("bench_read"), VDD)
+@pytest.mark.parametrize("name", ["bench_read", "bench_read_reversed"])
+def test_read_takes_the_slower_read_and_the_larger_energy(name):
+    found = figures.read_bench(*case(name), VDD)
     assert found["t_access_ns"] == pytest.approx(3.0, abs=0.01)
     assert found["energy_pj"] == pytest.approx(VDD * 2e-3 * 10e-9 * 1e12, rel=0.01)
 
 
-def test_read_worst_does_not_depend_on_order():
-    found = figures.read_access(*case("bench_read_reversed"), VDD)
-    assert found["t_access_ns"] == pytest.approx(3.0, abs=0.01)
-    assert found["energy_pj"] == pytest.approx(VDD * 2e-3 * 10e-9 * 1e12, rel=0.01)
+@pytest.mark.parametrize("name", ["bench_read", "bench_read_reversed"])
+def test_read_margins_take_the_worst_bitline_at_sae(name):
+    found = figures.read_bench(*case(name), VDD)
+    assert found["read0_margin_v"] == pytest.approx(0.40, abs=1e-3)
+    assert found["read1_margin_v"] == pytest.approx(0.05, abs=1e-3)
 
 
-def test_standby_current_per_bit_and_vl1():
-    found = figures.standby(*case("bench_standby"), VDD)
-    assert found["leak_pa_per_bit"] == pytest.approx(1000.0, rel=1e-3)
-    assert found["leak_array_pa_per_bit"] == pytest.approx(600.0, rel=1e-3)
+@pytest.mark.parametrize("name", ["bench_read", "bench_read_reversed"])
+def test_vl1_low_and_rest_after_each_kind_of_access(name):
+    found = figures.read_bench(*case(name), VDD)
+    assert found["vl1_low_read_v"] == pytest.approx(-0.04, abs=1e-4)
+    assert found["vl1_rest_read_v"] == pytest.approx(-0.03, abs=1e-4)
+    assert found["vl1_low_write_v"] == pytest.approx(-0.15, abs=1e-4)
+    assert found["vl1_rest_write_v"] == pytest.approx(-0.08, abs=1e-4)
+
+
+def test_read_without_its_bitlines_fails():
+    with pytest.raises(waveform.WaveformError):
+        figures.read_bench(CASES / "bench_macro.dat", CASES / "bench_read.json", VDD)
+
+
+def test_read_pattern_without_accesses_fails(tmp_path):
+    schedule = json.loads((CASES / "bench_read.json").read_text())
+    del schedule["accesses"]
+    (tmp_path / "read.json").write_text(json.dumps(schedule))
+    with pytest.raises(KeyError):
+        figures.read_bench(CASES / "bench_read.dat", tmp_path / "read.json", VDD)
+
+
+def test_read_without_sae_fails():
+    trace = waveform.read_wrdata(CASES / "bench_read.dat", READ_NAMES)
+    trace["sae"] = trace["sae"] * 0
+    schedule = json.loads((CASES / "bench_read.json").read_text())
+    with pytest.raises(measure.MeasureError):
+        figures.read_margins(trace, schedule, VDD)
+
+
+@pytest.mark.parametrize("name", ["bench_standby", "bench_standby_reversed"])
+def test_standby_current_per_bit_and_vl1(name):
+    found = figures.standby(*case(name), VDD)
+    assert found["leak_pa_per_bit"] == pytest.approx(1200.0, rel=1e-3)
+    assert found["leak_array_pa_per_bit"] == pytest.approx(800.0, rel=1e-3)
     assert found["vl1_v"] == pytest.approx(0.035, abs=1e-6)
-    assert found["vl1_drift_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert found["vl1_drift_mv"] == pytest.approx(0.5, abs=1e-3)
+    assert found["settle_pct"] == pytest.approx(1.005, abs=1e-3)
     assert found["errors"] == 0
+
+
+def test_standby_pattern_without_a_standby_fails(tmp_path):
+    schedule = json.loads((CASES / "bench_standby.json").read_text())
+    schedule["standby_edges_ns"] = []
+    (tmp_path / "standby.json").write_text(json.dumps(schedule))
+    with pytest.raises(ValueError):
+        figures.standby(CASES / "bench_standby.dat", tmp_path / "standby.json", VDD)
+
+
+def test_standby_window_past_the_waveform_fails(tmp_path):
+    schedule = json.loads((CASES / "bench_standby.json").read_text())
+    schedule["standby_window_ns"] = [350.0, 5000.0]
+    (tmp_path / "standby.json").write_text(json.dumps(schedule))
+    with pytest.raises(measure.MeasureError):
+        figures.standby(CASES / "bench_standby.dat", tmp_path / "standby.json", VDD)
 
 
 def test_missing_waveform_fails(tmp_path):

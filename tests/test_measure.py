@@ -224,3 +224,60 @@ def test_mean_sigma_uses_the_sample_deviation():
     assert sigma == close(math.sqrt(5.0 / 3.0))
     with pytest.raises(MeasureError):
         measure.mean_sigma([1.0])
+
+
+# sense margins and rails
+
+def sense_case():
+    """sae rises through 0.6 V at 1.5 ns; bit 0 falls at 0.4 V/ns from 1.2 V at 0.5 ns, bit 1 stays at 1.15 V."""
+    time = np.array([0.0, 1.45e-9, 1.55e-9, 3e-9])
+    sae = np.array([0.0, 0.0, VDD, VDD])
+    vref = np.full_like(time, 1.1)
+    falling = np.interp(time, [0.0, 0.5e-9, 3e-9], [VDD, VDD, VDD - 1.0])
+    steady = np.full_like(time, 1.15)
+    return time, sae, vref, [falling, steady]
+
+
+def test_sense_margins_at_sae():
+    time, sae, vref, bitlines = sense_case()
+    margin0, margin1 = measure.sense_margins(time, sae, vref, bitlines, VDD, 0b10, 0.0, 3e-9)
+    assert margin0 == pytest.approx(1.1 - 0.8, abs=1e-9)
+    assert margin1 == pytest.approx(0.05, abs=1e-9)
+
+
+def test_sense_margins_follow_the_word():
+    time, sae, vref, bitlines = sense_case()
+    margin0, margin1 = measure.sense_margins(time, sae, vref, bitlines, VDD, 0b01, 0.0, 3e-9)
+    assert margin0 == pytest.approx(-0.05, abs=1e-9)
+    assert margin1 == pytest.approx(0.8 - 1.1, abs=1e-9)
+    assert measure.sense_margins(time, sae, vref, bitlines, VDD, 0b11, 0.0, 3e-9)[0] is None
+
+
+def test_sense_margins_need_sae_in_the_cycle():
+    time, sae, vref, bitlines = sense_case()
+    with pytest.raises(MeasureError):
+        measure.sense_margins(time, sae, vref, bitlines, VDD, 0b10, 0.0, 1e-9)
+    with pytest.raises(MeasureError):
+        measure.sense_margins(time, VDD - sae, vref, bitlines, VDD, 0b10, 0.0, 3e-9)
+
+
+def test_rail_after_release():
+    time = np.array([0.0, 0.95e-9, 1.05e-9, 1.2e-9, 2.0e-9, 4e-9])
+    switch = np.array([VDD, VDD, 0.0, 0.0, 0.0, 0.0])
+    rail = np.array([0.0, 0.0, -0.05, -0.18, -0.1, 0.0])
+    low, rest = measure.rail_after_release(time, rail, switch, VDD, 0.0, 4e-9, 1e-9)
+    assert low == pytest.approx(-0.18, abs=1e-12)
+    assert rest == pytest.approx(-0.1, abs=1e-12)
+    with pytest.raises(MeasureError):
+        measure.rail_after_release(time, rail, VDD - switch, VDD, 0.0, 4e-9, 1e-9)
+
+
+def test_mean_level_and_relative_change():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([1.0, 3.0, 3.0])
+    assert measure.mean_level(time, value, 0.0, 2.0) == pytest.approx(2.5, abs=1e-12)
+    assert measure.mean_level(time, value, 0.5, 1.5) == pytest.approx(2.75, abs=1e-12)
+    assert measure.relative_change(1.0, 0.8) == pytest.approx(0.25, abs=1e-12)
+    assert measure.relative_change(0.8, 1.0) == pytest.approx(0.2, abs=1e-12)
+    with pytest.raises(MeasureError):
+        measure.relative_change(1.0, 0.0)

@@ -60,41 +60,149 @@ def macro_cases(folder):
     write(folder, "bench_macro_inverted", times, [level(clock(edges, stop), times)] + inverted, schedule)
 
 
-def read_cases(folder, name, delays_ns, currents):
-    """Three reads (0x0000, 0xFFFF, 0x0000); the second and third toggle every bit after their delays."""
-    edges = [2.0, 12.0, 22.0]
-    stop = 32e-9
-    times = np.round(np.linspace(0.0, stop, 321), 15)
-    switches = [(edges[1] + delays_ns[0]) * 1e-9, (edges[2] + delays_ns[1]) * 1e-9]
-    douts = [level(points, times) for points in word_points([0x0000, 0xFFFF, 0x0000], switches)]
-    vdd_current = np.where(times >= edges[2] * 1e-9, -currents[1], np.where(times >= edges[1] * 1e-9, -currents[0], 0.0))
-    vdda_current = np.zeros_like(times)
-    reads = [{"edge_ns": edge, "strobe_ns": edge + 9.5, "row": 15, "word": word} for edge, word in zip(edges, [0x0000, 0xFFFF, 0x0000])]
-    schedule = {"period_ns": PERIOD_NS, "edges_ns": edges, "reads": reads}
-    write(folder, name, times, [level(clock(edges, stop), times)] + douts + [vdd_current, vdda_current], schedule)
+def grid(waves, stop):
+    """Every breakpoint of the waveforms, rounded to the femtosecond so that coincident ones merge."""
+    breaks = np.round(np.array([time for points in waves for time, _ in points] + [0.0, stop]), 15)
+    return np.unique(breaks[(breaks >= 0.0) & (breaks <= stop)])
 
 
-def standby_case(folder):
-    """One standby cycle from 0 ns, 1 nA per bit in all and 0.6 nA per bit on vdda, then one read."""
-    stop = 2020e-9
-    times = np.round(np.linspace(0.0, stop, 203), 15)
-    edges = [0.0, 2002.0]
-    douts = [np.full_like(times, VDD * (0x1234 >> bit & 1)) for bit in range(BITS)]
-    vdd_current = np.full_like(times, -0.4e-9 * 256)
-    vdda_current = np.full_like(times, -0.6e-9 * 256)
-    vl1 = [np.full_like(times, 0.02 + 0.001 * row) for row in range(16)]
-    reads = [{"edge_ns": 2002.0, "strobe_ns": 2011.5, "row": 0, "word": 0x1234}]
-    schedule = {"period_ns": PERIOD_NS, "edges_ns": edges, "standby_edges_ns": [0.0], "reads": reads}
-    write(folder, "bench_standby", times, [level(clock(edges, stop), times)] + douts + [vdd_current, vdda_current] + vl1, schedule)
+def cycles(edges_ns, levels, stop, rest=0.0):
+    """Piecewise-constant waveform at levels[i] from edges_ns[i] for one period, rest elsewhere."""
+    points = [(0.0, rest)]
+    for edge, value in sorted(zip(edges_ns, levels)):
+        start, end = edge * 1e-9, (edge + PERIOD_NS) * 1e-9
+        points += [(start, rest), (start + 1e-12, value), (end - 1e-12, value), (end, rest)]
+    return points + [(stop, rest)]
+
+
+READ_EDGES_NS = [2.0, 12.0, 22.0, 32.0, 42.0, 52.0]
+READ_STEPS = [("write", 0), ("read", 15, 0x0000), ("read", 15, 0xFFFF), ("write", 0), ("read", 15, 0x0000), ("read", 15, 0xFFFF)]
+SAE_DELAY_NS = 1.5
+RELEASE_NS = 4.0
+VREF = 1.08
+BITLINE_SLOPE = 0.4e9
+
+
+def bitline(edges_ns, levels, stop):
+    """A bitline that passes through levels[i] at sae of read i with a slope, and rests at VDD between reads."""
+    points = [(0.0, VDD)]
+    for edge, value in zip(edges_ns, levels):
+        moment = (edge + SAE_DELAY_NS) * 1e-9
+        start = moment - (VDD - value) / BITLINE_SLOPE
+        points += [(start, VDD), (moment, value), (moment + 0.5e-9, value - 0.5e-9 * BITLINE_SLOPE),
+                   ((edge + 6.0) * 1e-9, VDD)]
+    return points + [(stop, VDD)]
+
+
+def rail(edges_ns, lows, rests, stop):
+    """VL1 that dips to low 0.2 ns after its bypass falls, reaches rest 1 ns after, then creeps up by 50 mV."""
+    points = [(0.0, 0.03)]
+    for edge, low, rest in zip(edges_ns, lows, rests):
+        release = (edge + RELEASE_NS) * 1e-9
+        points += [(release - 0.1e-9, 0.0), (release + 0.2e-9, low), (release + 1e-9, rest),
+                   ((edge + PERIOD_NS - 1.0) * 1e-9, rest + 0.05), ((edge + PERIOD_NS) * 1e-9, 0.03)]
+    return points + [(stop, 0.03)]
+
+
+def pulses(edges_ns, stop):
+    """Bypass gate high from 0.5 ns after each edge until its release."""
+    points = [(0.0, 0.0)]
+    for edge in edges_ns:
+        rise, fall = (edge + 0.5) * 1e-9, (edge + RELEASE_NS) * 1e-9
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, VDD), (fall - EDGE / 2, VDD), (fall + EDGE / 2, 0.0)]
+    return points + [(stop, 0.0)]
+
+
+def read_cases(folder, name, delays_ns, currents, zero_margins, one_margins, rail_lows, rail_rests):
+    """Two writes of row 0 and four reads of row 15 (0x0000, 0xFFFF, 0x0000, 0xFFFF).
+
+    The last three reads toggle every bit after their delays and draw their currents, and the
+    write cycles and first read draw more, so that a wrong cycle shows. Each read puts its
+    highest 0-bitline (bit 7) or lowest 1-bitline (bit 3) at the given margin from vref when sae
+    is at 50%, and each access leaves VL1 of its row at the given low and rest levels.
+    """
+    stop = 62e-9
+    reads = [(edge, step[2]) for edge, step in zip(READ_EDGES_NS, READ_STEPS) if step[0] == "read"]
+    writes = [edge for edge, step in zip(READ_EDGES_NS, READ_STEPS) if step[0] == "write"]
+    toggling = [edge for edge, _ in reads[1:]]
+    words = [word for _, word in reads]
+    switches = [(edge + delay) * 1e-9 for edge, delay in zip(toggling, delays_ns)]
+
+    # dout, supply currents and sae
+    waves = {"clk": clock(READ_EDGES_NS, stop)}
+    for bit, points in enumerate(word_points(words, switches)):
+        waves[f"dout{bit}"] = points
+    waves["i_vdd"] = cycles(toggling + writes + [reads[0][0]], [-current for current in currents] + [-5e-3] * 3, stop)
+    waves["i_vdda"] = [(0.0, 0.0), (stop, 0.0)]
+    waves["sae"] = pulses([edge + SAE_DELAY_NS - 0.5 for edge, _ in reads], stop)
+    waves["vref"] = [(0.0, VREF), (stop, VREF)]
+
+    # bitlines at sae: the zero reads then the one reads, in time order
+    zero_reads = [edge for edge, word in reads if word == 0]
+    one_reads = [edge for edge, word in reads if word != 0]
+    for bit in range(BITS):
+        zero_levels = [VREF - margin if bit == 7 else VREF - margin - 0.2 for margin in zero_margins]
+        one_levels = [VREF + margin if bit == 3 else VREF + margin + 0.03 for margin in one_margins]
+        timed = sorted(zip(zero_reads + one_reads, zero_levels + one_levels))
+        waves[f"bl{bit}"] = bitline([edge for edge, _ in timed], [value for _, value in timed], stop)
+
+    # VL1 and bypass of rows 0 and 15
+    waves["vl1_0"] = rail(writes, rail_lows[:2], rail_rests[:2], stop)
+    waves["vl1_15"] = rail([edge for edge, _ in reads], rail_lows[2:], rail_rests[2:], stop)
+    waves["byp0"] = pulses(writes, stop)
+    waves["byp15"] = pulses([edge for edge, _ in reads], stop)
+
+    times = grid(waves.values(), stop)
+    accesses = [{"edge_ns": edge, "kind": step[0], "row": step[1]} for edge, step in zip(READ_EDGES_NS, READ_STEPS)]
+    expected = [{"edge_ns": edge, "strobe_ns": edge + 9.5, "row": 15, "word": word} for edge, word in reads]
+    schedule = {"period_ns": PERIOD_NS, "edges_ns": READ_EDGES_NS, "accesses": accesses, "reads": expected}
+    write(folder, name, times, [level(points, times) for points in waves.values()], schedule)
+
+
+def standby_case(folder, name, array_currents):
+    """Two standby cycles, each followed by a read.
+
+    In each standby the vdd current is 0.4 nA per bit and the vdda current falls linearly across
+    the window from 0.01 nA per bit above to 0.01 nA per bit below the given mean. VL1 of row r
+    rests at 20 + r mV, except that row 5 creeps from 25.0 to 25.5 mV across the window.
+    """
+    edges = [0.0, 600.0, 610.0, 1210.0]
+    window = (350.0, 590.0)
+    stop = 1220e-9
+    bits = BITS * 16
+    vdda, vl1_5 = [(0.0, 0.0)], [(0.0, 0.025)]
+    for edge, current in zip(edges[::2], array_currents):
+        start, end = (edge + window[0]) * 1e-9, (edge + window[1]) * 1e-9
+        vdda += [(edge * 1e-9, -(current + 0.01e-9) * bits), (start, -(current + 0.01e-9) * bits),
+                 (end, -(current - 0.01e-9) * bits), ((edge + 600.0) * 1e-9, -(current - 0.01e-9) * bits)]
+        vl1_5 += [(start, 0.025), (end, 0.0255), ((edge + 600.0) * 1e-9, 0.0255)]
+    vdda.append((stop, vdda[-1][1]))
+    vl1_5.append((stop, 0.0255))
+    waves = {"clk": clock(edges, stop)}
+    for bit, points in enumerate(word_points([0x1234, 0xEDCB], [1205e-9])):
+        waves[f"dout{bit}"] = points
+    waves["i_vdd"] = [(0.0, -0.4e-9 * bits), (stop, -0.4e-9 * bits)]
+    waves["i_vdda"] = vdda
+    for row in range(16):
+        waves[f"vl1_{row}"] = vl1_5 if row == 5 else [(0.0, 0.02 + 0.001 * row), (stop, 0.02 + 0.001 * row)]
+    times = grid(waves.values(), stop)
+    reads = [{"edge_ns": 600.0, "strobe_ns": 609.5, "row": 0, "word": 0x1234},
+             {"edge_ns": 1210.0, "strobe_ns": 1219.5, "row": 0, "word": 0xEDCB}]
+    schedule = {"period_ns": PERIOD_NS, "edges_ns": edges, "standby_edges_ns": [0.0, 610.0],
+                "standby_ns": 600.0, "standby_window_ns": list(window), "reads": reads}
+    write(folder, name, times, [level(points, times) for points in waves.values()], schedule)
 
 
 def main(folder):
     folder = Path(folder)
     print(f"writing bench cases into {folder}")
     macro_cases(folder)
-    read_cases(folder, "bench_read", (2.0, 3.0), (1e-3, 2e-3))
-    read_cases(folder, "bench_read_reversed", (3.0, 2.0), (2e-3, 1e-3))
-    standby_case(folder)
+    read_cases(folder, "bench_read", (2.0, 3.0, 2.5), (1e-3, 2e-3, 1.5e-3),
+               (0.5, 0.4), (0.05, 0.08), (-0.10, -0.15, -0.02, -0.04, -0.03, -0.01), (-0.05, -0.08, -0.01, -0.03, -0.02, -0.005))
+    read_cases(folder, "bench_read_reversed", (3.0, 2.0, 2.5), (2e-3, 1e-3, 1.5e-3),
+               (0.4, 0.5), (0.08, 0.05), (-0.15, -0.10, -0.01, -0.03, -0.04, -0.02), (-0.08, -0.05, -0.005, -0.02, -0.03, -0.01))
+    standby_case(folder, "bench_standby", (0.6e-9, 0.8e-9))
+    standby_case(folder, "bench_standby_reversed", (0.8e-9, 0.6e-9))
 
 
 if __name__ == "__main__":
