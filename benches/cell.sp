@@ -3,10 +3,12 @@
 .include ../cells/array_wires.spice
 .include ../cells/write_driver.spice
 .include ../cells/wl_driver.spice
+.include ../cells/wl_replica.spice
 .include ../cells/wl_boost.spice
 .include ../cells/sense_amp.spice
 
-* Stand-in for 15 idle cells on one bitline
+* 15 idle cells on one bitline
+* One device as wide as the 15 access devices stands for their leakage and capacitance.
 .subckt column_load bl vss
 xm13 bl vss vss vss sg13_lv_nmos w=6u l=0.2u as=2.04p ad=2.04p ps=22.2u pd=22.2u
 .ends column_load
@@ -21,66 +23,91 @@ rsae sae 0 1k
 
 * control inputs
 * Each enters through 1 kohm to give the edge its own rise time.
-vpre pre_src 0 pwl(0 0 0.3n 0 0.35n {vdd} 1.3n {vdd} 1.35n 0 2n 0 2.05n {vdd} 4.8n {vdd} 4.85n 0
-+ 5.4n 0 5.45n {vdd} 6.4n {vdd} 6.45n 0 7.1n 0 7.15n {vdd})
-vbyp byp_src 0 pwl(0 0 0.3n 0 0.35n {vdd} 1.3n {vdd} 1.35n 0 3.5n 0 3.55n {vdd} 4.8n {vdd} 4.85n 0
-+ 5.4n 0 5.45n {vdd} 6.4n {vdd} 6.45n 0)
-vsel sel_src 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 1.1n 0 1.15n {vdd} 2n {vdd} 2.05n 0 4.5n 0 4.55n {vdd}
-+ 5.6n {vdd} 5.65n 0 6.2n 0 6.25n {vdd} 7.1n {vdd} 7.15n 0)
-vset set_src 0 pwl(0 0 2n 0 2.05n {vdd} 3.5n {vdd} 3.55n 0 7.1n 0 7.15n {vdd})
-vclr clr_src 0 pwl(0 0 3.5n 0 3.55n {vdd} 4.8n {vdd} 4.85n 0)
-vlat lat_src 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 4.8n 0 4.85n {vdd} 7.1n {vdd} 7.15n 0)
-vlatc latc_src 0 pwl(0 0 2n 0 2.05n {vdd} 4.8n {vdd} 4.85n 0 7.1n 0 7.15n {vdd})
-vdin din_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 6n 0 6.05n {vdd})
+vpre pre_src 0 pwl(0 0 0.3n 0 0.35n {vdd} 2n {vdd} 2.05n 0 2.5n 0 2.55n {vdd} 6n {vdd} 6.05n 0
++ 6.5n 0 6.55n {vdd} 8.1n {vdd} 8.15n 0 8.6n 0 8.65n {vdd})
+ven_byp byp_src 0 pwl(0 0 0.3n 0 0.35n {vdd} 2n {vdd} 2.05n 0 4.05n 0 4.1n {vdd} 6n {vdd} 6.05n 0
++ 6.5n 0 6.55n {vdd} 8.1n {vdd} 8.15n 0)
+ven_wl wl_src 0 pwl(0 0 0.5n 0 0.55n {vdd} 1.1n {vdd} 1.15n 0 2.55n 0 2.6n {vdd} 5n {vdd} 5.05n 0
++ 6.7n 0 6.75n {vdd} 7.3n {vdd} 7.35n 0 8.65n 0 8.7n {vdd})
+vset set_src 0 pwl(0 0 2.55n 0 2.6n {vdd} 4.05n {vdd} 4.1n 0 8.65n 0 8.7n {vdd})
+vclr clr_src 0 pwl(0 0 4.05n 0 4.1n {vdd} 6n {vdd} 6.05n 0)
+vlat lat_src 0 pwl(0 {vdd} 2.55n {vdd} 2.6n 0 6n 0 6.05n {vdd} 8.65n {vdd} 8.7n 0)
+vlatc latc_src 0 pwl(0 0 2.55n 0 2.6n {vdd} 6n {vdd} 6.05n 0 8.65n 0 8.7n {vdd})
+vdin din_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 7n 0 7.05n {vdd})
 rpre pre_src pre_b 1k
-rbyp byp_src byp_in 1k
-rsel sel_src sel_b 1k
+rbyp byp_src byp_en 1k
+rwl wl_src wl_en 1k
 rset set_src wr_set 1k
 rclr clr_src wr_clr 1k
 rlat lat_src lat_open 1k
 rlatc latc_src lat_close 1k
 rdin din_src din0 1k
 
-* bypass line through a driver like the decoder's
-* The bypass channel charge lands on VL1 as byp falls, so the edge must be as
-* steep as in the macro for write-1 to start from the VL1 level that the macro
-* leaves after a read of the same row.
-xbyp_bp byp_mid byp_in vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbyp_bn byp_mid byp_in 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbyp_dp byp byp_mid vdd vdd sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xbyp_dn byp byp_mid 0 0 sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* word line on the boosted rail
-* boost rises 0.4 ns after wr_set, once the word line is up, and falls with
-* the set phase, as the control drives it.
-vboost boost_src 0 pwl(0 0 2.4n 0 2.45n {vdd} 3.45n {vdd} 3.5n 0 7.5n 0 7.55n {vdd})
-rboost boost_src boost 1k
+* boost of the word-line rail
+* As in the control, boost rises once the replica word line is up in a write, and falls with
+* the set phase.
+xrep_bp rep_b wl_rep vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xrep_bn rep_b wl_rep 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xset_bp set_b wr_set vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xset_bn set_b wr_set 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xbst_p1 bst_mid rep_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xbst_p2 boost set_b bst_mid vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xbst_n1 boost rep_b 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xbst_n2 boost set_b 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xboost boost vwl vdd 0 wl_boost
-xwld sel_b wl vwl vdd 0 wl_driver
+
+* row 0 of the decoder
+* These are the devices of cells/row_decoder.spice that row 0 and the replica use, with the
+* address fixed at row 0 so that the predecoded inputs sit at vdd. The 15 idle rows load the
+* rail and row_en as one multiplied gate and driver each. The full decoder would triple the
+* run time of a sample.
+xwr_p1 wr_mid wl_en vdd vdd sg13_lv_pmos w=1.2u l=0.26u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xwr_p2 rail_off byp_en wr_mid vdd sg13_lv_pmos w=1.2u l=0.26u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xwr_n1 rail_off wl_en 0 0 sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xwr_n2 rail_off byp_en 0 0 sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xwr_head wl_rail rail_off vwl vwl sg13_lv_pmos w=24u l=0.2u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xwg_p1 wl_en_n wl_en vdd vdd sg13_lv_pmos w=0.6u l=0.2u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xwg_n1 wl_en_n wl_en 0 0 sg13_lv_nmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xwg_p2 row_en wl_en_n vdd vdd sg13_lv_pmos w=2.0u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xwg_n2 row_en wl_en_n 0 0 sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xw0_p1 wl_sel_b0 row_en vdd vdd sg13_lv_pmos w=0.4u l=0.15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xw0_p2 wl_sel_b0 vdd vdd vdd sg13_lv_pmos w=0.4u l=0.15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xw0_p3 wl_sel_b0 vdd vdd vdd sg13_lv_pmos w=0.4u l=0.15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xw0_n1 wl_sel_b0 row_en w0_s1 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xw0_n2 w0_s1 vdd w0_s2 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xw0_n3 w0_s2 vdd 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xwl0 wl_sel_b0 wl wl_rail vdd 0 wl_driver
+
+xidle_p1 vdd row_en vdd vdd sg13_lv_pmos w=0.4u l=0.15u as=0.14p ad=0.14p ps=1.48u pd=1.48u m=15
+xidle_n1 vdd row_en idle_s1 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u m=15
+xidle_n2 idle_s1 0 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u m=15
+xidle_wl vdd idle_wl wl_rail vdd 0 wl_driver m=15
+
+xrep_p1 rep_sel_b row_en vdd vdd sg13_lv_pmos w=0.4u l=0.15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xrep_p2 rep_sel_b vdd vdd vdd sg13_lv_pmos w=0.4u l=0.15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xrep_p3 rep_sel_b vdd vdd vdd sg13_lv_pmos w=0.4u l=0.15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xrep_n1 rep_sel_b row_en rep_s1 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xrep_n2 rep_s1 vdd rep_s2 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xrep_n3 rep_s2 vdd 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xwl_rep rep_sel_b wl_rep wl_rail vdd 0 wl_driver
+xreplica wl_rep 0 wl_replica
+
+xbn_p byp_en_n byp_en vdd vdd sg13_lv_pmos w=1.0u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbn_n byp_en_n byp_en 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xb0_pd byp 0 byp_en vdd sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xb0_nd byp 0 0 0 sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xb0_nh byp byp_en_n 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle_pd 0 vdd byp_en vdd sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u m=15
 
 * selected row, cell under test in column 0
 xrow bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 wl byp vl1 vdda 0 sram_row
 
 * rest of column 0
-* These rows stay idle, so their VL1 is simply tied to ground.
-xcol1 bl0 0 0 vdda 0 sram_cell
-xcol2 bl0 0 0 vdda 0 sram_cell
-xcol3 bl0 0 0 vdda 0 sram_cell
-xcol4 bl0 0 0 vdda 0 sram_cell
-xcol5 bl0 0 0 vdda 0 sram_cell
-xcol6 bl0 0 0 vdda 0 sram_cell
-xcol7 bl0 0 0 vdda 0 sram_cell
-xcol8 bl0 0 0 vdda 0 sram_cell
-xcol9 bl0 0 0 vdda 0 sram_cell
-xcol10 bl0 0 0 vdda 0 sram_cell
-xcol11 bl0 0 0 vdda 0 sram_cell
-xcol12 bl0 0 0 vdda 0 sram_cell
-xcol13 bl0 0 0 vdda 0 sram_cell
-xcol14 bl0 0 0 vdda 0 sram_cell
-xcol15 bl0 0 0 vdda 0 sram_cell
+xload0 bl0 0 column_load
 xsense bl0 vref sae dout vdd 0 sense_amp
 
-* lumped columns 1 to 15
+* idle cells of columns 1 to 15
 xload1 bl1 0 column_load
 xload2 bl2 0 column_load
 xload3 bl3 0 column_load
@@ -143,7 +170,7 @@ xwrite15 vdd lat_open lat_close wr_set wr_clr bl15 vdd 0 write_driver
 * would find the two equal, at no cost in run time.
 xtrip inverter_trip inverter_trip vdda 0 cell_inverter
 
-* all-zero row, alternating column
+* all-zero row
 .ic v(xrow.xc0.a)=0 v(xrow.xc0.b)={vdd} v(xrow.xc1.a)=0 v(xrow.xc1.b)={vdd}
 .ic v(xrow.xc2.a)=0 v(xrow.xc2.b)={vdd} v(xrow.xc3.a)=0 v(xrow.xc3.b)={vdd}
 .ic v(xrow.xc4.a)=0 v(xrow.xc4.b)={vdd} v(xrow.xc5.a)=0 v(xrow.xc5.b)={vdd}
@@ -152,15 +179,10 @@ xtrip inverter_trip inverter_trip vdda 0 cell_inverter
 .ic v(xrow.xc10.a)=0 v(xrow.xc10.b)={vdd} v(xrow.xc11.a)=0 v(xrow.xc11.b)={vdd}
 .ic v(xrow.xc12.a)=0 v(xrow.xc12.b)={vdd} v(xrow.xc13.a)=0 v(xrow.xc13.b)={vdd}
 .ic v(xrow.xc14.a)=0 v(xrow.xc14.b)={vdd} v(xrow.xc15.a)=0 v(xrow.xc15.b)={vdd}
-.ic v(xcol1.a)={vdd} v(xcol1.b)=0 v(xcol2.a)=0 v(xcol2.b)={vdd} v(xcol3.a)={vdd} v(xcol3.b)=0
-.ic v(xcol4.a)=0 v(xcol4.b)={vdd} v(xcol5.a)={vdd} v(xcol5.b)=0 v(xcol6.a)=0 v(xcol6.b)={vdd}
-.ic v(xcol7.a)={vdd} v(xcol7.b)=0 v(xcol8.a)=0 v(xcol8.b)={vdd} v(xcol9.a)={vdd} v(xcol9.b)=0
-.ic v(xcol10.a)=0 v(xcol10.b)={vdd} v(xcol11.a)={vdd} v(xcol11.b)=0 v(xcol12.a)=0 v(xcol12.b)={vdd}
-.ic v(xcol13.a)={vdd} v(xcol13.b)=0 v(xcol14.a)=0 v(xcol14.b)={vdd} v(xcol15.a)={vdd} v(xcol15.b)=0
 
 .control
-save vdd wl wr_clr vl1 xrow.xc0.a xrow.xc0.b inverter_trip
-tran 20p 10.4n
+save vdd wl vwl wr_clr vl1 xrow.xc0.a xrow.xc0.b inverter_trip
+tran 20p 12.4n
 let supply = v(vdd)[0]
 let half = 0.5 * supply
 let low = 0.1 * supply
@@ -168,35 +190,41 @@ let high = 0.9 * supply
 
 * read-0 peak, all-zero row
 let peak = -999
-meas tran peak max v(xrow.xc0.a) from=0.3n to=1.3n
+meas tran peak max v(xrow.xc0.a) from=0.3n to=2n
 
 * write-0 in the clear phase of the single-0 write
 let clear = -999
 let a_low = -999
 let b_high = -999
-meas tran clear when v(wr_clr)=$&half rise=1 from=3.2n
-meas tran a_low when v(xrow.xc0.a)=$&low fall=1 from=3.2n
-meas tran b_high when v(xrow.xc0.b)=$&high rise=1 from=3.2n
+meas tran clear when v(wr_clr)=$&half rise=1 from=3.9n
+meas tran a_low when v(xrow.xc0.a)=$&low fall=1 from=3.9n
+meas tran b_high when v(xrow.xc0.b)=$&high rise=1 from=3.9n
 let wl_down = -999
 let rest = -999
-meas tran wl_down when v(wl)=$&half fall=1 from=4.2n
-meas tran rest max v(xrow.xc0.a) from=$&wl_down to=5.4n
+meas tran wl_down when v(wl)=$&half fall=1 from=4.9n
+meas tran rest max v(xrow.xc0.a) from=$&wl_down to=6.4n
 
 * write-1 of the cell under test
 * The run ends before the set phase does, so the word line is high for the
 * whole 3 ns that a written 1 is given.
 let wl_up = -999
 let a_high = -999
-meas tran wl_up when v(wl)=$&half rise=1 from=7n
-meas tran a_high when v(xrow.xc0.a)=$&high rise=1 from=7n
+meas tran wl_up when v(wl)=$&half rise=1 from=8.4n
+meas tran a_high when v(xrow.xc0.a)=$&high rise=1 from=8.4n
 
 let vl1_at_start = -999
 if wl_up > 0
   meas tran vl1_at_start find v(vl1) at=$&wl_up
 end
 
+* highest level on the boosted rail or the word line
 let wl_top = -999
+let rail_top = -999
 meas tran wl_top max v(wl)
+meas tran rail_top max v(vwl)
+if rail_top > wl_top
+  let wl_top = rail_top
+end
 
 * report the figures whose events were found
 if peak > -999

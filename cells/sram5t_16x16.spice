@@ -5,7 +5,6 @@
 .include wl_boost.spice
 .include wl_replica.spice
 .include sram_array.spice
-.include array_wires.spice
 .include write_driver.spice
 .include sense_delay.spice
 .include sense_amp.spice
@@ -26,17 +25,13 @@ xdecoder la0 la1 la2 la3 wl_en byp_en vwl
 xreplica wl_rep vss wl_replica
 xsense_delay wl_en rd sae vdd vss sense_delay
 
-* array and its estimated wiring
+* array
+* Its wire loads come with the extraction of the drawn array, which replaces this schematic.
 xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + byp0 byp1 byp2 byp3 byp4 byp5 byp6 byp7 byp8 byp9 byp10 byp11 byp12 byp13 byp14 byp15
 + vl1_0 vl1_1 vl1_2 vl1_3 vl1_4 vl1_5 vl1_6 vl1_7 vl1_8 vl1_9 vl1_10 vl1_11 vl1_12 vl1_13 vl1_14 vl1_15
 + pre_b vdda vss sram_array
-xwires bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ byp0 byp1 byp2 byp3 byp4 byp5 byp6 byp7 byp8 byp9 byp10 byp11 byp12 byp13 byp14 byp15
-+ vl1_0 vl1_1 vl1_2 vl1_3 vl1_4 vl1_5 vl1_6 vl1_7 vl1_8 vl1_9 vl1_10 vl1_11 vl1_12 vl1_13 vl1_14 vl1_15
-+ vss array_wires
 
 * column periphery
 xwrite0 din0 lat_open lat_close wr_set wr_clr bl0 vdd vss write_driver

@@ -22,6 +22,6 @@ xg14 vss wl_rep vss vss sg13_lv_nmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u 
 xg15 vss wl_rep vss vss sg13_lv_nmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * add the word-line wire
-* This is the word-line wire of array_wires, taken from the extraction of the drawn array.
-cwire wl_rep vss 11.0f
+* This is a word line of the extracted array, 11.0 fF to ground and 4.5 fF to its row's VL1.
+cwire wl_rep vss 15.5f
 .ends wl_replica
