@@ -15,7 +15,7 @@ macro: stimulus
 stimulus:
 	$(PYTHON) benches/stimulus.py
 
-test: stimulus netlists pytest signoff
+test: stimulus netlists layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests

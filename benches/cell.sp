@@ -46,27 +46,27 @@ rdin din_src din0 1k
 * boost of the word-line rail
 * As in the control, boost rises once the replica word line is up in a write, and falls with
 * the set phase.
-xrep_bp rep_b wl_rep vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
-xrep_bn rep_b wl_rep 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xset_bp set_b wr_set vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
-xset_bn set_b wr_set 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xbst_p1 bst_mid rep_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-xbst_p2 boost set_b bst_mid vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-xbst_n1 boost rep_b 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xbst_n2 boost set_b 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xkick_rp rep_b wl_rep vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xkick_rn rep_b wl_rep 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xkick_sp set_b wr_set vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xkick_sn set_b wr_set 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xkick_p1 bst_mid rep_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xkick_p2 boost set_b bst_mid vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xkick_n1 boost rep_b 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xkick_n2 boost set_b 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xboost boost vwl vdd 0 wl_boost
 
 * row 0 of the decoder
 * These are the devices of cells/row_decoder.spice that row 0 and the replica use, with the
-* address fixed at row 0 so that the predecoded inputs sit at vdd. The 15 idle rows load the
-* rail and row_en as one multiplied gate and driver each. The full decoder would triple the
-* run time of a sample.
+* address fixed at row 0 so that the predecoded inputs sit at vdd. Of the 15 idle rows only
+* the devices that load row_en, byp_en and the rail are kept. The full decoder would double
+* the run time of a sample.
 xwr_p1 wr_mid wl_en vdd vdd sg13_lv_pmos w=1.2u l=0.26u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 xwr_p2 rail_off byp_en wr_mid vdd sg13_lv_pmos w=1.2u l=0.26u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 xwr_n1 rail_off wl_en 0 0 sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xwr_n2 rail_off byp_en 0 0 sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xwr_head wl_rail rail_off vwl vwl sg13_lv_pmos w=24u l=0.2u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-xwg_p1 wl_en_n wl_en vdd vdd sg13_lv_pmos w=0.6u l=0.2u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xwg_p1 wl_en_n wl_en vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 xwg_n1 wl_en_n wl_en 0 0 sg13_lv_nmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.48u pd=1.48u
 xwg_p2 row_en wl_en_n vdd vdd sg13_lv_pmos w=2.0u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xwg_n2 row_en wl_en_n 0 0 sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -79,10 +79,68 @@ xw0_n2 w0_s1 vdd w0_s2 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u 
 xw0_n3 w0_s2 vdd 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 xwl0 wl_sel_b0 wl wl_rail vdd 0 wl_driver
 
-xidle_p1 vdd row_en vdd vdd sg13_lv_pmos w=0.4u l=0.15u as=0.14p ad=0.14p ps=1.48u pd=1.48u m=15
-xidle_n1 vdd row_en idle_s1 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u m=15
-xidle_n2 idle_s1 0 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u m=15
-xidle_wl vdd idle_wl wl_rail vdd 0 wl_driver m=15
+* Each idle row loads row_en with its gate and wl_rail with the output PMOS of its
+* driver, whose gate sits at vdd and whose word line is held at 0.
+xidle1_p1 vdd row_en vdd vdd sg13_lv_pmos w=0.4u l=0.15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xidle1_n1 vdd row_en idle1_s1 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle1_n2 idle1_s1 0 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle1_po 0 vdd wl_rail wl_rail sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.7u pd=6.7u
+xidle2_p1 vdd row_en vdd vdd sg13_lv_pmos w=0.4u l=0.15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xidle2_n1 vdd row_en idle2_s1 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle2_n2 idle2_s1 0 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle2_po 0 vdd wl_rail wl_rail sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.7u pd=6.7u
+xidle3_p1 vdd row_en vdd vdd sg13_lv_pmos w=0.4u l=0.15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xidle3_n1 vdd row_en idle3_s1 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle3_n2 idle3_s1 0 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle3_po 0 vdd wl_rail wl_rail sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.7u pd=6.7u
+xidle4_p1 vdd row_en vdd vdd sg13_lv_pmos w=0.4u l=0.15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xidle4_n1 vdd row_en idle4_s1 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle4_n2 idle4_s1 0 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle4_po 0 vdd wl_rail wl_rail sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.7u pd=6.7u
+xidle5_p1 vdd row_en vdd vdd sg13_lv_pmos w=0.4u l=0.15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xidle5_n1 vdd row_en idle5_s1 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle5_n2 idle5_s1 0 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle5_po 0 vdd wl_rail wl_rail sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.7u pd=6.7u
+xidle6_p1 vdd row_en vdd vdd sg13_lv_pmos w=0.4u l=0.15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xidle6_n1 vdd row_en idle6_s1 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle6_n2 idle6_s1 0 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle6_po 0 vdd wl_rail wl_rail sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.7u pd=6.7u
+xidle7_p1 vdd row_en vdd vdd sg13_lv_pmos w=0.4u l=0.15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xidle7_n1 vdd row_en idle7_s1 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle7_n2 idle7_s1 0 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle7_po 0 vdd wl_rail wl_rail sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.7u pd=6.7u
+xidle8_p1 vdd row_en vdd vdd sg13_lv_pmos w=0.4u l=0.15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xidle8_n1 vdd row_en idle8_s1 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle8_n2 idle8_s1 0 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle8_po 0 vdd wl_rail wl_rail sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.7u pd=6.7u
+xidle9_p1 vdd row_en vdd vdd sg13_lv_pmos w=0.4u l=0.15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xidle9_n1 vdd row_en idle9_s1 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle9_n2 idle9_s1 0 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle9_po 0 vdd wl_rail wl_rail sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.7u pd=6.7u
+xidle10_p1 vdd row_en vdd vdd sg13_lv_pmos w=0.4u l=0.15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xidle10_n1 vdd row_en idle10_s1 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle10_n2 idle10_s1 0 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle10_po 0 vdd wl_rail wl_rail sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.7u pd=6.7u
+xidle11_p1 vdd row_en vdd vdd sg13_lv_pmos w=0.4u l=0.15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xidle11_n1 vdd row_en idle11_s1 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle11_n2 idle11_s1 0 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle11_po 0 vdd wl_rail wl_rail sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.7u pd=6.7u
+xidle12_p1 vdd row_en vdd vdd sg13_lv_pmos w=0.4u l=0.15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xidle12_n1 vdd row_en idle12_s1 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle12_n2 idle12_s1 0 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle12_po 0 vdd wl_rail wl_rail sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.7u pd=6.7u
+xidle13_p1 vdd row_en vdd vdd sg13_lv_pmos w=0.4u l=0.15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xidle13_n1 vdd row_en idle13_s1 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle13_n2 idle13_s1 0 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle13_po 0 vdd wl_rail wl_rail sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.7u pd=6.7u
+xidle14_p1 vdd row_en vdd vdd sg13_lv_pmos w=0.4u l=0.15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xidle14_n1 vdd row_en idle14_s1 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle14_n2 idle14_s1 0 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle14_po 0 vdd wl_rail wl_rail sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.7u pd=6.7u
+xidle15_p1 vdd row_en vdd vdd sg13_lv_pmos w=0.4u l=0.15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xidle15_n1 vdd row_en idle15_s1 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle15_n2 idle15_s1 0 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xidle15_po 0 vdd wl_rail wl_rail sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.7u pd=6.7u
 
 xrep_p1 rep_sel_b row_en vdd vdd sg13_lv_pmos w=0.4u l=0.15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
 xrep_p2 rep_sel_b vdd vdd vdd sg13_lv_pmos w=0.4u l=0.15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
@@ -98,7 +156,21 @@ xbn_n byp_en_n byp_en 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u
 xb0_pd byp 0 byp_en vdd sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xb0_nd byp 0 0 0 sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xb0_nh byp byp_en_n 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
-xidle_pd 0 vdd byp_en vdd sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u m=15
+xidle1_pd 0 vdd byp_en vdd sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xidle2_pd 0 vdd byp_en vdd sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xidle3_pd 0 vdd byp_en vdd sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xidle4_pd 0 vdd byp_en vdd sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xidle5_pd 0 vdd byp_en vdd sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xidle6_pd 0 vdd byp_en vdd sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xidle7_pd 0 vdd byp_en vdd sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xidle8_pd 0 vdd byp_en vdd sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xidle9_pd 0 vdd byp_en vdd sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xidle10_pd 0 vdd byp_en vdd sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xidle11_pd 0 vdd byp_en vdd sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xidle12_pd 0 vdd byp_en vdd sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xidle13_pd 0 vdd byp_en vdd sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xidle14_pd 0 vdd byp_en vdd sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xidle15_pd 0 vdd byp_en vdd sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * selected row, cell under test in column 0
 xrow bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 wl byp vl1 vdda 0 sram_row

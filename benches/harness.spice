@@ -9,6 +9,11 @@ vdda vdda 0 {vdd}
 vreference vref_source 0 {vdd-0.1}
 rreference vref_source vref 200
 
+* decouple the reference
+* The 16 sampling switches kick vref at every sense, and at ss -40 C a bare 200 ohm source
+* stopped ngspice with a timestep too small on vref.
+creference vref 0 1p
+
 xdut clk ce we addr0 addr1 addr2 addr3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15

@@ -10,9 +10,11 @@ cref vref 0 100f
 * bitline level around vref
 * Cycles 0 to 2 put bl about 100 mV below, above and below vref for the delay figures. The steps
 * are set 5 mV and 22 mV low because the bitline switch lifts bl as it opens. From
-* 6 ns bl ramps from 80 mV below vref to 80 mV above and back, 1 mV per 2 ns cycle.
+* 6 ns bl ramps from 150 mV below vref to 150 mV above and back, 2 mV per 2 ns cycle.
+* A 1 mV step gave the same sigma at twice the run time (9.1 against 8.9 mV over 20 samples
+* at tt). The range covers six sigmas at ff 85 C, where one sample in 100 lay beyond 80 mV.
 vblbase blbase 0 {vdd-0.1}
-vblstep blsrc blbase pwl(0 -0.122 2.0n -0.122 2.05n 0.095 4.0n 0.095 4.05n -0.122 6.0n -0.08 326n 0.08 646n -0.08)
+vblstep blsrc blbase pwl(0 -0.122 2.0n -0.122 2.05n 0.095 4.0n 0.095 4.05n -0.122 6.0n -0.15 306n 0.15 606n -0.15)
 rbl blsrc blfeed 1k
 
 * bitline, floating while sae is high
@@ -42,7 +44,7 @@ cout dout 0 20f
 .control
 set num_threads=1
 save v(vdd) v(bl) v(vref) v(sae) v(dout) v(xdut.out_bl) v(xdut.out_ref)
-tran 5p 650n
+tran 5p 610n
 
 let period = 2n
 let half = v(vdd)[0]/2
@@ -105,7 +107,7 @@ meas tran input_zero find input at=$&before_zero
 let t_up = -1
 let t_down = -1
 meas tran t_up when v(dout)=$&half rise=1 td=6.5n
-meas tran t_down when v(dout)=$&half fall=1 td=326.5n
+meas tran t_down when v(dout)=$&half fall=1 td=306.5n
 if t_up < 0
   echo "sense_offset: dout did not rise on the upward ramp"
   let found = 0

@@ -18,7 +18,7 @@ HOLD_NS = 0.3
 
 # Inputs of the function benches settle early, so that only the timing bench judges the window.
 RELAXED = {"setup_ns": 3.0, "hold_ns": HOLD_NS, "edge_ns": 0.1}
-EXACT = {"setup_ns": SETUP_NS, "hold_ns": HOLD_NS, "edge_ns": 0.02}
+EXACT = {"setup_ns": 0.15, "hold_ns": 0.15, "edge_ns": 0.02}
 WINDOWS = {"timing": EXACT}
 
 STIMULUS = Path(__file__).parent / "stimulus"
@@ -26,17 +26,29 @@ STIMULUS = Path(__file__).parent / "stimulus"
 CHECKERBOARD = 0xAAAA
 INVERSE = 0x5555
 
-# Each step is ("idle",), ("standby",), ("write", row, word) or ("read", row); reads expect what the pattern wrote.
+# Each step is ("idle",), ("standby", ns), ("write", row, word) or ("read", row); reads expect what the pattern wrote.
+# A standby is one long cycle with ce low and clk stopped after its edge.
+# At ff 85 C VL1 climbs to its standby level with a time constant near 250 ns, so 600 ns of
+# standby leaves it about 90% lifted for the wake-up read.
+WAKE_UP_NS = 600.0
+
 PATTERNS = {
     "macro": [("idle",), ("idle",),
               ("write", 1, 0x0000), ("write", 14, 0x0000),
               ("write", 15, 0xFFFE), ("read", 15), ("write", 15, 0xFFFF), ("read", 15),
               ("write", 0, 0x0000), ("read", 0), ("write", 0, CHECKERBOARD), ("write", 15, INVERSE),
               # read rows 0 and 1 twice each, with the other row read in between
-              ("read", 0), ("read", 1), ("read", 0), ("read", 1), ("read", 15), ("read", 14)],
+              ("read", 0), ("read", 1), ("read", 0), ("read", 1), ("read", 15), ("read", 14),
+              # wake up with a read, then write the row just read
+              ("standby", WAKE_UP_NS), ("read", 0), ("write", 0, INVERSE), ("read", 0), ("read", 1)],
     "read": [("idle",), ("idle",),
-             ("write", 15, 0xFFFF), ("write", 0, 0x0000),
-             ("read", 15), ("read", 0), ("read", 15), ("idle",)],
+             ("write", 15, 0xFFFF), ("write", 0, 0x0000), ("write", 14, CHECKERBOARD), ("write", 1, 0x0001),
+             ("write", 2, 0xFFFE),
+             ("read", 15), ("read", 0), ("read", 15),
+             # read ones between falling neighbours
+             ("read", 14), ("read", 1),
+             # wake up with a read, then write the single 0 of the row just read
+             ("standby", WAKE_UP_NS), ("read", 2), ("write", 2, 0xFFFF), ("read", 2), ("idle",)],
 }
 
 
@@ -48,30 +60,31 @@ def word_of_row(row):
 PATTERNS["words"] = ([("idle",), ("idle",)] + [("write", row, word_of_row(row)) for row in range(16)]
                      + [("read", row) for row in range(16)])
 
-# Rows 3 and 8 are each other's junk address, and each is written twice with complementary words.
+# Rows 3 and 7 differ in a2 alone, so every address bit moves at the hold time between them, and
+# each is written twice in a row with the same word, so every din bit moves at the hold time in
+# both directions over the pattern. The idle before the read of row 3 turns a ce that opens late
+# into a write of 0xFFFF to row 8, which the next read catches.
 FIRST_WORD = 0x5AC3
 SECOND_WORD = 0x96E1
-PATTERNS["timing"] = [("idle",), ("idle",),
-                      ("write", 3, FIRST_WORD), ("write", 8, SECOND_WORD), ("read", 3),
-                      ("write", 3, FIRST_WORD ^ 0xFFFF), ("read", 8), ("write", 8, SECOND_WORD ^ 0xFFFF),
-                      ("read", 3), ("read", 8)]
+PATTERNS["timing"] = [("idle",), ("idle",), ("write", 8, SECOND_WORD),
+                      ("write", 3, FIRST_WORD), ("write", 7, FIRST_WORD), ("read", 3),
+                      ("write", 3, FIRST_WORD ^ 0xFFFF), ("write", 7, FIRST_WORD ^ 0xFFFF), ("idle",),
+                      ("read", 3), ("read", 8), ("read", 7)]
 
-# The first standby is left by reading each row and writing its inverse, which is also the wake-up case.
+# Even rows hold the checkerboard and odd rows its inverse, so that the array is a checkerboard
+# by columns as well. The wake-up case is in the macro and read patterns.
 checkerboard_rows = [CHECKERBOARD if row % 2 == 0 else INVERSE for row in range(16)]
-PATTERNS["standby"] = ([("idle",), ("idle",)] + [("write", row, checkerboard_rows[row]) for row in range(16)]
-                       + [("standby",)]
-                       + [step for row in reversed(range(16))
-                          for step in (("read", row), ("write", row, checkerboard_rows[row] ^ 0xFFFF))]
-                       + [("standby",)] + [("read", row) for row in range(16)])
-
-# An access leaves VL1 below ground, and at ff 85 C it climbs back to its standby level with a
-# time constant near 250 ns, so the current is averaged from 800 ns into each standby.
+# An access leaves VL1 below ground, so the current is averaged from 800 ns into the standby.
 STANDBY_NS = 1400.0
 STANDBY_WINDOW_NS = (800.0, 1390.0)
+PATTERNS["standby"] = ([("idle",), ("idle",)] + [("write", row, checkerboard_rows[row]) for row in range(16)]
+                       + [("standby", STANDBY_NS)] + [("read", row) for row in range(16)])
 
-# Let the standby cycles take long steps. ngspice caps the step at the print step unless told
-# otherwise, and standby at 100 ps steps costs more than all the active cycles.
-MAX_STEP_NS = {"standby": 1.0}
+# Let a pattern with a standby take longer steps. ngspice caps the step at the print step unless
+# told otherwise, and a standby at 100 ps steps costs more than all the active cycles. The macro
+# and read patterns keep 0.25 ns, because with 1 ns steps ngspice stopped at ss -40 C with a
+# timestep too small late in the set phase of a write.
+MAX_STEP_NS = {"standby": 1.0, "macro": 0.25, "read": 0.25}
 
 
 def edges(steps):
@@ -79,7 +92,7 @@ def edges(steps):
     times, now = [], FIRST_EDGE_NS
     for step in steps:
         times.append(now)
-        now += STANDBY_NS if step[0] == "standby" else PERIOD_NS
+        now += step[1] if step[0] == "standby" else PERIOD_NS
     return times, now
 
 
@@ -170,7 +183,7 @@ def build(name, steps, folder=STIMULUS):
     schedule = {"generated_by": "benches/stimulus.py", "period_ns": PERIOD_NS, **window,
                 "edges_ns": times, "stop_ns": stop,
                 "standby_edges_ns": [time for time, step in zip(times, steps) if step[0] == "standby"],
-                "standby_ns": STANDBY_NS, "standby_window_ns": STANDBY_WINDOW_NS, "accesses": accesses, "reads": expected}
+                "standby_ns": [step[1] for step in steps if step[0] == "standby"], "standby_window_ns": STANDBY_WINDOW_NS, "accesses": accesses, "reads": expected}
     (folder / f"{name}.spice").write_text("\n".join(lines) + "\n")
     (folder / f"{name}.json").write_text(json.dumps(schedule, indent=1) + "\n")
     print(f"{name}: {len(steps)} cycles, {len(expected)} reads, {stop:.0f} ns")

@@ -180,7 +180,10 @@ xwr_head wl_rail rail_off vwl vwl sg13_lv_pmos w=24u l=0.2u as=8.16p ad=8.16p ps
 
 * delay the row enable
 * Two stages between wl_en and the row gates give the rail header time to turn on in a write.
-xwg_p1 wl_en_n wl_en vdd vdd sg13_lv_pmos w=0.6u l=0.2u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+* xwg_p1 ends the access and is on in standby, so it is sized for speed at no cost in channel
+* leakage. At 0.6/0.2 um it took 0.23 ns from wl_en to row_en at ss 85 C. The rising path
+* keeps its devices, because a later word line takes bitline swing from the fixed sense delay.
+xwg_p1 wl_en_n wl_en vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 xwg_n1 wl_en_n wl_en vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.48u pd=1.48u
 xwg_p2 row_en wl_en_n vdd vdd sg13_lv_pmos w=2.0u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xwg_n2 row_en wl_en_n vss vss sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

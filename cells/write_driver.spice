@@ -11,13 +11,17 @@ xpin q lat_close din vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 xpf qb q vdd vdd sg13_lv_pmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnf qb q vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* keeper
-* The keeper is weak so that the input gate can overwrite it without a switch of its own.
-xpk q qb vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* keeper, on only while the latch is closed
+* A keeper that stays on fought the input gate, and at ss -40 C a rising din took 0.43 ns to
+* flip qb, which alone spent the whole 0.3 ns setup time. The clock devices sit at the rails
+* and are off in standby, while the latch is open, so they add no leakage path.
+xpk q qb pk vdd sg13_lv_pmos w=0.15u l=0.5u as=0.026p ad=0.051p ps=0.34u pd=0.98u
+xpkc pk lat_open vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.026p ps=0.98u pd=0.34u
 * The NMOS keeper is two minimum devices in series, because a long NMOS channel leaks
 * more in this kit (2 nA at 0.15/0.5 um at ff 85 C).
 xnk1 q qb nk vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.026p ps=0.98u pd=0.34u
-xnk2 nk qb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.026p ad=0.051p ps=0.34u pd=0.98u
+xnk2 nk qb nkc vss sg13_lv_nmos w=0.15u l=0.13u as=0.026p ad=0.026p ps=0.34u pd=0.34u
+xnkc nkc lat_close vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.026p ps=0.98u pd=0.34u
 
 * pull-up gate, low while wr_set or (wr_clr and q)
 xpa1 pu1 wr_clr vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u

@@ -1,77 +1,12 @@
 Design notes
 ============
 
-These notes record how the first circuit of the macro was sized and what went wrong on the way. Every figure names the run that made it. All figures here come from the schematic, with the estimated wire loads of ``cells/array_wires.spice``, simulated in ngspice 45 with the kit's models.
-
-Write window
-------------
-
-The cell was sized from one DC run per corner, before any transient. Each run gives three levels.
-
-* The node-A ceiling during write-1. One 0 cell is written 1 while node B is held at VDD, so that the loop is broken, with its bitline at VDD, its word line at VDD (or at 1.095 VDD for a boost), VL1 through the footer with the bypass off, and 15 cells of the row holding 1.
-* VM_B, the trip point of the inverter driven by node A, from that inverter with its input tied to its output.
-* The read-0 peak. Node A of a 0 cell with its bitline at VDD and its word line at VDD, all 16 cells of the row at 0 and the bypass on.
-
-Mean and sigma come from 200 mismatch samples at each corner (kit mismatch models, every device drawn on its own). A margin is the difference of two levels less four times the root-sum-square of their sigmas. The boost column uses 1.095 VDD, the largest linear capacitor kick that keeps the word line at 1.445 V at 1.32 V.
-
-.. list-table:: Window table, schematic, DC with 200 mismatch samples per corner (sigma in mV)
-   :header-rows: 1
-
-   * - Corner
-     - Ceiling, no boost (V)
-     - Ceiling, boost (V)
-     - VM_B (V)
-     - Read-0 peak (V)
-     - Write margin, no boost (V)
-     - Write margin, boost (V)
-     - Read margin (V)
-   * - sf, 1.14 V, -40 C
-     - 0.587 (11.0)
-     - 0.676 (12.2)
-     - 0.474 (5.5)
-     - 0.248 (9.4)
-     - +0.064
-     - +0.149
-     - +0.183
-   * - ss, 1.14 V, -40 C
-     - 0.594 (11.1)
-     - 0.684 (12.1)
-     - 0.467 (5.4)
-     - 0.239 (9.7)
-     - +0.077
-     - +0.164
-     - +0.184
-   * - tt, 1.20 V, 27 C
-     - 0.568 (10.2)
-     - 0.653 (12.5)
-     - 0.442 (5.6)
-     - 0.257 (8.1)
-     - +0.080
-     - +0.157
-     - +0.146
-   * - fs, 1.32 V, 85 C
-     - 0.559 (8.1)
-     - 0.635 (10.5)
-     - 0.434 (5.6)
-     - 0.285 (7.2)
-     - +0.086
-     - +0.153
-     - +0.112
-   * - ff, 1.32 V, 85 C
-     - 0.549 (7.7)
-     - 0.622 (9.8)
-     - 0.443 (5.7)
-     - 0.295 (7.0)
-     - +0.068
-     - +0.133
-     - +0.112
-
-The same levels at the crossings, from a sensitivity run on the threshold shifts alone, leave at least +68 mV of write margin and +101 mV of read margin (fs at 1.14 V and 85 C).
-
-The word-line boost was dropped. The table shows a four-sigma window at every corner and crossing without it, so the word-line drivers run from vdd, the control has no boost kick, and no device ever sees more than the supply. The smallest write margin is +64 mV at sf and the smallest read margin is +101 mV at fs, 1.14 V, 85 C. The window is wider than the plan expected because the kit's NMOS threshold falls with channel length up to about 0.5 um. A long access device (0.6/0.4 um) lets node A climb higher, and a long M12 (0.5/0.5 um) pulls VM_B down, while M11 keeps the minimum length and so the highest threshold, which weakens it most once VL1 is lifted.
+These notes record how the macro was sized and what went wrong on the way. Every figure names the run that made it and says whether it comes from the schematic or from the extracted array. Simulations use ngspice 45 with the kit's models. The cell was redesigned for standby leakage in the second pass (attempt 6 of the attempts table), the array was drawn, and the whole-macro benches now simulate the extracted array with schematic periphery.
 
 Cell and row sizes
 ------------------
+
+The cell was resized for standby leakage (attempt 6 below). Every NMOS that leaks in standby has a short channel or is stacked, because the kit's NMOS threshold falls with channel length up to about 0.5 um, and every PMOS that is off in a stored state is long and narrow. The trip point that the old long M12 gave is now bought back by a word-line boost in the set phase.
 
 .. list-table::
    :header-rows: 1
@@ -80,34 +15,233 @@ Cell and row sizes
      - W/L (um)
      - Reason
    * - M13, access
-     - 0.6/0.4
-     - Lower threshold than a minimum channel, so a written 1 climbs higher. Read-0 current is 63 uA at ss.
+     - 0.4/0.2
+     - Lower threshold than a minimum channel, so a written 1 climbs about 50 mV higher. It leaks 492 pA from a precharged bitline into a stored 0, the largest single path of the cell.
    * - M11, node-A pull-down on VL1
      - 0.4/0.13
-     - Highest threshold, so it weakens most when VL1 is lifted, and still holds the read-0 peak near 0.25 V.
+     - Highest threshold, so it weakens most when VL1 is lifted.
    * - P11, node-A pull-up
-     - 0.15/0.13
-     - Minimum. It only restores node A once node B has fallen.
+     - 0.15/0.5
+     - Leaks a fifth of a minimum channel while a 0 is stored.
    * - P12, node-B pull-up
-     - 0.3/0.6
-     - Weak and long to pull VM_B down, yet node B still reaches 90% within 0.57 ns of the clear phase at ss.
+     - 0.15/1.0
+     - Weak and long, for a low trip point and 56 pA in a stored 1.
    * - M12, node-B pull-down
-     - 0.5/0.5
-     - Low threshold gives a low VM_B that hardly moves across corners. It is also the main standby leakage path.
+     - two of 0.2/0.13 in series
+     - A stored 0 puts VL1 on both gates. The stack leaks 370 pA, against about 6.5 nA for the old 0.5/0.5 device.
    * - Footer
-     - 10/0.13, four fingers
-     - Lifts VL1 to about 0.43 V at sf while one cell is written 1.
+     - 1/0.13, one finger
+     - VL1 rides up with the cell current in the set phase (0.46 V at ss), and sits near 51 mV in standby.
    * - Bypass
-     - 16 fingers of 1.5/0.13
-     - 32 ohm at ss. VL1 rises 31 to 49 mV during an all-zero read.
+     - 16 fingers of 1/0.13
+     - VL1 stays within about 40 mV during an all-zero read at ff.
    * - Precharge
      - 1.5/0.13 PMOS
-     - Restores a bitline from 0 to 98% in 0.31 ns at ss.
+     - Restores a bitline from 0 in about 0.3 ns at ss.
 
-Estimated wire loads
+Write window
+------------
+
+The cell was sized from DC runs before any transient (``benches/window.py``, schematic, 200 mismatch samples a corner with every device drawn on its own, models ``mos_<corner>_mismatch``). Each sample gives three levels.
+
+* The node-A ceiling during write-1. One 0 cell is written 1 while node B is held at VDD, so that the loop is broken, with its bitline at VDD, its word line boosted to 1.12 VDD, VL1 through the footer with the bypass off, and 15 cells of the row holding 1.
+* The trip point of the inverter driven by node A, from that inverter with its input tied to its output.
+* The read-0 peak. Node A of a 0 cell with its bitline and word line at VDD, all 16 cells of the row at 0 and the bypass on.
+
+A margin is the difference of two means less four times the root-sum-square of their sigmas. No sample flipped in the read-0 runs. The boost of 0.12 VDD is less than the 0.14 VDD that the macro's boost gives at ss (cell bench below), so the table is on the safe side.
+
+.. list-table:: Window table, ``benches/window.py``, schematic, DC, 200 samples a corner (mean, sigma in mV)
+   :header-rows: 1
+
+   * - Corner
+     - Ceiling (V)
+     - Trip point (V)
+     - Read-0 peak (V)
+     - Write margin (V)
+     - Read margin (V)
+   * - sf, 1.14 V, -40 C
+     - 0.703 (15.7)
+     - 0.589 (11.9)
+     - 0.209 (9.6)
+     - +0.036
+     - +0.318
+   * - ss, 1.14 V, -40 C
+     - 0.704 (15.7)
+     - 0.576 (11.6)
+     - 0.198 (9.7)
+     - +0.050
+     - +0.318
+   * - tt, 1.20 V, 27 C
+     - 0.726 (15.6)
+     - 0.543 (12.4)
+     - 0.240 (8.9)
+     - +0.103
+     - +0.241
+   * - fs, 1.32 V, 85 C
+     - 0.769 (15.0)
+     - 0.513 (12.9)
+     - 0.291 (8.8)
+     - +0.177
+     - +0.160
+   * - ff, 1.32 V, 85 C
+     - 0.765 (14.7)
+     - 0.515 (13.1)
+     - 0.307 (9.1)
+     - +0.171
+     - +0.145
+   * - ss, 1.14 V, 85 C
+     - 0.693 (15.8)
+     - 0.534 (12.3)
+     - 0.210 (9.0)
+     - +0.079
+     - +0.263
+   * - ff, 1.14 V, 85 C
+     - 0.677 (15.0)
+     - 0.469 (12.7)
+     - 0.256 (8.8)
+     - +0.129
+     - +0.152
+   * - fs, 1.14 V, 85 C
+     - 0.681 (15.3)
+     - 0.463 (12.5)
+     - 0.243 (8.7)
+     - +0.139
+     - +0.159
+   * - sf, 1.32 V, -40 C
+     - 0.799 (15.9)
+     - 0.645 (12.3)
+     - 0.249 (9.1)
+     - +0.073
+     - +0.335
+
+Without the boost the same cell has no write window at sf (-0.074 V), ss (-0.062 V) or tt (-0.003 V), so the boost is needed. The smallest write margin with it is +36 mV at sf, and the smallest read margin +145 mV at ff.
+
+Layout
+------
+
+``layout/sram_array.py`` draws sram_array in KLayout Python from the kit's PCells under the ordinary logic rules (``make layout`` writes ``build/gds/sram_array.gds``, which is never committed). It places 16 rows of 16 cells, each row with its own VL1 rail, footer and 16 bypass fingers, mirrors alternate rows so that neighbours share only vss, puts the 16 precharge devices along the top edge, and adds three columns of substrate ties (before columns 0 and 8 and after column 15) for LU.b. Every port is labelled on metal with the schematic's name. ``doc/layout.png`` is a picture of it (``make layout-picture``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Drawn
+     - Estimate of the plan
+   * - Cell pitch
+     - 3.30 um by 3.02 um (9.97 um2)
+     - 2.8 um by 2.4 um (6.72 um2)
+   * - Array with footers, bypass, precharge and ties
+     - 61.40 um by 51.51 um (3163 um2)
+     -
+   * - Largest distance to a substrate tie (LU.b, at most 20 um)
+     - 13.71 um
+     -
+   * - Wide-metal spacing violations
+     - 0
+     -
+
+The cell is 48% larger than the estimate, because the long P12 (1.0 um) and P11 (0.5 um) and the stacked M12 do not fit the 2.4 um height, and because VL1 runs on Metal4 above the cell (see the design failures). ``signoff run signoff/array.toml`` passes DRC in the kit's KLayout deck and LVS (1824 devices, 67 ports) and runs a short read of the farthest row and column (row 15, column 15, through ``benches/array_read.sp``) on the extracted array at tt, ss and ff with 0 errors. ``layout/rules.py`` measures LU.b and the wide-metal rule on the GDS. The planted layout fault ``tests/faults/joined_vl1_rails.patch`` joins the VL1 rails of two mirrored rows, and LVS catches it.
+
+Extracted wire loads
 --------------------
 
-The wire estimate assumes a cell pitch of 2.8 um by 2.4 um, 6 um of row end for the footer and 8 um of column end for the precharge, write driver and sense amplifier. Bitlines, word lines and bypass gate lines take 0.2 fF/um and the wider VL1 rail 0.15 fF/um. With devices, a bitline carries about 30 fF (25 fF was budgeted, because the write driver and sense input add 11 fF) and a VL1 rail about 46 fF (30 fF was budgeted, because the footer gate alone is about 13 fF).
+The whole-macro benches simulate the extracted array (capacitance only), which signoff substitutes for cells/sram_array.spice. Row 15 and column 15 are the far corner.
+
+.. list-table:: Extracted capacitance, ``signoff extract signoff/array.toml``
+   :header-rows: 1
+
+   * - Net
+     - Extracted (fF)
+     - Estimate (fF)
+   * - Bitline, column 15 (column 0)
+     - 9.16 (12.9)
+     - 9.2
+   * - Word line, row 15
+     - 15.5, of which 4.5 to its VL1
+     - 10.2
+   * - VL1, row 15
+     - 21.8, of which 4.5 to its word line
+     - 7.6
+   * - Bypass gate line, row 15
+     - 22.4
+     - 10.2
+   * - pre_b
+     - 7.2
+     -
+
+The cell bench keeps ``cells/array_wires.spice`` for its one row and one column, now filled with these extracted values, and the replica word line carries 15.5 fF.
+
+Cell bench
+----------
+
+The cell bench (``benches/cell.sp``) reads an all-zero row, writes a single 0 over 1s, reads that row and then writes the cell under test to 1. The word line, the bypass and the boost come from the devices of row 0 of the decoder and from ``wl_boost``, with boost raised once the replica word line is up, as the control raises it. The 15 idle rows of the decoder are kept only as the devices that load row_en, byp_en and the word-line rail, and the idle cells of each column are one wide access device, which brings a sample to about 5.5 s of CPU. ``tests/test_cell_bench.py`` checks that the copied decoder devices keep the decoder's sizes. Write-1 starts from the VL1 level that the read of the same row leaves, about -0.07 V at ss (``vl1_start_v``).
+
+.. list-table:: Cell bench, schematic, mismatch samples with every device drawn on its own
+   :header-rows: 1
+
+   * - Corner, run
+     - Write-1 mean / sigma (ns)
+     - Read-0 peak mean / sigma (V)
+     - Slowest write-0 (ns)
+     - Word-line peak (V)
+   * - ss, 40 samples, ``signoff sim ... cell --corner ss --samples 40``
+     - 1.793 / 0.133
+     - 0.168 / 0.006
+     - 0.506
+     - 1.30
+   * - sf, 40 samples
+     - 1.745 / 0.122
+     - 0.179 / 0.006
+     - 0.718
+     - 1.297
+   * - fs, 40 samples
+     - 0.802 / 0.028
+     - 0.231 / 0.005
+     - 0.839
+     - 1.493
+   * - ff, nominal only
+     - 0.693
+     - 0.248
+     - 0.728
+     - 1.468
+
+The 100-sample figures at all five corners come from ``make test``. The write-1 mean plus four sigma is 2.32 ns at ss, within the 3 ns limit.
+
+Crossings
+---------
+
+The cell bench was run at the four crossings with the nominal sample and 20 mismatch samples (``signoff sim signoff/sram.toml cell --corner X --at vdd=V --at temp=T --samples 20 --schematic``).
+
+.. list-table:: Cell bench at the crossings, schematic, 20 samples
+   :header-rows: 1
+
+   * - Crossing
+     - Write-1 mean / sigma (ns)
+     - Read-0 peak mean / sigma (V)
+     - Slowest write-0 (ns)
+     - Word-line peak (V)
+   * - ss, 1.14 V, 85 C
+     - 1.832 / 0.101
+     - 0.175 / 0.006
+     - 1.013 (1 of 20 over 1.0)
+     - 1.295
+   * - ff, 1.14 V, 85 C
+     - 0.933 / 0.041
+     - 0.209 / 0.005
+     - 0.908
+     - 1.275
+   * - fs, 1.14 V, 85 C
+     - 1.120 / 0.049
+     - 0.195 / 0.005
+     - 1.052 (11 of 20 over 1.0)
+     - 1.292
+   * - sf, 1.32 V, -40 C
+     - 1.008 / 0.049
+     - 0.213 / 0.006
+     - 0.592
+     - 1.503 (over 1.5)
+
+Two misses are listed in signoff/pending. Write-0 takes up to 1.05 ns at 1.14 V and 85 C, because node B rises through the long P12 (0.15/1.0 um), which is slowest hot and at low supply. The three cell designs allowed for this pass are used up, so the cell is not changed again here. The boosted word line peaks at 1.503 V at sf, 1.32 V, -40 C, 3 mV over the drain limit, because the MIM kick is sized for the boost at sf, 1.14 V. No kit resistor is used in the macro. The MIM kick capacitor of ``wl_boost`` is the only kit passive. Its cap corner follows the MOS corner (wcs with ss, bcs with ff), and the opposite pairing, passives against transistors, was not run.
 
 Periphery
 ---------
@@ -118,61 +252,10 @@ The end-of-access timer watches wl_rep, a replica word line driven from wl_en by
 
 The sense amplifier is a current-latched comparator whose inputs are sampled onto two held gates as sae rises, so the charge that the input pair draws when its tail turns on stays off the bitline. Each input device is 3.0/0.26 um (0.78 um2) and each NMOS latch device 4.0/0.26 um. Matched buffers feed a NOR output latch and a driver for 20 fF.
 
-Cell bench
-----------
-
-The cell bench reads an all-zero row, writes a single 0 over 1s, reads that row and then writes the cell under test to 1, with the word line from a real wl_driver. These figures come from the cell bench in ``make test`` (``signoff run signoff/sram.toml``), schematic, 100 mismatch samples a corner with every device drawn on its own.
-
-.. list-table:: Cell bench, schematic, mean and sigma over 100 samples
-   :header-rows: 1
-
-   * - Corner
-     - Write-1 time (ns)
-     - Write-1 mean + 4 sigma (ns)
-     - Read-0 peak (V)
-     - Read-0 peak mean + 4 sigma (V)
-     - Trip point, nominal (V)
-     - Slowest write-0 (ns)
-   * - tt
-     - 0.629 / 0.021
-     - 0.713
-     - 0.2271 / 0.0062
-     - 0.252
-     - 0.441
-     - 0.540
-   * - ss
-     - 1.070 / 0.054
-     - 1.287
-     - 0.2133 / 0.0078
-     - 0.245
-     - 0.467
-     - 0.574
-   * - ff
-     - 0.439 / 0.012
-     - 0.487
-     - 0.2655 / 0.0056
-     - 0.288
-     - 0.443
-     - 0.521
-   * - sf
-     - 0.842 / 0.040
-     - 1.001
-     - 0.2238 / 0.0076
-     - 0.254
-     - 0.474
-     - 0.535
-   * - fs
-     - 0.509 / 0.014
-     - 0.563
-     - 0.2504 / 0.0055
-     - 0.272
-     - 0.433
-     - 0.522
-
-The highest level of a new 0 after its word line falls is 1.7 mV, and the word line peaks at 1.383 V at fs, 1.32 V, because it couples above the supply when the drivers switch.
-
 Timing
 ------
+
+The figures in this section come from the first landing (old cell, estimated wire loads, the periphery before its leakage changes) and have not been rerun on this design. The setup and hold case of ``benches/timing.sp`` is run in ``make test`` at ss at -40 C and 85 C and at ff (rows setup_hold_slow and setup_hold_fast).
 
 The control bench (``benches/control.sp``) reads row 5, writes row 10 and reads row 6 while every input changes 0.3 ns after each edge and again in mid-cycle. The figures below are from that bench and from the read bench, schematic, with the sense delay at two stages.
 
@@ -213,13 +296,105 @@ At sae the bitline of a read 0 is at 0.48 V at ss -40 C and 0.36 V at ss 85 C ag
 Sense amplifier
 ---------------
 
+The figures in this section come from the first landing's sense amplifier and have not been rerun since its leakage changes. The 100-sample offset runs at ss -40 C and ff 85 C are still open (signoff/pending).
+
 These figures come from ``benches/sense_offset.sp``, schematic, run with ngspice outside sign-off (models mos_tt_mismatch with seeds 1 to 20 for the samples). Offset sigma over 20 mismatch samples at tt is 8.9 mV with a mean of +2.5 mV and a largest sample of +25.8 mV. With only 20 samples the sigma is known to about 16%, so the 12 mV budget is met but not by a wide margin. Nominal offsets are -0.8 mV (tt), +0.4 mV (ss) and -1.0 mV (ff), and sae to dout takes 0.55, 0.69 and 0.42 ns. The input capacitance on the bitline is 8.5 fF with sae low, and the kickback lifts a floating 20 fF bitline by 14 to 19 mV, upward, so a 1 is never upset.
+
+Standby leakage budget
+----------------------
+
+``python3 benches/leakage.py`` solves each block alone as a DC operating point at ff, 85 C, 1.32 V in the state the standby bench leaves (clk low, every word, bypass, boost and enable line low, bitlines precharged, VL1 lifted), and then the whole macro in one operating point as a check of the split. Figures are from the schematic periphery and the schematic array, folders under ``build/leakage``.
+
+.. list-table:: Standby budget, ff, 85 C, 1.32 V, DC
+   :header-rows: 1
+
+   * - Block
+     - vdd (pA)
+     - vdda (pA)
+     - pA per bit
+   * - Control, ce high
+     - 79140
+     - 0
+     - 309.1
+   * - Row decoder with word-line, replica and bypass drivers
+     - 80325
+     - 0
+     - 313.8
+   * - Word-line boost
+     - 10605
+     - 0
+     - 41.4
+   * - Sense delay
+     - 8989
+     - 0
+     - 35.1
+   * - 16 sense amplifiers with output latches (8 holding 0, 8 holding 1)
+     - 153142
+     - 350
+     - 599.5
+   * - 16 write drivers, din high
+     - 31969
+     - 10128
+     - 164.4
+   * - 16 precharge devices
+     - 0
+     - 2353
+     - 9.2
+   * - Bitlines and access devices
+     - 0
+     - 63595
+     - 248.4
+   * - 256 cells
+     - 0
+     - 114043
+     - 445.5
+   * - Total
+     - 364170
+     - 190469
+     - 2166.6
+
+About a quarter of the periphery figure is gate current in devices that are on in standby. With din low the write drivers leak 40.7 nA more (159 pA per bit). The standby bench at ff on the extracted array measured 2155.8 pA per bit with VL1 at 51.0 mV and 0 errors (``signoff sim signoff/sram.toml standby --corner ff``), and the sum of the blocks with the same cells and the extracted array is 2175.7 pA per bit, 0.9% above it.
+
+The cell by state, in pA (share of the supply current):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Holding 0
+     - Holding 1
+   * - M13, access
+     - 473.6 (492.6 from the bitline)
+     - 8.4
+   * - M11, node-A pull-down
+     - 62.6 (gate 65.2)
+     - 167.5
+   * - P11, node-A pull-up
+     - 115.8
+     - 21.0 (gate)
+   * - P12, node-B pull-up
+     - 33.8 (gate)
+     - 55.9
+   * - M12 stack
+     - 371.2
+     - 43.6 (gates)
+
+The array sets the floor. It leaks 695 pA per bit on the extracted array and 703 on the schematic, so the macro cannot meet the 700 pA limit with this cell whatever the periphery does. The largest single path is M13 of a 0-cell leaking from the precharged bitline (241 pA per bit averaged over both states), then the M12 stack (207 pA per bit). In the periphery the largest path is the clocked tail stack of each sense amplifier, 3.7 nA per amplifier. Three periphery changes that leave the timing alone were measured on copies and save about 14 nA in all (54 pA per bit): a switched rail for the first stage of the word-line drivers (7.6 nA), stacked output-latch keepers in the sense amplifiers (4.5 nA) and stacked feedback devices in the input latches (1.9 nA). They are not in the design yet.
 
 Design failures
 ---------------
 
-Standby leakage is twenty times the limit
-   The long M12 that sets a low VM_B has the low threshold of a long channel in this kit, so a stored 0 leaks through it. A 16-cell row leaks 14.5 nA per bit for a checkerboard at ff, 85 C, 1.32 V (DC, schematic), against 700 pA per bit for the whole macro. VL1 barely lifts in standby, because the 24 um of off bypass holds it near 10 to 20 mV. A cell with every NMOS at 0.13 um leaks about 1.1 nA per bit, but its write window closes at sf without a boost, and a linear boost large enough breaks the 1.5 V drain limit at 1.32 V. Not fixed yet: the row stays open in signoff/pending with its figure.
+Standby leakage is three times the limit
+   The first cell's long M12 had the low threshold of a long channel in this kit and leaked 14.5 nA per bit. The redesigned cell leaks 695 pA per bit with its bitline, and the periphery adds about 1470 pA per bit. The macro measures 2156 pA per bit (standby bench at ff, extracted array), and the row stays open in signoff/pending with that figure.
+
+The word line coupled into VL1 on neighbouring Metal2 tracks
+   The first drawing ran each row's VL1 rail beside its word line on Metal2, so every word-line edge kicked VL1. VL1 now runs on Metal4 above the cell, and the extracted coupling is 4.5 fF.
+
+The bypass gate line was unstrapped poly
+   The 16 bypass fingers of a row shared one poly line of about 3 kohm, which slowed the bypass edge at the far column. The gate is now strapped to a Metal5 rail in every column.
+
+Copied decoder devices drifted from the decoder
+   The cell bench copies row 0 of the decoder, and the decoder changed twice while the bench was being written. ``tests/test_cell_bench.py`` now fails whenever a copied device differs from the decoder.
 
 A latch with an NMOS pass device never took a 1
    The first write-driver latch passed din through one NMOS, which could not overcome the keeper, so its node stuck at 0.36 V. It now uses a transmission gate with a long keeper.
@@ -257,7 +432,7 @@ Cells left at their metastable point drew 0.44 mA
 Standby leakage, attempts
 -------------------------
 
-The standby row is not met. Three cells were tried, each with the same row model at ff, 85 C, 1.32 V (DC, schematic, checkerboard), and each is recorded here as one attempt.
+Six cells have been tried. Leakage is the cell and its share of the bitline at ff, 85 C, 1.32 V (``benches/leakage.py``, DC, schematic, a 16-cell row in checkerboard). Window margins are four-sigma margins from ``benches/window.py`` at the worst corner. Attempts 1 to 3 came before the boost, attempts 4 to 6 with it.
 
 .. list-table::
    :header-rows: 1
@@ -265,37 +440,68 @@ The standby row is not met. Three cells were tried, each with the same row model
    * - Attempt
      - M13
      - M12
-     - P12
+     - P11, P12
      - Footer
-     - Leakage per bit, cell and bitline
-     - Worst write margin without boost
+     - Leakage per bit (pA)
+     - Worst write margin
      - Worst read margin
-   * - 1, chosen
+     - Write-1 and read-0, transient
+   * - 1, first landing
      - 0.6/0.4
      - 0.5/0.5
-     - 0.3/0.6
+     - 0.15/0.13, 0.3/0.6
      - 10 um
-     - 9.8 + 1.4 nA
-     - +0.064 V
-     - +0.118 V
-   * - 2, stacked M12
+     - 11200
+     - +0.064 V (sf, no boost)
+     - +0.112 V (ff)
+     - 1.29 ns, read-0 margin 0.136 V (100 samples, five corners)
+   * - 2
      - 0.5/0.2
      - two of 0.3/0.2
-     - 0.15/1.0
+     - 0.15/0.13, 0.15/1.0
      - 2 um
-     - 0.97 + 0.71 nA
-     - -0.009 V
+     - 1680
+     - -0.009 V (sf, no boost)
      - +0.075 V
-   * - 3, minimum channels
+     - not run, the window was closed
+   * - 3
      - 0.5/0.13
      - 0.3/0.13
-     - 0.15/1.0
+     - 0.15/0.13, 0.15/1.0
      - 1 um
-     - 0.78 + 0.31 nA
-     - -0.069 V
+     - 1090
+     - -0.069 V (sf, no boost)
      - +0.042 V
+     - not run, the window was closed
+   * - 4
+     - 0.3/0.13
+     - two of 0.2/0.13
+     - 0.15/0.5, 0.15/1.0
+     - 1 um
+     - about 515
+     - -0.007 V (sf, boost 0.155 V, 30 samples)
+     - not run
+     - not run, the window was closed
+   * - 5
+     - 0.4/0.2
+     - two of 0.2/0.13
+     - 0.15/0.5, 0.15/2.0
+     - 1 um
+     - about 658
+     - +0.095 V (sf, boost 0.12 VDD)
+     - +0.059 V (fs)
+     - write-0 0.97 ns at ss nominal against 1.0 ns, so not carried further
+   * - 6, chosen
+     - 0.4/0.2
+     - two of 0.2/0.13
+     - 0.15/0.5, 0.15/1.0
+     - 1 um
+     - 694
+     - +0.036 V (sf, boost 0.12 VDD)
+     - +0.145 V (ff)
+     - see the cell bench
 
-Only the first keeps a write window without a boost, and even the third leaks more than the limit before the periphery is counted. The whole macro with the first cell leaks 17280 pA per bit (15378 pA per bit on vdda) with VL1 at 49 mV (standby bench at ff, schematic). The periphery leaks about 1.9 nA per bit, of which the control, decoder and sense delay give 205 nA in all (DC, ff 85 C, clk low) and each sense amplifier about 12 nA. A way forward has to cut M12's leakage without losing the trip point, for example with a stacked M12 and M11 together with a word-line boost that is clamped below 1.5 V at 1.32 V, and has to switch the periphery supply off in standby.
+Attempt 6 keeps a write window at every corner and crossing with the boost and leaks 694 pA per bit in the cell and bitline alone, just under the 700 pA limit before any periphery is counted. Attempt 4 leaks less but has no write window at sf even with a boost that reaches the 1.5 V limit at 1.32 V. Attempt 5 buys write margin with a longer P12 and loses it in the clear phase.
 
 CPU budget
 ----------

@@ -34,15 +34,17 @@ def accessed_rows(schedule):
 
 
 def read_bench(data, pattern, vdd):
-    """Access time, read energy, sense margins and the VL1 level that each access leaves."""
+    """Access time, read energy, sense margins, the VL1 levels around each access and the bits read wrong."""
     schedule = _reads(pattern)
     rows = accessed_rows(schedule)
     bitlines = [f"bl{bit}" for bit in range(BITS)]
+    sampled = [f"sampled_bl{bit}" for bit in range(BITS)] + [f"sampled_ref{bit}" for bit in range(BITS)]
     rails = [f"vl1_{row}" for row in rows] + [f"byp{row}" for row in rows]
-    trace, dout = _load(data, ["i_vdd", "i_vdda", "sae", "vref"] + bitlines + rails)
+    trace, dout = _load(data, ["i_vdd", "i_vdda", "sae", "vref"] + bitlines + sampled + rails)
     found = read_access(trace, dout, schedule, vdd)
     found.update(read_margins(trace, schedule, vdd))
     found.update(vl1_after_access(trace, schedule, vdd))
+    found["errors"] = measure.read_errors(trace["time"], dout, vdd, _strobes(schedule))
     return found
 
 
@@ -68,37 +70,51 @@ def read_access(trace, dout, schedule, vdd):
 
 
 def read_margins(trace, schedule, vdd):
-    """Smallest read-0 and read-1 margins against vref at sae over every read."""
+    """Smallest read-0 and read-1 margins at sae over every read, at the sampled sense inputs and at the bitlines.
+
+    The sampled inputs are what the input pair compares, and the sampling switch lags a falling
+    bitline, so a read 0 has far less margin there than at its bitline.
+    """
+    time, sae = trace["time"], trace["sae"]
     bitlines = [trace[f"bl{bit}"] for bit in range(BITS)]
-    zeros, ones = [], []
+    sampled = [trace[f"sampled_bl{bit}"] for bit in range(BITS)]
+    references = [trace[f"sampled_ref{bit}"] for bit in range(BITS)]
+    margins = {name: [] for name in ("read0_margin_v", "read1_margin_v", "read0_bitline_margin_v", "read1_bitline_margin_v")}
     for read in schedule["reads"]:
         start = read["edge_ns"] * 1e-9
         stop = start + schedule["period_ns"] * 1e-9
-        margin0, margin1 = measure.sense_margins(trace["time"], trace["sae"], trace["vref"], bitlines, vdd,
-                                                 read["word"], start, stop)
-        if margin0 is not None:
-            zeros.append(margin0)
-        if margin1 is not None:
-            ones.append(margin1)
-    return {"read0_margin_v": measure.worst(zeros, "min"), "read1_margin_v": measure.worst(ones, "min")}
+        found = (measure.sense_margins(time, sae, references, sampled, vdd, read["word"], start, stop)
+                 + measure.sense_margins(time, sae, trace["vref"], bitlines, vdd, read["word"], start, stop))
+        for name, margin in zip(margins, found):
+            if margin is not None:
+                margins[name].append(margin)
+    return {name: measure.worst(values, "min") for name, values in margins.items()}
 
 
 def vl1_after_access(trace, schedule, vdd, delay=1e-9):
-    """Lowest VL1 of the accessed row during the cycle, and its level delay after the bypass falls, worst of each kind."""
+    """Worst VL1 levels of the accessed row, for each kind of access.
+
+    The low is the lowest level during the cycle, the rest is the level delay after the bypass
+    falls, and the start is the level at the clk edge of an access whose row was accessed before.
+    """
+    time = trace["time"]
+    lows, rests, starts = ({"read": [], "write": []} for _ in range(3))
+    seen = set()
+    for access in sorted(schedule["accesses"], key=lambda access: access["edge_ns"]):
+        kind, row = access["kind"], access["row"]
+        start = access["edge_ns"] * 1e-9
+        stop = start + schedule["period_ns"] * 1e-9
+        low, rest = measure.rail_after_release(time, trace[f"vl1_{row}"], trace[f"byp{row}"], vdd, start, stop, delay)
+        lows[kind].append(low)
+        rests[kind].append(rest)
+        if row in seen:
+            starts[kind].append(measure.value_at(time, trace[f"vl1_{row}"], start))
+        seen.add(row)
     found = {}
     for kind in ("read", "write"):
-        lows, rests = [], []
-        for access in schedule["accesses"]:
-            if access["kind"] != kind:
-                continue
-            start = access["edge_ns"] * 1e-9
-            stop = start + schedule["period_ns"] * 1e-9
-            low, rest = measure.rail_after_release(trace["time"], trace[f"vl1_{access['row']}"], trace[f"byp{access['row']}"],
-                                                   vdd, start, stop, delay)
-            lows.append(low)
-            rests.append(rest)
-        found[f"vl1_low_{kind}_v"] = measure.worst(lows, "min")
-        found[f"vl1_rest_{kind}_v"] = measure.worst(rests, "min")
+        found[f"vl1_low_{kind}_v"] = measure.worst(lows[kind], "min")
+        found[f"vl1_rest_{kind}_v"] = measure.worst(rests[kind], "min")
+        found[f"vl1_start_{kind}_v"] = measure.worst(starts[kind], "min")
     return found
 
 

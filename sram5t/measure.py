@@ -183,25 +183,27 @@ def mean_sigma(samples):
 def sense_margins(time, sae, vref, bitlines, vdd, word, after, before):
     """Margins of the bitlines against vref when sae first rises through vdd/2 between after and before.
 
-    Returns (read-0 margin, read-1 margin): vref less the highest bitline whose bit in word is 0,
-    and the lowest bitline whose bit is 1 less vref. A margin is None when no bit of word has
-    that value.
+    vref is one reference waveform for every bitline, or a list with one for each. Returns
+    (read-0 margin, read-1 margin): the smallest reference less its bitline over the bits of word
+    that are 0, and the smallest bitline less its reference over the bits that are 1. A margin
+    is None when no bit of word has that value.
     """
     width = len(bitlines)
     if width == 0:
         raise MeasureError("no bitlines given")
     if not 0 <= word < 2 ** width:
         raise MeasureError(f"word {word:#x} does not fit {width} bits")
+    references = list(vref) if isinstance(vref, (list, tuple)) else [vref] * width
+    if len(references) != width:
+        raise MeasureError(f"{len(references)} references for {width} bitlines")
     moment = crossing(time, sae, vdd / 2, "rise", after=after)
     if moment >= before:
         raise MeasureError(f"sae does not rise between {after:g} and {before:g} s")
-    reference = value_at(time, vref, moment)
-    levels = [value_at(time, line, moment) for line in bitlines]
-    zeros = [level for bit, level in enumerate(levels) if not (word >> bit) & 1]
-    ones = [level for bit, level in enumerate(levels) if (word >> bit) & 1]
-    margin0 = reference - max(zeros) if zeros else None
-    margin1 = min(ones) - reference if ones else None
-    return margin0, margin1
+    splits = [value_at(time, line, moment) - value_at(time, reference, moment)
+              for line, reference in zip(bitlines, references)]
+    zeros = [-split for bit, split in enumerate(splits) if not (word >> bit) & 1]
+    ones = [split for bit, split in enumerate(splits) if (word >> bit) & 1]
+    return (min(zeros) if zeros else None), (min(ones) if ones else None)
 
 
 def rail_after_release(time, rail, switch, vdd, start, stop, delay):

@@ -10,7 +10,8 @@ from sram5t import figures, measure, waveform
 CASES = Path(__file__).parent / "cases"
 VDD = 1.2
 READ_NAMES = (["clk"] + [f"dout{bit}" for bit in range(16)] + ["i_vdd", "i_vdda", "sae", "vref"]
-              + [f"bl{bit}" for bit in range(16)] + ["vl1_0", "vl1_15", "byp0", "byp15"])
+              + [f"bl{bit}" for bit in range(16)] + [f"sampled_bl{bit}" for bit in range(16)]
+              + [f"sampled_ref{bit}" for bit in range(16)] + ["vl1_0", "vl1_15", "byp0", "byp15"])
 
 
 def case(name):
@@ -39,8 +40,15 @@ def test_read_takes_the_slower_read_and_the_larger_energy(name):
 @pytest.mark.parametrize("name", ["bench_read", "bench_read_reversed"])
 def test_read_margins_take_the_worst_bitline_at_sae(name):
     found = figures.read_bench(*case(name), VDD)
-    assert found["read0_margin_v"] == pytest.approx(0.40, abs=1e-3)
-    assert found["read1_margin_v"] == pytest.approx(0.05, abs=1e-3)
+    assert found["read0_bitline_margin_v"] == pytest.approx(0.40, abs=1e-3)
+    assert found["read1_bitline_margin_v"] == pytest.approx(0.05, abs=1e-3)
+
+
+@pytest.mark.parametrize("name", ["bench_read", "bench_read_reversed"])
+def test_sampled_margins_take_each_column_against_its_own_reference(name):
+    found = figures.read_bench(*case(name), VDD)
+    assert found["read0_margin_v"] == pytest.approx(0.01, abs=1e-3)
+    assert found["read1_margin_v"] == pytest.approx(0.04, abs=1e-3)
 
 
 @pytest.mark.parametrize("name", ["bench_read", "bench_read_reversed"])
@@ -50,6 +58,26 @@ def test_vl1_low_and_rest_after_each_kind_of_access(name):
     assert found["vl1_rest_read_v"] == pytest.approx(-0.03, abs=1e-4)
     assert found["vl1_low_write_v"] == pytest.approx(-0.15, abs=1e-4)
     assert found["vl1_rest_write_v"] == pytest.approx(-0.08, abs=1e-4)
+
+
+@pytest.mark.parametrize("name", ["bench_read", "bench_read_reversed"])
+def test_vl1_at_the_next_access_of_the_same_row(name):
+    found = figures.read_bench(*case(name), VDD)
+    assert found["vl1_start_read_v"] == pytest.approx(-0.006, abs=1e-5)
+    assert found["vl1_start_write_v"] == pytest.approx(-0.07, abs=1e-5)
+
+
+@pytest.mark.parametrize("name", ["bench_read", "bench_read_reversed"])
+def test_read_counts_its_errors(name):
+    assert figures.read_bench(*case(name), VDD)["errors"] == 0
+
+
+def test_read_strobed_before_its_output_counts_errors(tmp_path):
+    schedule = json.loads((CASES / "bench_read.json").read_text())
+    for read in schedule["reads"]:
+        read["strobe_ns"] = read["edge_ns"] + 1.5
+    (tmp_path / "read.json").write_text(json.dumps(schedule))
+    assert figures.read_bench(CASES / "bench_read.dat", tmp_path / "read.json", VDD)["errors"] == 48
 
 
 def test_read_without_its_bitlines_fails():

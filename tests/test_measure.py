@@ -253,6 +253,15 @@ def test_sense_margins_follow_the_word():
     assert measure.sense_margins(time, sae, vref, bitlines, VDD, 0b11, 0.0, 3e-9)[0] is None
 
 
+def test_sense_margins_take_each_bitline_against_its_own_reference():
+    time, sae, vref, bitlines = sense_case()
+    low, high = np.full_like(time, 1.0), np.full_like(time, 1.12)
+    assert measure.sense_margins(time, sae, [low, high], bitlines, VDD, 0b10, 0.0, 3e-9) == pytest.approx((0.2, 0.03), abs=1e-9)
+    assert measure.sense_margins(time, sae, [high, low], bitlines, VDD, 0b10, 0.0, 3e-9) == pytest.approx((0.32, 0.15), abs=1e-9)
+    with pytest.raises(MeasureError):
+        measure.sense_margins(time, sae, [low], bitlines, VDD, 0b10, 0.0, 3e-9)
+
+
 def test_sense_margins_need_sae_in_the_cycle():
     time, sae, vref, bitlines = sense_case()
     with pytest.raises(MeasureError):

@@ -82,3 +82,89 @@ def test_timing_ramps_take_20_ps():
     points = breakpoints("timing", "din0")
     ramps = [later[0] - earlier[0] for earlier, later in zip(points[1:], points[2:]) if earlier[1] != later[1]]
     assert ramps and all(ramp == pytest.approx(0.02, abs=1e-6) for ramp in ramps)
+
+
+def held_words(steps):
+    """The word that each row holds after each step, as a list of dicts."""
+    held, states = {}, []
+    for step in steps:
+        if step[0] == "write":
+            held[step[1]] = step[2]
+        states.append(dict(held))
+    return states
+
+
+@pytest.mark.parametrize("name", ["macro", "read"])
+def test_wake_up_reads_then_writes_the_row_and_reads_it_back(stimulus, name):
+    steps = stimulus.PATTERNS[name]
+    states = held_words(steps)
+    cases = 0
+    for index, step in enumerate(steps[:-2]):
+        if step[0] != "standby":
+            continue
+        read, write = steps[index + 1], steps[index + 2]
+        assert read[0] == "read" and write[0] == "write" and write[1] == read[1], (name, index)
+        assert write[2] != states[index][read[1]]
+        later = [other for other in steps[index + 3:] if other[0] == "read" and other[1] == read[1]]
+        assert later, f"{name}: the row written on waking up is never read back"
+        cases += 1
+    assert cases, f"{name} has no standby"
+
+
+def test_wake_up_read_is_timed():
+    schedule = json.loads((BENCHES / "stimulus" / "read.json").read_text())
+    reads = schedule["reads"]
+    for standby in schedule["standby_edges_ns"]:
+        index = next(index for index, read in enumerate(reads) if read["edge_ns"] > standby)
+        print(f"wake-up read at {reads[index]['edge_ns']} ns")
+        assert index > 0 and reads[index - 1]["word"] ^ reads[index]["word"] == 0xFFFF
+
+
+def test_read_pattern_reads_ones_between_falling_neighbours(stimulus):
+    words = [read["word"] for read in json.loads((BENCHES / "stimulus" / "read.json").read_text())["reads"]]
+    assert any(word >> bit & 0b111 == 0b010 for word in words for bit in range(14))
+    assert 0x0000 in words and 0xFFFF in words
+
+
+def test_standby_holds_a_checkerboard_by_rows_and_columns(stimulus):
+    steps = stimulus.PATTERNS["standby"]
+    states = held_words(steps)
+    standbys = [index for index, step in enumerate(steps) if step[0] == "standby"]
+    assert standbys
+    for index in standbys:
+        held = states[index]
+        assert sorted(held) == list(range(16))
+        assert {held[0], held[0] ^ 0xFFFF} == {0xAAAA, 0x5555}
+        assert all(held[row + 1] == held[row] ^ 0xFFFF for row in range(15))
+        following = steps[index + 1:index + 17]
+        assert sorted(step[1] for step in following if step[0] == "read") == list(range(16))
+
+
+@pytest.mark.parametrize("name, step", [("macro", "0.25n"), ("read", "0.25n"), ("standby", "1.0n"), ("words", None)])
+def test_patterns_with_a_standby_cap_their_step(stimulus, name, step):
+    tran = (BENCHES / "stimulus" / f"{name}.spice").read_text().strip().splitlines()[-1]
+    print(tran)
+    assert tran.startswith(".tran 100p ")
+    assert (tran.split()[3:] == ["0", step]) if step else len(tran.split()) == 3
+    assert (step is not None) == any(kind == "standby" for kind, *_ in stimulus.PATTERNS[name])
+
+
+def test_wake_up_standby_is_long_enough_to_lift_vl1(stimulus):
+    for name in ("macro", "read"):
+        lengths = [step[1] for step in stimulus.PATTERNS[name] if step[0] == "standby"]
+        assert lengths and all(length >= 500.0 for length in lengths)
+    schedule = json.loads((BENCHES / "stimulus" / "standby.json").read_text())
+    assert all(length > schedule["standby_window_ns"][1] for length in schedule["standby_ns"])
+
+
+def test_read_bench_saves_the_rails_of_the_accessed_rows():
+    from sram5t import figures
+
+    schedule = json.loads((BENCHES / "stimulus" / "read.json").read_text())
+    saved = re.search(r"^save (.*)$", (BENCHES / "read.sp").read_text(), re.MULTILINE).group(1).split()
+    written = re.search(r"^wrdata read\.dat (.*)$", (BENCHES / "read.sp").read_text(), re.MULTILINE).group(1).split()
+    assert saved == written
+    rows = figures.accessed_rows(schedule)
+    rails = [name for name in saved if name.startswith(("xdut.vl1_", "xdut.byp"))]
+    assert rails == [f"xdut.vl1_{row}" for row in rows] + [f"xdut.byp{row}" for row in rows]
+    assert saved[-len(rails):] == rails

@@ -18,7 +18,7 @@ block("open the input latches",
       nor("le", "lat_open", ["clk", "act_late"], 3.0, [1.5, 0.3], 0.15) + inv("lc", "lat_close", "lat_open", 3.0, 1.5, 0.2),
       ["The address latches here and the 16 data latches of the write drivers all close on",
        "lat_open and lat_close, within two gates of the rising clk edge."])
-for x, d, q in [("ce", "ce", "ce_l"), ("we", "we", "we_l"), ("a0", "a0", "la0"), ("a1", "a1", "la1"),
+for x, d, q in [("ce", "ce", None), ("we", "we", "we_l"), ("a0", "a0", "la0"), ("a1", "a1", "la1"),
                 ("a2", "a2", "la2"), ("a3", "a3", "la3")]:
     block(f"latch {d}", [
         dev(f"{x}_tn", f"{x}_node", "lat_open", d, "n", 0.3),
@@ -27,12 +27,15 @@ for x, d, q in [("ce", "ce", "ce_l"), ("we", "we", "we_l"), ("a0", "a0", "la0"),
         + inv(f"{x}_f", f"{x}_fb", f"{x}_b", 0.3, 0.3, 0.26)
         + [dev(f"{x}_gn", f"{x}_node", "lat_close", f"{x}_fb", "n", 0.3),
            dev(f"{x}_gp", f"{x}_node", "lat_open", f"{x}_fb", "p", 0.3, 0.2)]
-        + inv(f"{x}_o", q, f"{x}_b", 0.6, 0.3, 0.26))
+        + (inv(f"{x}_o", q, f"{x}_b", 0.6, 0.3, 0.26) if q else []),
+        ["The start gate takes ce_node itself. Two more inverters on the way put ce 0.23 ns",
+         "behind clk at ss -40 C, so a ce that met a 0.1 ns setup started the access 0.12 ns late."]
+        if x == "ce" else None)
 block("arm the next start",
       nor("ar", "armed", ["act_late", "armed_b"], 0.6, 0.3, 0.26) + nor("ab", "armed_b", ["lat_open", "armed"], 0.6, 0.3, 0.26),
       ["armed is set while the latches are open and cleared once the access starts, so a clk",
        "that stays high after the access has ended cannot start another one."])
-block("start an access", nand("go", "go_b", ["clk", "ce_l", "armed"], 0.6, 1.5))
+block("start an access", nand("go", "go_b", ["clk", "ce_node", "armed"], 0.6, 1.5))
 block("hold the access flag", nand("ac", "act", ["go_b", "act_b"], 1.0, 2.0, 0.2) + nand("an", "act_b", ["done_b", "act"], 1.5, 0.6, 0.13)
       + inv("as1", "act_late_b", "act", 1.0, 0.3, 0.15) + inv("as2", "act_late", "act_late_b", 0.6, 1.0, 0.26),
       ["Devices that are off between accesses are narrow or use 0.2 to 0.26 um channels, and",
@@ -64,8 +67,10 @@ block("stop the word line at sae or after the clear delay",
       nor("ss", "stop_set_b", ["clear_dly", "sae"], 0.8, 0.6, 0.26)
       + nand("st", "stop", ["stop_set_b", "stop_b"], 1.0, 1.0, 0.2)
       + nand("sp", "stop_b", ["stop", "act_late"], 1.0, 1.2, 0.15))
-lines, last = chain("cd", "clear", clear_stages, "clear_tap")
-block("time the clear phase", lines, ["Stacked pull-downs and long pull-ups give slow stages that leak little."])
+lines, last = chain("cd", "clear", clear_stages, "clear_tap", pl=0.26)
+block("time the clear phase", lines, ["Stacked pull-downs and long pull-ups give slow stages that leak little. The pull-ups",
+                                      "take 0.26 um rather than the 0.5 um of the sense delay, which brings the clear phase",
+                                      "at ss 85 C from 2.09 to 1.86 ns against its 2.0 ns budget."])
 block("end the clear delay with the clear phase",
       nand("cy", "clear_dly_b", [last, "clear"], 0.5, 0.6, 0.26) + inv("ci", "clear_dly", "clear_dly_b", 0.4, 0.3, 0.26))
 block("end the access below 0.3 V on the replica",

@@ -38,12 +38,12 @@ def nor(name, out, ins, pw, nw, pl=None):
     lines += [dev(f"{name}_n{i+1}", out, x, "vss", "n", w) for i, (x, w) in enumerate(zip(ins, widths))]
     return lines
 
-def chain(prefix, first, count, tap):
+def chain(prefix, first, count, tap, pl=0.5):
     lines = []
     prev = first
     for i in range(1, count + 1):
         out = f"{tap}{i}"
-        lines.append(dev(f"{prefix}{i}_p", out, prev, "vdd", "p", 0.3, 0.5))
+        lines.append(dev(f"{prefix}{i}_p", out, prev, "vdd", "p", 0.3, pl))
         lines.append(dev(f"{prefix}{i}_n1", out, prev, f"{out}_s1", "n", 0.3))
         lines.append(dev(f"{prefix}{i}_n2", f"{out}_s1", prev, f"{out}_s2", "n", 0.3))
         lines.append(dev(f"{prefix}{i}_n3", f"{out}_s2", prev, "vss", "n", 0.3))

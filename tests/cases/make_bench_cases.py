@@ -94,14 +94,14 @@ def bitline(edges_ns, levels, stop):
     return points + [(stop, VDD)]
 
 
-def rail(edges_ns, lows, rests, stop):
-    """VL1 that dips to low 0.2 ns after its bypass falls, reaches rest 1 ns after, then creeps up by 50 mV."""
-    points = [(0.0, 0.03)]
-    for edge, low, rest in zip(edges_ns, lows, rests):
+def rail(edges_ns, lows, rests, ends, stop):
+    """VL1 that dips to low 0.2 ns after its bypass falls, reaches rest 1 ns after, and drifts to end by the row's next access."""
+    points, level = [(0.0, 0.03)], 0.03
+    for edge, low, rest, end in zip(edges_ns, lows, rests, ends):
         release = (edge + RELEASE_NS) * 1e-9
-        points += [(release - 0.1e-9, 0.0), (release + 0.2e-9, low), (release + 1e-9, rest),
-                   ((edge + PERIOD_NS - 1.0) * 1e-9, rest + 0.05), ((edge + PERIOD_NS) * 1e-9, 0.03)]
-    return points + [(stop, 0.03)]
+        points += [(edge * 1e-9, level), (release - 0.1e-9, 0.0), (release + 0.2e-9, low), (release + 1e-9, rest)]
+        level = end
+    return points + [(stop, level)]
 
 
 def pulses(edges_ns, stop):
@@ -113,13 +113,17 @@ def pulses(edges_ns, stop):
     return points + [(stop, 0.0)]
 
 
-def read_cases(folder, name, delays_ns, currents, zero_margins, one_margins, rail_lows, rail_rests):
+def read_cases(folder, name, delays_ns, currents, zero_margins, one_margins, sampled_margins, rail_lows, rail_rests,
+               rail_ends):
     """Two writes of row 0 and four reads of row 15 (0x0000, 0xFFFF, 0x0000, 0xFFFF).
 
     The last three reads toggle every bit after their delays and draw their currents, and the
     write cycles and first read draw more, so that a wrong cycle shows. Each read puts its
     highest 0-bitline (bit 7) or lowest 1-bitline (bit 3) at the given margin from vref when sae
-    is at 50%, and each access leaves VL1 of its row at the given low and rest levels.
+    is at 50%. The sampled inputs do the same against a sampled reference that differs by
+    column, with the zero margins then the one margins of sampled_margins. Each access leaves
+    VL1 of its row at the given low and rest levels, and at the given end level when the row is
+    next accessed.
     """
     stop = 62e-9
     reads = [(edge, step[2]) for edge, step in zip(READ_EDGES_NS, READ_STEPS) if step[0] == "read"]
@@ -137,20 +141,27 @@ def read_cases(folder, name, delays_ns, currents, zero_margins, one_margins, rai
     waves["sae"] = pulses([edge + SAE_DELAY_NS - 0.5 for edge, _ in reads], stop)
     waves["vref"] = [(0.0, VREF), (stop, VREF)]
 
-    # bitlines at sae: the zero reads then the one reads, in time order
+    # bitlines and sampled inputs at sae: the zero reads then the one reads, in time order
     zero_reads = [edge for edge, word in reads if word == 0]
     one_reads = [edge for edge, word in reads if word != 0]
+    sampled_zero, sampled_one = sampled_margins[:2], sampled_margins[2:]
+    references = [VREF + 0.02 + 0.001 * bit for bit in range(BITS)]
+    for prefix, zeros, ones, centres in (("bl", zero_margins, one_margins, [VREF] * BITS),
+                                         ("sampled_bl", sampled_zero, sampled_one, references)):
+        for bit in range(BITS):
+            zero_levels = [centres[bit] - margin if bit == 7 else centres[bit] - margin - 0.2 for margin in zeros]
+            one_levels = [centres[bit] + margin if bit == 3 else centres[bit] + margin + 0.03 for margin in ones]
+            timed = sorted(zip(zero_reads + one_reads, zero_levels + one_levels))
+            waves[f"{prefix}{bit}"] = bitline([edge for edge, _ in timed], [value for _, value in timed], stop)
     for bit in range(BITS):
-        zero_levels = [VREF - margin if bit == 7 else VREF - margin - 0.2 for margin in zero_margins]
-        one_levels = [VREF + margin if bit == 3 else VREF + margin + 0.03 for margin in one_margins]
-        timed = sorted(zip(zero_reads + one_reads, zero_levels + one_levels))
-        waves[f"bl{bit}"] = bitline([edge for edge, _ in timed], [value for _, value in timed], stop)
+        waves[f"sampled_ref{bit}"] = [(0.0, references[bit]), (stop, references[bit])]
 
     # VL1 and bypass of rows 0 and 15
-    waves["vl1_0"] = rail(writes, rail_lows[:2], rail_rests[:2], stop)
-    waves["vl1_15"] = rail([edge for edge, _ in reads], rail_lows[2:], rail_rests[2:], stop)
+    read_edges = [edge for edge, _ in reads]
+    waves["vl1_0"] = rail(writes, rail_lows[:2], rail_rests[:2], rail_ends[:2], stop)
+    waves["vl1_15"] = rail(read_edges, rail_lows[2:], rail_rests[2:], rail_ends[2:], stop)
     waves["byp0"] = pulses(writes, stop)
-    waves["byp15"] = pulses([edge for edge, _ in reads], stop)
+    waves["byp15"] = pulses(read_edges, stop)
 
     times = grid(waves.values(), stop)
     accesses = [{"edge_ns": edge, "kind": step[0], "row": step[1]} for edge, step in zip(READ_EDGES_NS, READ_STEPS)]
@@ -197,10 +208,12 @@ def main(folder):
     folder = Path(folder)
     print(f"writing bench cases into {folder}")
     macro_cases(folder)
-    read_cases(folder, "bench_read", (2.0, 3.0, 2.5), (1e-3, 2e-3, 1.5e-3),
-               (0.5, 0.4), (0.05, 0.08), (-0.10, -0.15, -0.02, -0.04, -0.03, -0.01), (-0.05, -0.08, -0.01, -0.03, -0.02, -0.005))
-    read_cases(folder, "bench_read_reversed", (3.0, 2.0, 2.5), (2e-3, 1e-3, 1.5e-3),
-               (0.4, 0.5), (0.08, 0.05), (-0.15, -0.10, -0.01, -0.03, -0.04, -0.02), (-0.08, -0.05, -0.005, -0.02, -0.03, -0.01))
+    read_cases(folder, "bench_read", (2.0, 3.0, 2.5), (1e-3, 2e-3, 1.5e-3), (0.5, 0.4), (0.05, 0.08), (0.02, 0.01, 0.04, 0.06),
+               (-0.10, -0.15, -0.02, -0.04, -0.03, -0.01), (-0.05, -0.08, -0.01, -0.03, -0.02, -0.005),
+               (-0.07, 0.0, -0.006, -0.004, -0.002, 0.0))
+    read_cases(folder, "bench_read_reversed", (3.0, 2.0, 2.5), (2e-3, 1e-3, 1.5e-3), (0.4, 0.5), (0.08, 0.05), (0.01, 0.02, 0.06, 0.04),
+               (-0.15, -0.10, -0.01, -0.03, -0.04, -0.02), (-0.08, -0.05, -0.005, -0.02, -0.03, -0.01),
+               (-0.07, 0.0, -0.002, -0.004, -0.006, 0.0))
     standby_case(folder, "bench_standby", (0.6e-9, 0.8e-9))
     standby_case(folder, "bench_standby_reversed", (0.8e-9, 0.6e-9))
 
