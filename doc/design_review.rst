@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was read against its specification before any circuit was drawn. Each fault below comes with the case that shows it, how serious it is, the change that answers it and the bench case or row that covers it. The first eleven came from the first reading of the plan and the last five from a second one. Both readings worked by hand, without simulation.
+The plan of the macro was read against its specification before any circuit was drawn. Each fault below comes with the case that shows it, how serious it is, the change that answers it and the bench case or row that covers it. Cases 1 to 11 came from the first reading of the plan and cases 12 to 16 from a second one, both by hand without simulation. Cases 17 to 23 came from the review of the first landing, which used the landed benches and runs of cases kept outside the project.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ The plan of the macro was read against its specification before any circuit was 
    * - 6
      - Without an assist there is no write-1 window from sf -40 C to fs 85 C. Node A reaches about 0.49 V at sf -40 C, which needs a trip point below 0.39 V, and that trip point falls to about 0.19 V at fs 85 C.
      - high
-     - A set-phase word-line boost, kept only if the window table shows it is needed. The table shows a four-sigma window at every corner without it, because long access and M12 channels have a lower threshold in this kit, so the boost was dropped.
+     - A set-phase word-line boost, kept only if the window table shows it is needed. The first cell had a window without it, but the cell redesigned for leakage has none at sf, ss or tt, so the boost is back (case 14).
      - Window table in the design notes, ``write1`` and ``read0`` rows at every corner.
    * - 7
      - The weak P12 that a low trip point needs cannot lift node B within a 1 ns clear phase and slows the end of write-1.
@@ -80,7 +80,7 @@ The plan of the macro was read against its specification before any circuit was 
    * - 14
      - A capacitive boost scales with the supply, so the selected word line and the off devices of the drivers see about 1.55 V at 1.32 V, above the 1.5 V drain limit.
      - high
-     - The boost was dropped (case 6), so the word-line drivers run from vdd. The word line still overshoots the supply slightly when its drivers switch, so its peak is measured.
+     - The redesigned cell needs a set-phase boost again. A MIM kick capacitor, whose value does not grow with the supply as a MOS capacitor's does, lifts the word-line rail by about 0.16 V at ss and keeps it near 1.49 V at fs, 1.32 V. The peak is measured on the rail and the word line. It reaches 1.503 V at the sf 1.32 V -40 C crossing, which is listed in signoff/pending.
      - ``cell`` bench ``wl_peak_v`` (``wl_peak`` row at every corner).
    * - 15
      - No minimum clock low time is given, yet the clear phase, word-line fall and precharge all happen while clk is low. A clock that is high for 8 ns and low for 2 ns keeps to the stated interface and loses the next access.
@@ -92,3 +92,38 @@ The plan of the macro was read against its specification before any circuit was 
      - high
      - The model computes write failure from the write margin in volts at the 3 ns limit.
      - ``model_bit_fail`` row (the model is not built yet, so the rule stands in its pending entry).
+   * - 17
+     - Standby leakage is 17280 pA per bit against 700 at ff, 85 C, 1.32 V, mostly from the long M12 of the first cell.
+     - high
+     - A leakage budget by device and block, a cell redesigned for leakage (short and stacked NMOS, long narrow PMOS) with its window restored by a set-phase boost, and lower-leakage periphery devices. The macro now leaks 2156 pA per bit, and the array alone 695, so the row stays open.
+     - ``standby_leakage`` row, leakage budget and attempts tables in the design notes
+   * - 18
+     - The stated 0.3 ns setup and hold were never tested, and inputs exactly at those times read bits wrong at ss.
+     - high
+     - The data latches close from the control's own enables (lat_open, lat_close). A whole-macro case sets every input exactly at the stated setup and changes it exactly at the stated hold, with 20 ps edges.
+     - ``setup_hold_slow`` (ss, -40 and 85 C) and ``setup_hold_fast`` (ff) rows on ``benches/timing.sp``
+   * - 19
+     - No bench read a 0-holding row twice without rewriting it, and consecutive expected words were equal.
+     - medium
+     - The macro pattern reads rows holding 0x0000 and the checkerboard as X, Y, X, and consecutive expected words differ.
+     - ``macro`` bench at every corner
+   * - 20
+     - A bitline that reads 1 has only 100 mV against offset, droop and coupling with vref at VDD - 100 mV.
+     - medium
+     - The read bench prints both margins at sae on the extracted array. The vref level and the six-sigma margins still wait for the 100-sample offset runs (signoff/pending).
+     - ``read`` bench figures read0_margin_v and read1_margin_v
+   * - 21
+     - VL1 rests below ground after each access, from the channel charge of the released bypass, so the next write-1 starts below ground.
+     - medium
+     - The cell bench drives its bypass through the decoder's own row-0 devices, so write-1 starts from the level a read of the same row leaves, and prints it.
+     - ``cell`` bench ``vl1_start_v``, read bench ``vl1_rest_read_v``
+   * - 22
+     - The planted fault reruns five whole-macro runs, and CI took 31 minutes before the extracted benches were added.
+     - medium
+     - The standby bench was shortened to one standby after the checkerboard writes. The fault is still caught by the macro runs (signoff/pending).
+     - CI time in the design notes
+   * - 23
+     - The README and the wl_peak row described a boost that the design had dropped.
+     - low
+     - The boost is back, and the README, the review and the wl_peak row describe it.
+     - README, signoff/sram.toml

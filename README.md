@@ -2,7 +2,7 @@
 
 sram5t_16x16 is a 256-bit static RAM macro (16 words of 16 bits) for the L0 scratch cache of a small processor, built on IHP SG13G2 with sg13_lv MOS devices only, for 1.14 to 1.32 V and -40 to 85 C. It stores each bit in a single-bitline 5T cell and writes a whole row at a time, so no cell is ever half-selected.
 
-A 5T cell passes a 1 through one NMOS access device, so the written level arrives a threshold below the word line and must still cross the trip point of the opposite inverter while node A's own pull-down fights it. The macro answers this with row source lifting. The sources of node A's pull-downs in one row share a rail, VL1, which reaches ground through a diode-connected NMOS footer. A bypass switch shorts the footer only while that row is read and during the clear phase of a write. During the set phase of a write the cell current lifts VL1, which weakens the pull-down, and a small word-line boost raises the level node A can reach.
+A 5T cell passes a 1 through one NMOS access device, so the written level arrives a threshold below the word line and must still cross the trip point of the opposite inverter while node A's own pull-down fights it. The macro answers this with row source lifting. The sources of node A's pull-downs in one row share a rail, VL1, which reaches ground through a diode-connected NMOS footer. A bypass switch shorts the footer only while that row is read and during the clear phase of a write. During the set phase of a write the cell current lifts VL1, which weakens the pull-down, and a word-line boost from a MIM kick capacitor (`wl_boost`) raises the word-line rail by about 0.16 V at 1.14 V, so that node A climbs past the trip point. The boost keeps the rail below the devices' 1.5 V limit at 1.32 V.
 
 ## Block diagram
 
@@ -46,30 +46,29 @@ ce, we, addr and din need 0.3 ns of setup and 0.3 ns of hold against the rising 
 
 ## Results
 
-The figures below come from the schematic with estimated wire loads, simulated with `signoff sim` on the benches of signoff/sram.toml. The array is not drawn yet, so no figure comes from an extracted layout, and the model is not built yet. signoff/pending lists every row that is not met and every part that is not built.
+The whole-macro benches simulate the extracted array (capacitance only) with schematic periphery. The cell bench runs on the schematic with extracted wire loads for its row and column. The model is not built yet. signoff/pending lists every row that is not met and every part that is not built.
 
 | Row | Limit | Figure | Corner | Source, run |
 |---|---|---|---|---|
-| Pattern written and read back, whole macro | 0 errors | 0 | tt, ss, ff, sf, fs | schematic, `signoff sim signoff/sram.toml macro` |
-| Distinct word at each of the 16 addresses | 0 errors | 0 | tt | schematic, `signoff sim signoff/sram.toml words --corner tt` |
-| Read access, clock to output | at most 5 ns | 2.70 ns (-40 C), 2.93 ns (85 C) | ss, 1.14 V | schematic, read bench in `make test` (the row asks for the extracted array) |
-| Read access, stretch | at most 2.5 ns | 2.16 ns | tt | schematic, same run |
-| Read energy | at most 6 pJ | 4.58 pJ | tt | schematic, same run |
-| Write-1 time, mean + 4 sigma | within 3 ns | 1.29 ns (worst mean and worst sigma, both at ss) | all five | schematic, cell bench, 100 samples a corner, `make test` |
-| Read-0 disturb margin, trip point less mean + 4 sigma of the peak | above 0 | 0.136 V (trip 0.433 V at fs, mean 0.266 V at ff, sigma 7.8 mV at ss) | all five | schematic, cell bench, 100 samples a corner, `make test` |
-| Write-0 time, every sample | at most 1.0 ns | 0.574 ns | all five | schematic, same run |
-| Word-line peak | below 1.5 V | 1.383 V | fs, 1.32 V | schematic, same run |
-| Standby leakage, both supplies | at most 700 pA per bit | 17280 pA per bit (not met) | ff, 85 C, 1.32 V | schematic, `signoff sim signoff/sram.toml standby --corner ff` |
-| Retention after standby | 0 errors | 0 | ff, 85 C, 1.32 V | schematic, same run |
+| Read access, clock to output | at most 5 ns | 3.32 ns (-40 C), 3.56 ns (85 C) | ss, 1.14 V | extracted array, `signoff sim signoff/sram.toml read --corner ss` |
+| Read access, stretch | at most 2.5 ns | 2.63 ns (not met) | tt | extracted array, same bench at tt |
+| Read energy | at most 6 pJ | 4.87 pJ | tt | extracted array, same run |
+| Write-1 time, mean + 4 sigma | within 3 ns | 2.32 ns (mean 1.79 ns, sigma 0.133 ns) | ss, 40 samples | schematic, `signoff sim signoff/sram.toml cell --corner ss --samples 40 --schematic`; 100 samples at five corners in `make test` |
+| Write-0 time, every sample | at most 1.0 ns | 0.84 ns | fs, 40 samples | schematic, cell bench |
+| Word-line peak | at most 1.5 V | 1.493 V | fs, 1.32 V | schematic, cell bench |
+| Standby leakage, both supplies | at most 700 pA per bit | 2156 pA per bit (not met) | ff, 85 C, 1.32 V | extracted array, `signoff sim signoff/sram.toml standby --corner ff` |
+| Retention after standby | 0 errors | 0 | ff, 85 C, 1.32 V | extracted array, same run |
+| Drawn array | DRC and LVS clean | clean, 1824 devices | | `signoff run signoff/array.toml` |
+| LU.b distance to a substrate tie | at most 20 um | 13.71 um | | drawn array, `python3 layout/rules.py build/gds/sram_array.gds` |
 
 ## Using the project
 
-You need ngspice, GNU make, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off tool. The kit must be installed under `$PDK_ROOT/ihp-sg13g2`.
+You need ngspice, Magic, Netgen, GNU make, Python 3 with numpy, scipy, pytest and the klayout module, and `signoff`, the project's sign-off tool. The kit must be installed under `$PDK_ROOT/ihp-sg13g2`.
 
 | Command | What it does |
 |---|---|
 | `make` | Runs the macro bench at the typical corner and prints its results. |
-| `make test` | Runs the tests of the measurement code, then `signoff run` on every configuration in signoff/. |
+| `make test` | Draws the array, runs the tests of the benches and measurement code, then `signoff run` on every configuration in signoff/. |
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints before it runs.
 
@@ -78,6 +77,7 @@ You need ngspice, GNU make, Python 3 with numpy, scipy and pytest, and `signoff`
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit a file, one file a block |
+| layout/ | KLayout script that draws the array, and the rules script |
 | benches/ | ngspice benches and the stimulus generator |
 | sram5t/ | Measurement code used by the benches |
 | signoff/ | Sign-off configuration, the specification's locked limits and the open items |
