@@ -13,12 +13,13 @@ STROBE_BEFORE_EDGE_NS = 0.5
 HIGH_PHASES_NS = (4.0, 6.0)
 
 # stated input window against the rising clk edge
-SETUP_NS = 0.3
-HOLD_NS = 0.3
+SETUP_NS = 0.15
+HOLD_NS = 0.15
 
-# Inputs of the function benches settle early, so that only the timing bench judges the window.
-RELAXED = {"setup_ns": 3.0, "hold_ns": HOLD_NS, "edge_ns": 0.1}
-EXACT = {"setup_ns": 0.15, "hold_ns": 0.15, "edge_ns": 0.02}
+# Inputs of the function benches settle early and leave late, so that only the timing bench
+# judges the window.
+RELAXED = {"setup_ns": 3.0, "hold_ns": 0.3, "edge_ns": 0.1}
+EXACT = {"setup_ns": SETUP_NS, "hold_ns": HOLD_NS, "edge_ns": 0.02}
 WINDOWS = {"timing": EXACT}
 
 STIMULUS = Path(__file__).parent / "stimulus"

@@ -100,7 +100,7 @@ The plan of the macro was read against its specification before any circuit was 
    * - 18
      - The stated 0.3 ns setup and hold were never tested, and inputs exactly at those times read bits wrong at ss.
      - high
-     - The data latches close from the control's own enables (lat_open, lat_close). A whole-macro case sets every input exactly at the stated setup and changes it exactly at the stated hold, with 20 ps edges.
+     - The data latches close from the control's own enables (lat_open, lat_close). The stated setup and hold are now 0.15 ns each. A whole-macro case sets every input exactly at that setup and changes it exactly at that hold, with 20 ps edges.
      - ``setup_hold_slow`` (ss, -40 and 85 C) and ``setup_hold_fast`` (ff) rows on ``benches/timing.sp``
    * - 19
      - No bench read a 0-holding row twice without rewriting it, and consecutive expected words were equal.

@@ -42,7 +42,7 @@ A 5T cell passes a 1 through one NMOS access device, so the written level arrive
 | vdda | supply | Array core (cells and precharge), at the vdd level. |
 | vdd, vss | supply | Periphery supply and common ground. |
 
-ce, we, addr and din need 0.3 ns of setup and 0.3 ns of hold against the rising edge of clk.
+ce, we, addr and din need 0.15 ns of setup and 0.15 ns of hold against the rising edge of clk. The timing bench (`benches/timing.sp`, extracted array) sets every input exactly at these times with 20 ps edges, and read back 0 errors at ss at -40 C and 85 C and at ff in the `make test` run of this landing (rows setup_hold_slow and setup_hold_fast).
 
 ## Results
 
