@@ -506,46 +506,4 @@ Attempt 6 keeps a write window at every corner and crossing with the boost and l
 CPU budget
 ----------
 
-One cell-bench sample takes about 6.5 s of CPU (15 runs in 97 s with ``signoff sim signoff/sram.toml cell --samples 2``). A macro run takes 4.3 minutes at tt (162 ns), the words run about 9 minutes (342 ns), a read run about 2.5 minutes (82 ns) and the standby run 16.5 minutes at ff (4.7 us, 64 active cycles). ngspice runs with ``method=gear`` and KLU, which took a 32 ns macro run from 98 s to 39 s.
-
-.. list-table:: CPU budget of ``make test`` on 8 cores
-   :header-rows: 1
-
-   * - Run
-     - Count
-     - CPU minutes each
-     - CPU minutes
-   * - cell, 100 samples and one nominal run at five corners
-     - 505
-     - 0.11
-     - 55
-   * - macro, five corners
-     - 5
-     - 4.5
-     - 23
-   * - words, tt
-     - 1
-     - 9
-     - 9
-   * - read, tt and ss at -40 and 85 C
-     - 3
-     - 2.5
-     - 8
-   * - control, five corners
-     - 5
-     - 0.5
-     - 3
-   * - standby, ff
-     - 1
-     - 16.5
-     - 17
-   * - planted fault, macro at five corners
-     - 5
-     - 4.5
-     - 23
-   * - Total
-     -
-     -
-     - about 140
-
-The whole of ``.ci/run`` took 31 minutes on a clean clone with 8 cores (spec check 1532 s, planted fault 262 s). The standby run is the longest single run, so more cores gain little, and on 2 cores the same budget comes to about 70 minutes.
+One cell-bench sample takes about 5.5 s of CPU on an idle machine (``benches/cell.sp`` at ss, nominal, run by hand with ngspice). The whole of ``.ci/run`` on a clean clone with an empty HOME took 48 minutes 23 s of wall time and 209 CPU-minutes on 8 cores, with other simulations running on the same machine at the time, so it overstates the cost. It is over the 30 minutes and 150 CPU-minutes allowed, and the planted fault still reruns the five whole-macro runs (468 s of wall time in that run). Both stay open in signoff/pending.
