@@ -50,16 +50,20 @@ The whole-macro benches simulate the extracted array (capacitance only) with sch
 
 | Row | Limit | Figure | Corner | Source, run |
 |---|---|---|---|---|
-| Read access, clock to output | at most 5 ns | 3.32 ns (-40 C), 3.56 ns (85 C) | ss, 1.14 V | extracted array, `signoff sim signoff/sram.toml read --corner ss` |
-| Read access, stretch | at most 2.5 ns | 2.63 ns (not met) | tt | extracted array, same bench at tt |
-| Read energy | at most 6 pJ | 4.87 pJ | tt | extracted array, same run |
-| Write-1 time, mean + 4 sigma | within 3 ns | 2.32 ns (mean 1.79 ns, sigma 0.133 ns) | ss, 40 samples | schematic, `signoff sim signoff/sram.toml cell --corner ss --samples 40 --schematic`; 100 samples at five corners in `make test` |
-| Write-0 time, every sample | at most 1.0 ns | 0.84 ns | fs, 40 samples | schematic, cell bench |
-| Word-line peak | at most 1.5 V | 1.493 V | fs, 1.32 V | schematic, cell bench |
-| Standby leakage, both supplies | at most 700 pA per bit | 2156 pA per bit (not met) | ff, 85 C, 1.32 V | extracted array, `signoff sim signoff/sram.toml standby --corner ff` |
+| Pattern written and read back, whole macro | 0 errors | 0 at tt, ff, sf, fs; 59 at ss (not met) | all five | extracted array, macro bench in `make test` |
+| Distinct word at each of the 16 addresses | 0 errors | 0 | tt | extracted array, words bench in `make test` |
+| Inputs exactly at setup and hold | 0 errors | 0 | ss at -40 and 85 C, ff | extracted array, timing bench in `make test` |
+| Read access, clock to output | at most 5 ns | 3.06 ns at 85 C; at -40 C a read of 0 is lost (not met) | ss, 1.14 V | extracted array, read bench in `make test` |
+| Read access, stretch | at most 2.5 ns | 2.25 ns | tt | extracted array, same bench |
+| Read energy | at most 6 pJ | 4.17 pJ | tt | extracted array, same run |
+| Write-1 time, mean + 4 sigma | within 3 ns | 2.38 ns | worst of five corners, 100 samples each | schematic, cell bench in `make test` |
+| Read-0 disturb margin, trip point less mean + 4 sigma of the peak | above 0 | 0.232 V | worst of five corners | schematic, same run |
+| Write-0 time, every sample | at most 1.0 ns | 0.84 ns | worst of five corners | schematic, same run |
+| Word-line peak | at most 1.5 V | 1.493 V | fs, 1.32 V | schematic, same run |
+| Standby leakage, both supplies | at most 700 pA per bit | 2101 pA per bit (not met) | ff, 85 C, 1.32 V | extracted array, standby bench in `make test` |
 | Retention after standby | 0 errors | 0 | ff, 85 C, 1.32 V | extracted array, same run |
-| Drawn array | DRC and LVS clean | clean, 1824 devices | | `signoff run signoff/array.toml` |
-| LU.b distance to a substrate tie | at most 20 um | 13.71 um | | drawn array, `python3 layout/rules.py build/gds/sram_array.gds` |
+| Drawn array | DRC and LVS clean | clean, 1824 devices | | `signoff run signoff/array.toml` in `make test` |
+| LU.b distance to a substrate tie | at most 20 um | 13.71 um | | drawn array, rules bench in `make test` |
 
 ## Using the project
 
