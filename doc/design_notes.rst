@@ -205,7 +205,7 @@ The cell bench (``benches/cell.sp``) reads an all-zero row, writes a single 0 ov
      - 0.728
      - 1.468
 
-The 100-sample figures at all five corners come from ``make test``. The write-1 mean plus four sigma is 2.32 ns at ss, within the 3 ns limit.
+The 100-sample figures at all five corners come from ``make test``, where the worst write-1 mean plus four sigma is 2.38 ns against 3 ns and the read-0 disturb margin is 0.232 V.
 
 Crossings
 ---------
@@ -392,6 +392,18 @@ The word line coupled into VL1 on neighbouring Metal2 tracks
 
 The bypass gate line was unstrapped poly
    The 16 bypass fingers of a row shared one poly line of about 3 kohm, which slowed the bypass edge at the far column. The gate is now strapped to a Metal5 rail in every column.
+
+Reads of 0 are lost at ss -40 C on the extracted array
+   In ``make test`` the whole-macro pattern reads 59 bits wrong at ss, -40 C, 1.14 V, and the read bench loses a read of 0 there, while tt, ff, sf and fs read back clean. The read bench prints the read-0 bitline only 6 mV below vref when sae fires at ss -40 C (60 mV at 85 C), so the sense amplifier fires before the bitline has fallen. The cause in the sense timing is not found yet, and the rows stay open in signoff/pending.
+
+The boost overshot with one driver on its rail
+   The first cell bench hung a single word-line driver on the boosted rail, and the rail rose to 1.65 V at ss, because the kick capacitor is sized for the rail of the whole decoder. The bench now carries row 0 of the decoder with the loads of the idle rows, and the rail peaks at 1.30 V there.
+
+Multiplied instances shared one mismatch draw
+   The idle rows of the cell bench were first one instance with m=15, which gives all 15 copies the same mismatch. Each idle row now has its own devices.
+
+ngspice stopped on vref at ss -40 C
+   The 16 sampling switches kick vref at every sense, and with a bare 200 ohm source ngspice stopped with a timestep too small on vref. The harness now decouples vref with 1 pF.
 
 Copied decoder devices drifted from the decoder
    The cell bench copies row 0 of the decoder, and the decoder changed twice while the bench was being written. ``tests/test_cell_bench.py`` now fails whenever a copied device differs from the decoder.
