@@ -40,7 +40,7 @@ xdecoder la0 la1 la2 la3 wl_en byp_en vwl
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + byp0 byp1 byp2 byp3 byp4 byp5 byp6 byp7 byp8 byp9 byp10 byp11 byp12 byp13 byp14 byp15
 + wl_rep vdd 0 row_decoder
-xsense_delay wl_en rd sae vdd 0 sense_delay
+xsense_delay wl_rep rd sae vdd 0 sense_delay
 xreplica wl_rep 0 wl_replica
 
 * load each word line like the replica

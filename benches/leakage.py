@@ -242,7 +242,7 @@ def blocks(ce=STANDBY["ce"], address=STANDBY["address"], din=STANDBY["din"], dou
                         checks=[("vwl", VDD - 0.01, VDD + 0.01), ("plate", *low)]))
     result.append(Block("wl_replica", "replica word-line load", "wl_replica", 1, {"wl_rep": (0, None), **ground}))
     result.append(Block("sense_delay", "sense delay", "sense_delay", 1,
-                        {"wl_en": (0, None), "rd": (0, None), "vdd": (VDD, "vdd"), **ground},
+                        {"wl_rep": (0, None), "rd": (0, None), "vdd": (VDD, "vdd"), **ground},
                         checks=[("sae", *low)]))
 
     # sense amplifiers, each holding its bit of dout

@@ -23,7 +23,7 @@ xdecoder la0 la1 la2 la3 wl_en byp_en vwl
 + byp0 byp1 byp2 byp3 byp4 byp5 byp6 byp7 byp8 byp9 byp10 byp11 byp12 byp13 byp14 byp15
 + wl_rep vdd vss row_decoder
 xreplica wl_rep vss wl_replica
-xsense_delay wl_en rd sae vdd vss sense_delay
+xsense_delay wl_rep rd sae vdd vss sense_delay
 
 * array
 * Its wire loads come with the extraction of the drawn array, which replaces this schematic.

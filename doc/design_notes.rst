@@ -248,7 +248,7 @@ Periphery
 
 The periphery is static CMOS on sg13_lv devices. In this kit a longer NMOS channel leaks more at ff, 85 C, while a longer PMOS channel leaks less, so devices that are off between accesses are narrow NMOS or PMOS with 0.2 to 0.26 um channels. The 17 output stages of the word-line drivers share a rail fed by a 24/0.2 um PMOS header that is on only while wl_en or byp_en is high, which cuts their standby leakage from 182 nA to 1.7 nA at the cost of about 70 ps on the word-line rise. The bypass drivers take byp_en itself as their pull-up rail.
 
-The end-of-access timer watches wl_rep, a replica word line driven from wl_en by its own wl_driver and loaded by 16 access-device gates and the wire of one word line. Its detector trips at 0.25 to 0.45 V over the corners.
+The end-of-access timer and the sense delay watch wl_rep, a replica word line driven from wl_en by its own wl_driver and loaded by 16 access-device gates and the wire of one word line. The timer's detector trips at 0.25 to 0.45 V over the corners.
 
 The sense amplifier is a current-latched comparator whose inputs are sampled onto two held gates as sae rises, so the charge that the input pair draws when its tail turns on stays off the bitline. Each input device is 3.0/0.26 um (0.78 um2) and each NMOS latch device 4.0/0.26 um. Matched buffers feed a NOR output latch and a driver for 20 fF.
 
@@ -291,7 +291,7 @@ The word line is never above 10 uV when the bypass, the write drivers or the pre
 
 The shortest low phase of clk that the control needs is 3.8 ns at ss 85 C (3.6 ns at ss -40 C). After a write the access ends 2.51 ns after the falling edge, and the precharge restore and the input setup add 1.3 ns. The datasheet value is 4 ns, and the whole-macro benches alternate between 4 ns high and 4 ns low phases.
 
-At sae the bitline of a read 0 is at 0.48 V at ss -40 C and 0.36 V at ss 85 C against a reference of 1.04 V (read bench with bl0 and sae saved), so the sense amplifier sees more than three times the 200 mV it needs.
+sae follows the replica word line through two slow stages and a gate with rd, so the bitline has the same time to fall whatever the decoder delay. At ss -40 C sae rises 0.95 ns after the word line, and the held gate of a read 0 sits 0.335 V below the held reference when sae crosses half the supply (read bench, extracted array).
 
 Sense amplifier
 ---------------
@@ -393,8 +393,8 @@ The word line coupled into VL1 on neighbouring Metal2 tracks
 The bypass gate line was unstrapped poly
    The 16 bypass fingers of a row shared one poly line of about 3 kohm, which slowed the bypass edge at the far column. The gate is now strapped to a Metal5 rail in every column.
 
-Reads of 0 are lost at ss -40 C on the extracted array
-   In ``make test`` the whole-macro pattern reads 59 bits wrong at ss, -40 C, 1.14 V, and the read bench loses a read of 0 there, while tt, ff, sf and fs read back clean. The read bench prints the read-0 bitline only 6 mV below vref when sae fires at ss -40 C (60 mV at 85 C), so the sense amplifier fires before the bitline has fallen. The cause in the sense timing is not found yet, and the rows stay open in signoff/pending.
+Reads of 0 were lost at ss -40 C on the extracted array
+   In ``make test`` the whole-macro pattern read 59 bits wrong at ss, -40 C, 1.14 V, and the read bench lost a read of 0 there. A read of row 0 with the word line, the replica, the sense-delay taps and the sampled gates saved (read deck at ss -40 C, run by hand to 87 ns) showed the cause. The decoder took 0.63 ns from wl_en to the word line, and the sense delay, which started from wl_en, raised sae only 0.30 ns after the word line. The sampling switches closed before the falling bitline reached the held gates, which then differed by 2 mV. The sense delay now starts from the replica word line, which rises with the addressed row, so sae comes 0.95 ns after the word line at ss -40 C. The read bench at ss -40 C (extracted array) then gives a sampled read-0 margin of 0.335 V and an access of 3.41 ns, and the macro bench at ss reads back 0 errors.
 
 The boost overshot with one driver on its rail
    The first cell bench hung a single word-line driver on the boosted rail, and the rail rose to 1.65 V at ss, because the kick capacitor is sized for the rail of the whole decoder. The bench now carries row 0 of the decoder with the loads of the idle rows, and the rail peaks at 1.30 V there.
