@@ -93,7 +93,7 @@ csae sae 0 370f
 set num_threads=1
 echo "control bench: read row 5, write row 10, read row 6"
 save clk vdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ byp5 byp6 byp10 byp_en pre_b wr_set wr_clr sae lat_open vwl
++ byp5 byp6 byp10 byp_en wl_en pre_b wr_set wr_clr sae lat_open vwl
 tran 5p 58n
 echo "control bench: measuring"
 
@@ -133,6 +133,9 @@ let set_rise = -1
 let clr_rise = -1
 let boost_up = -1
 let boost_down = -1
+let en_read1 = -1
+let en_write = -1
+let en_read2 = -1
 
 * find the edges
 meas tran clk_read1 when v(clk)=$&half rise=3
@@ -143,6 +146,9 @@ meas tran wl_read1 when v(wl5)=$&half rise=1
 meas tran wl_write when v(wl10)=$&half rise=1
 meas tran wl_read2 when v(wl6)=$&half rise=1
 meas tran wl_write_fall when v(wl10)=$&half fall=1
+meas tran en_read1 when v(wl_en)=$&half rise=1 from=21.9n
+meas tran en_write when v(wl_en)=$&half rise=1 from=31.9n
+meas tran en_read2 when v(wl_en)=$&half rise=1 from=41.9n
 meas tran byp_read1 when v(byp5)=$&high90 rise=1
 meas tran byp_read2 when v(byp6)=$&high90 rise=1
 meas tran sae_read1 when v(sae)=$&half rise=1
@@ -176,6 +182,7 @@ let found = found * (pre_release1 gt 0) * (pre_release2 gt 0) * (pre_release3 gt
 let found = found * (byp_release1 gt 0) * (byp_release2 gt 0) * (byp_release3 gt 0) * (clr_release gt 0)
 let found = found * (reopen gt 0) * (set_rise gt 0) * (clr_rise gt 0)
 let found = found * (boost_up gt 0) * (boost_down gt boost_up)
+let found = found * (en_read1 gt 0) * (en_write gt 0) * (en_read2 gt 0)
 
 * take the highest word line at every instant
 let wl_top = v(wl0)
@@ -261,6 +268,15 @@ else
   let t_wl_sae_ns = 1e9 * (sae_read1 - wl_read1)
   let other = 1e9 * (sae_read2 - wl_read2)
   let t_wl_sae_ns = t_wl_sae_ns + (other - t_wl_sae_ns) * (other lt t_wl_sae_ns)
+  let t_clk_wl_en_ns = 1e9 * (en_read1 - clk_read1)
+  let other = 1e9 * (en_read2 - clk_read2)
+  let t_clk_wl_en_ns = t_clk_wl_en_ns + (other - t_clk_wl_en_ns) * (other gt t_clk_wl_en_ns)
+  let t_clk_wl_en_write_ns = 1e9 * (en_write - clk_write)
+  * The set phase runs from the written word line at 50% to the falling clk edge. The clear
+  * window runs from wr_clr at 50% to the word-line fall, the span that the cell bench's write-0
+  * time must fit in.
+  let t_set_ns = 1e9 * (clk_write_fall - wl_write)
+  let t_clear_window_ns = 1e9 * (wl_write_fall - clr_rise)
   let t_byp_before_wl_ns = 1e9 * (byp_read1 - wl_read1)
   let other = 1e9 * (byp_read2 - wl_read2)
   let t_byp_before_wl_ns = t_byp_before_wl_ns + (other - t_byp_before_wl_ns) * (other gt t_byp_before_wl_ns)
@@ -285,12 +301,16 @@ else
   let byp_in_set_v = byp_set_peak
   let wl_idle_boost_v = idle_worst
   echo "t_clk_wl_ns = $&t_clk_wl_ns"
+  echo "t_clk_wl_en_ns = $&t_clk_wl_en_ns"
+  echo "t_clk_wl_en_write_ns = $&t_clk_wl_en_write_ns"
   echo "t_wl_sae_ns = $&t_wl_sae_ns"
   echo "t_byp_before_wl_ns = $&t_byp_before_wl_ns"
   echo "wl_rise_ns = $&wl_rise_ns"
   echo "wl_at_release_v = $&wl_at_release_v"
   echo "sae_width_ns = $&sae_width_ns"
+  echo "t_set_ns = $&t_set_ns"
   echo "t_clear_ns = $&t_clear_ns"
+  echo "t_clear_window_ns = $&t_clear_window_ns"
   echo "t_write_end_ns = $&t_write_end_ns"
   echo "t_write_reopen_ns = $&t_write_reopen_ns"
   echo "wl_boost_v = $&wl_boost_v"

@@ -243,6 +243,8 @@ The cell bench was run at the four crossings with the nominal sample and 20 mism
 
 Two misses are listed in signoff/pending. Write-0 takes up to 1.05 ns at 1.14 V and 85 C, because node B rises through the long P12 (0.15/1.0 um), which is slowest hot and at low supply. The three cell designs allowed for this pass are used up, so the cell is not changed again here. The boosted word line peaks at 1.503 V at sf, 1.32 V, -40 C, 3 mV over the drain limit, because the MIM kick is sized for the boost at sf, 1.14 V. No kit resistor is used in the macro. The MIM kick capacitor of ``wl_boost`` is the only kit passive. Its cap corner follows the MOS corner (wcs with ss, bcs with ff), and the opposite pairing, passives against transistors, was not run.
 
+The whole-macro pattern was run once at each crossing after the sense delay was moved to the replica word line (``signoff sim signoff/sram.toml macro --corner X --at temp=T --at vdd=V``, extracted array). It read back 0 errors at ss 1.14 V 85 C, ff 1.14 V 85 C, fs 1.14 V 85 C and sf 1.32 V -40 C.
+
 Periphery
 ---------
 
@@ -255,41 +257,209 @@ The sense amplifier is a current-latched comparator whose inputs are sampled ont
 Timing
 ------
 
-The figures in this section come from the first landing (old cell, estimated wire loads, the periphery before its leakage changes) and have not been rerun on this design. The setup and hold case of ``benches/timing.sp`` is run in ``make test`` at ss at -40 C and 85 C and at ff (rows setup_hold_slow and setup_hold_fast).
+The control bench (``benches/control.sp``) reads row 5, writes row 10 and reads row 6 while every input changes 0.3 ns after each rising edge and again in mid-cycle. It simulates the control, the row decoder, ``wl_boost``, the sense delay and the replica word line as schematics, with every word line loaded like the replica and the column signals loaded by lumped capacitors. The clk high phase is the datasheet minimum of 4 ns. Each column below is one run of ``signoff sim signoff/sram.toml control --corner C``, with ``--at temp=T --at vdd=V`` for the crossings, made once outside CI on this design.
 
-The control bench (``benches/control.sp``) reads row 5, writes row 10 and reads row 6 while every input changes 0.3 ns after each edge and again in mid-cycle. The figures below are from that bench and from the read bench, schematic, with the sense delay at two stages.
+The phase budgets are those of the architecture for ss at 1.14 V and both temperature ends. clk to wl_en is printed for the reads (``t_clk_wl_en_ns``) and the write (``t_clk_wl_en_write_ns``). The set phase (``t_set_ns``) runs from the written word line at 50% to the falling clk edge. The clear window (``t_clear_window_ns``) runs from wr_clr at 50% to the word-line fall, which is the span that the cell bench's write-0 time (also from wr_clr at 50%) must fit in.
+
+.. list-table:: Control bench, schematic, one run each (times in ns)
+   :header-rows: 1
+
+   * - Figure (budget)
+     - tt
+     - ss -40 C
+     - ss 85 C
+     - ff 85 C 1.32 V
+     - ff 85 C 1.14 V
+     - fs 85 C 1.32 V
+     - fs 85 C 1.14 V
+     - sf -40 C 1.14 V
+     - sf -40 C 1.32 V
+   * - clk to wl_en, read (0.4)
+     - 0.548
+     - 0.694
+     - 0.735
+     - 0.419
+     - 0.532
+     - 0.476
+     - 0.621
+     - 0.602
+     - 0.437
+   * - clk to wl_en, write (0.4)
+     - 0.246
+     - 0.307
+     - 0.323
+     - 0.193
+     - 0.242
+     - 0.217
+     - 0.278
+     - 0.269
+     - 0.199
+   * - clk to word line, read
+     - 1.014
+     - 1.290
+     - 1.368
+     - 0.769
+     - 0.976
+     - 0.889
+     - 1.160
+     - 1.099
+     - 0.800
+   * - Word line 50% to sae
+     - 0.932
+     - 1.107
+     - 1.264
+     - 0.745
+     - 0.927
+     - 0.866
+     - 1.119
+     - 0.926
+     - 0.695
+   * - Word line 10 to 90% (0.15)
+     - 0.172
+     - 0.202
+     - 0.226
+     - 0.135
+     - 0.163
+     - 0.171
+     - 0.214
+     - 0.157
+     - 0.125
+   * - Set phase (at least 3.0)
+     - 3.286
+     - 3.094
+     - 3.041
+     - 3.455
+     - 3.312
+     - 3.369
+     - 3.179
+     - 3.232
+     - 3.438
+   * - Clear phase, clk fall to word-line fall (at most 2.0)
+     - 1.441
+     - 1.824
+     - 1.952
+     - 1.094
+     - 1.374
+     - 1.286
+     - 1.662
+     - 1.527
+     - 1.131
+   * - Clear window, wr_clr to word-line fall
+     - 1.013
+     - 1.305
+     - 1.389
+     - 0.766
+     - 0.966
+     - 0.893
+     - 1.159
+     - 1.097
+     - 0.803
+   * - Slowest write-0 of the cell bench
+     -
+     - 0.506
+     - 1.013
+     - 0.728
+     - 0.908
+     - 0.839
+     - 1.052
+     - 0.718
+     - 0.592
+   * - Word-line fall to precharge release (0.4)
+     - 0.341
+     - 0.445
+     - 0.468
+     - 0.253
+     - 0.321
+     - 0.301
+     - 0.392
+     - 0.368
+     - 0.268
+   * - clk fall to precharge release (``t_write_end_ns``)
+     - 1.782
+     - 2.269
+     - 2.420
+     - 1.347
+     - 1.695
+     - 1.586
+     - 2.054
+     - 1.895
+     - 1.399
+   * - Bypass at 90% less word line at 50%, read
+     - -0.329
+     - -0.455
+     - -0.449
+     - -0.234
+     - -0.318
+     - -0.251
+     - -0.354
+     - -0.408
+     - -0.272
+   * - Boost, vwl above VDD (V)
+     - 0.138
+     - 0.144
+     - 0.140
+     - 0.125
+     - 0.113
+     - 0.148
+     - 0.131
+     - 0.134
+     - 0.151
+   * - Highest word line or vwl (V)
+     - 1.352
+     - 1.299
+     - 1.294
+     - 1.450
+     - 1.256
+     - 1.480
+     - 1.283
+     - 1.289
+     - 1.489
+
+The slowest write-0 times come from the cell bench (40 samples at the named corners, 20 at the crossings, in the Cell bench and Crossings sections). In every run the word line is below 11 uV when the bypass, the write drivers or the precharge are released (``wl_at_release_v``), the bypass of the written row stays below 6 uV while wr_set is high (``byp_in_set_v``), no other word line rises above 0.3 V, sae stays low outside the reads, and a read sees at most 10 mV of boost on vwl.
+
+Four changes to the control generator made these figures. They were measured against the same bench on the design before them, and the table of the earlier runs is kept with the run logs outside the project.
+
+- The write's clk to word line was 1.18 ns at ss 85 C, so the set phase of a 4 ns high phase was 2.82 ns (2.89 ns at ss -40 C and 2.99 ns at fs 85 C 1.14 V) against its 3.0 ns. The cause was act, which carries about 15 um of gates and took 0.22 ns to rise. A copy of its set-reset gate (``act_fast``) now drives only the word-line and bypass enables, act_fast sits next to the output of the wl_en_b gate, and that gate's pull-down stack is 2.0 um wide. clk to wl_en in a write is now 0.32 ns at ss 85 C, and the set phase is at least 3.04 ns in every run. The reads gain about 0.2 ns as well.
+- The clear window was shorter than the slowest write-0 time at the four corners at 85 C outside ss (0.675 against 0.728 ns at ff, 0.791 against 0.839 ns at fs, 0.851 against 0.908 ns at ff 1.14 V and 1.028 against 1.052 ns at fs 1.14 V), because the clear timer is a gate delay that speeds up at 1.32 V and in the fast corners faster than the write-0 does. The pull-downs of stop_set_b are now stacks of two, and the clear_nb stack is 2.0 um, which moves wr_clr 0.03 ns earlier. The window now exceeds the slowest write-0 at every corner and crossing, by 5% at ff, 6% at fs and ff 1.14 V and 10% at fs 1.14 V.
+- The hold pull-ups of act, clear and stop are 0.3/0.26 um, and the two byp_mode pull-ups 1.2/0.26 um in place of 1.0/0.15 um, because each is off between accesses.
+- ``benches/control.sp`` saves wl_en and prints the clk to wl_en, set phase and clear window figures above.
+
+The first landing measured the clear phase at 2.01 ns at the ss 85 C crossing. That no longer holds. The 0.26 um pull-ups of the clear timer brought it to 1.83 ns, and with the changes above it is 1.952 ns, within the 2.0 ns budget.
+
+Four budgets are not met. clk to wl_en in a read is 0.73 ns at ss 85 C against 0.4 ns, because the word line waits for byp_en (the interlock that keeps the bypass ahead of the word line on a read) and the byp_en driver charges the bypass rail. The read access still has room, since clk to sae is 2.63 ns at ss 85 C. The clear phase cannot be twice the write-0 time at the fast corners while it stays within 2.0 ns at ss 85 C, because a gate delay spreads 1.8 to 1 between ss at 1.14 V and ff at 1.32 V while the write-0 time spreads 1.4 to 1. The window is 5 to 10% longer than the slowest write-0 sample at the fast corners at 85 C and 37% longer at ss 85 C. The word line takes 0.47 ns from its fall at 50% to the precharge release at ss 85 C against 0.4 ns, through the replica detector and four gates. The low phase that a write needs is still 2.42 ns to the release, plus 1.0 ns of precharge restore and 0.15 ns of setup, 3.57 ns within the 4 ns low phase. The word-line rise (0.226 ns at ss 85 C against 0.15 ns) and the decoder's 0.63 ns from wl_en to the word line at ss 85 C (0.6 ns budget) belong to the decoder and are unchanged.
+
+The control block leaks 77.4 nA at ff, 85 C, 1.32 V with ce high (302.4 pA per bit), against 79.3 nA (309.7 pA per bit) before these changes, from ``benches/leakage.py``'s control state in a DC operating point. The changes by device, in nA:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - ss -40 C
-     - ff 85 C
-     - sf -40 C
-     - fs 85 C
-   * - Bypass at 90% less word line at 50% on a read (ns)
-     - -0.28
-     - -0.39
-     - -0.20
-     - -0.35
-     - -0.21
-   * - Word line 10 to 90% (ns)
-     - 0.213
-     - 0.242
-     - 0.172
-     - 0.190
-     - 0.218
-   * - Clear phase, clk fall to word-line fall (ns)
-     - 1.49
-     - 1.85
-     - 1.14
-     - 1.56
-     - 1.33
+   * - Devices
+     - Before
+     - After
+   * - wl_en_b pull-downs (act_fast on top, 2.0 um)
+     - 3.2
+     - 5.7
+   * - act_fast gate (new)
+     - 0
+     - 2.0
+   * - byp_mode pull-ups
+     - 4.5
+     - 1.5
+   * - stop_set_b pull-downs
+     - 2.1
+     - 0.5
+   * - hold pull-ups of act, clear and stop
+     - 3.0
+     - 0.9
+   * - clear_nb pull-downs
+     - 0.5
+     - 0.9
 
-The word line is never above 10 uV when the bypass, the write drivers or the precharge are released, and no other word line rises above 0.3 V while the inputs change. The word-line rise misses its 0.15 ns budget at every corner but ff, because the 0.6/0.4 um access devices make a word line about 48 fF. The clear phase reaches 2.01 ns at the ss 85 C crossing, just over its 2.0 ns budget. Neither is a row of the specification, and both are left for the next pass on the decoder.
+With ce low the block leaks 75.2 nA, against 77.0 nA before. A stack of two clk devices in the start gate would save 2.4 nA more but cost 0.044 ns of set phase at ss 85 C, and is not used.
 
-The shortest low phase of clk that the control needs is 3.8 ns at ss 85 C (3.6 ns at ss -40 C). After a write the access ends 2.51 ns after the falling edge, and the precharge restore and the input setup add 1.3 ns. The datasheet value is 4 ns, and the whole-macro benches alternate between 4 ns high and 4 ns low phases.
+The planted fault ``tests/faults/bypass_in_set_phase.patch`` gives byp_mode the clear phase in place of its inverse. On a copy of the project with the patch applied, the control bench at tt prints ``byp_in_set_v`` = 1.2 V, the full supply, against 3.5 uV on the good design at tt and at most 5.8 uV over the nine runs above. The same run also misses release_order, with the word line at 1.254 V when the bypass is released at the start of the clear phase.
+
+The setup and hold case of ``benches/timing.sp`` runs in ``make test`` at ss at -40 C and 85 C and at ff (rows setup_hold_slow and setup_hold_fast).
 
 sae follows the replica word line through two slow stages and a gate with rd, so the bitline has the same time to fall whatever the decoder delay. At ss -40 C sae rises 0.95 ns after the word line, and the held gate of a read 0 sits 0.335 V below the held reference when sae crosses half the supply (read bench, extracted array).
 

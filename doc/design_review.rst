@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was read against its specification before any circuit was drawn. Each fault below comes with the case that shows it, how serious it is, the change that answers it and the bench case or row that covers it. Cases 1 to 11 came from the first reading of the plan and cases 12 to 16 from a second one, both by hand without simulation. Cases 17 to 23 came from the review of the first landing, which used the landed benches and runs of cases kept outside the project.
+The plan of the macro was read against its specification before any circuit was drawn. Each fault below comes with the case that shows it, how serious it is, the change that answers it and the bench case or row that covers it. Cases 1 to 11 came from the first reading of the plan and cases 12 to 16 from a second one, both by hand without simulation. Cases 17 to 23 came from the review of the first landing, which used the landed benches and runs of cases kept outside the project. Case 24 came from the extracted benches of the second landing.
 
 .. list-table::
    :header-rows: 1
@@ -120,10 +120,15 @@ The plan of the macro was read against its specification before any circuit was 
    * - 22
      - The planted fault reruns five whole-macro runs, and CI took 31 minutes before the extracted benches were added.
      - medium
-     - The standby bench was shortened to one standby after the checkerboard writes. The fault is still caught by the macro runs (signoff/pending).
+     - The standby bench was shortened to one standby after the checkerboard writes. The planted bypass fault is caught by the control bench, whose row bypass_off_in_set reads the bypass of the written row in the set phase.
      - CI time in the design notes
    * - 23
      - The README and the wl_peak row described a boost that the design had dropped.
      - low
      - The boost is back, and the README, the review and the wl_peak row describe it.
      - README, signoff/sram.toml
+   * - 24
+     - At ss, -40 C the decoder took 0.63 ns from wl_en to the word line, and sae, timed from wl_en, rose only 0.30 ns after the word line on the extracted array. The held gates then differed by 2 mV, and 59 bits of the whole-macro pattern read wrong.
+     - high
+     - The sense delay starts from the replica word line, which rises with the addressed row, so the bitline gets the same time to fall whatever the decoder delay. This changes the plan, in which the delay started from wl_en.
+     - ``macro_corners`` at ss, ``read_access`` at ss -40 C, read bench figure read0_margin_v

@@ -2,7 +2,19 @@
 import sys
 from gates import dev, inv, nand, nor, chain, inv_stacked
 clear_stages = int(sys.argv[1]) if len(sys.argv) > 1 else 2
+
+
+def latch_nand(name, out, set_input, hold_input, set_size, hold_size, nw):
+    """set-reset NAND whose hold pull-up only keeps its output, so it is small and long"""
+    return [dev(f"{name}_p1", out, set_input, "vdd", "p", *set_size),
+            dev(f"{name}_p2", out, hold_input, "vdd", "p", *hold_size),
+            dev(f"{name}_n1", out, set_input, f"{name}_s1", "n", nw),
+            dev(f"{name}_n2", f"{name}_s1", hold_input, "vss", "n", nw)]
+
+HOLD = (0.3, 0.26)
 L = []
+
+
 def block(title, lines, note=None):
     L.append("")
     L.append(f"* {title}")
@@ -35,42 +47,64 @@ block("arm the next start",
       nor("ar", "armed", ["act_late", "armed_b"], 0.6, 0.3, 0.26) + nor("ab", "armed_b", ["lat_open", "armed"], 0.6, 0.3, 0.26),
       ["armed is set while the latches are open and cleared once the access starts, so a clk",
        "that stays high after the access has ended cannot start another one."])
-block("start an access", nand("go", "go_b", ["clk", "ce_node", "armed"], 0.6, 1.5))
-block("hold the access flag", nand("ac", "act", ["go_b", "act_b"], 1.0, 2.0, 0.2) + nand("an", "act_b", ["done_b", "act"], 1.5, 0.6, 0.13)
+block("start an access", nand("go", "go_b", ["clk", "ce_node", "armed"], 0.6, 1.5),
+      ["A stack of two clk devices here would cut 2.4 nA of standby leakage but costs 0.044 ns",
+       "of the set phase at ss 85 C, so the clk device stays single."])
+block("hold the access flag", latch_nand("ac", "act", "go_b", "act_b", (1.0, 0.2), HOLD, 2.0) + nand("an", "act_b", ["done_b", "act"], 1.5, 0.6, 0.13)
       + inv("as1", "act_late_b", "act", 1.0, 0.3, 0.15) + inv("as2", "act_late", "act_late_b", 0.6, 1.0, 0.26),
       ["Devices that are off between accesses are narrow or use 0.2 to 0.26 um channels, and",
        "those that are on are sized freely, because the fast hot corner sets the standby",
-       "leakage. act_late serves the gates that only reset or hold, which keeps act fast."])
+       "leakage. act_late serves the gates that only reset or hold, which keeps act fast.",
+       "The hold pull-ups of act, clear and stop are 0.3/0.26 um (1.0 to 0.3 nA each), because",
+       "each only keeps a node that its set pull-up has already raised."])
+block("copy act for the word-line and bypass enables",
+      latch_nand("af", "act_fast", "go_b", "act_b", (1.5, 0.2), HOLD, 0.6),
+      ["act carried about 15 um of gates and took 0.22 ns to rise at ss 85 C. This copy",
+       "drives only wl_en_b and byp_en_b, which brings clk to word line in a write from 1.18",
+       "to 0.96 ns, so the set phase of a 4 ns clk high phase is at least 3.0 ns."])
 block("flag a read", nor("rd", "rd", ["act_b", "we_l"], 0.6, 0.6, 0.26))
 block("flag a write", nand("wf", "wflag_b", ["act", "we_l"], 1.0, 0.6, 0.15) + inv("wi", "wflag", "wflag_b", 1.0, 0.3, 0.2))
 block("enter the clear phase at the falling clk edge",
       nand("cs", "clear_set_b", ["clock_b", "wflag"], 0.5, 1.5, 0.26)
-      + nand("cl", "clear", ["clear_set_b", "clear_b"], 1.0, 0.6, 0.2)
+      + latch_nand("cl", "clear", "clear_set_b", "clear_b", (1.0, 0.2), HOLD, 0.6)
       + nand("cb", "clear_b", ["clear", "act_late"], 0.5, 1.2, 0.26))
 block("drive the set phase", nand("sb", "set_b", ["clear_b", "wflag"], 1.5, 0.8, 0.13) + inv("ws", "wr_set", "set_b", 2.0, 1.5, 0.2))
-block("drive the clear phase", nand("cn", "clear_nb", ["clear", "wflag"], 0.5, 1.2, 0.26) + inv("wc", "wr_clr", "clear_nb", 4.0, 2.0, 0.2))
+block("drive the clear phase", nand("cn", "clear_nb", ["clear", "wflag"], 0.5, 2.0, 0.26) + inv("wc", "wr_clr", "clear_nb", 4.0, 2.0, 0.2),
+      ["Both pull-downs of clear_nb are off between accesses, so the 2.0 um stack that moves",
+       "wr_clr 0.03 ns earlier costs only 0.4 nA."])
 block("boost the word line once the replica is up",
       inv("rb", "rep_b", "wl_rep", 1.0, 0.15, 0.13)
       + nor("bo", "boost", ["clock_b", "clear", "wflag_b", "rep_b"], 1.0, [1.0, 0.3, 0.3, 0.3], 0.15),
       ["rep_b trips well above half the supply, so the row is nearly up before the kick.",
        "clock_b ends the boost one gate after the falling clk edge, ahead of wr_clr."])
 block("enable the bypass in a read and in the clear phase",
-      nand("bm", "byp_mode", ["we_l", "clear_b"], 1.0, 0.6, 0.15)
-      + nand("be", "byp_en_b", ["act", "byp_mode"], 1.5, 1.2, 0.13)
-      + inv("bd", "byp_en", "byp_en_b", 6.0, 3.0, 0.2))
+      nand("bm", "byp_mode", ["we_l", "clear_b"], 1.2, 0.6, 0.26)
+      + nand("be", "byp_en_b", ["act_fast", "byp_mode"], 1.5, 1.2, 0.13)
+      + inv("bd", "byp_en", "byp_en_b", 6.0, 3.0, 0.2),
+      ["Both byp_mode pull-ups are off between accesses, so they take 1.2/0.26 um in place of",
+       "1.0/0.15 um (4.5 to 1.5 nA at ff 85 C). byp_mode only moves in the clear phase."])
 block("enable the word line after the bypass",
       inv("bl", "byp_late_b", "byp_en", 0.6, 0.6, 0.2)
       + nand("eo", "en_ok", ["byp_late_b", "we_b"], 1.0, 0.6, 0.2)
-      + nand("en", "wl_en_b", ["en_ok", "act", "stop_b"], 1.5, 1.5, 0.13)
-      + inv("wd", "wl_en", "wl_en_b", 2.5, 2.0, 0.2))
+      + nand("en", "wl_en_b", ["act_fast", "en_ok", "stop_b"], 1.5, 2.0, 0.13)
+      + inv("wd", "wl_en", "wl_en_b", 2.5, 2.0, 0.2),
+      ["act_fast sits next to the output because it comes last in a write. The 2.0 um stack",
+       "gives 0.017 ns more set phase at ss 85 C for 1.3 nA of leakage in its off act_fast device."])
 block("stop the word line at sae or after the clear delay",
-      nor("ss", "stop_set_b", ["clear_dly", "sae"], 0.8, 0.6, 0.26)
-      + nand("st", "stop", ["stop_set_b", "stop_b"], 1.0, 1.0, 0.2)
-      + nand("sp", "stop_b", ["stop", "act_late"], 1.0, 1.2, 0.15))
+      [dev("ss_p1", "ss_m1", "clear_dly", "vdd", "p", 0.8, 0.26),
+       dev("ss_p2", "stop_set_b", "sae", "ss_m1", "p", 0.8, 0.26),
+       dev("ss_n1", "stop_set_b", "clear_dly", "ss_c", "n", 0.6),
+       dev("ss_n1b", "ss_c", "clear_dly", "vss", "n", 0.6),
+       dev("ss_n2", "stop_set_b", "sae", "ss_e", "n", 0.6),
+       dev("ss_n2b", "ss_e", "sae", "vss", "n", 0.6)]
+      + latch_nand("st", "stop", "stop_set_b", "stop_b", (1.0, 0.2), HOLD, 1.0)
+      + nand("sp", "stop_b", ["stop", "act_late"], 1.0, 1.2, 0.15),
+      ["Each pull-down of stop_set_b is a stack of two, because both are off between accesses",
+       "(2.1 to 0.5 nA). Their delay goes into the clear phase, which needs it."])
 lines, last = chain("cd", "clear", clear_stages, "clear_tap", pl=0.26)
-block("time the clear phase", lines, ["Stacked pull-downs and long pull-ups give slow stages that leak little. The pull-ups",
-                                      "take 0.26 um rather than the 0.5 um of the sense delay, which brings the clear phase",
-                                      "at ss 85 C from 2.09 to 1.86 ns against its 2.0 ns budget."])
+block("time the clear phase", lines, ["Stacked pull-downs and long pull-ups give slow stages that leak little. The clear",
+                                      "phase is set by ss 85 C, where it must stay within 2.0 ns, and is then shortest",
+                                      "against the write-0 time at the fast corners (1.32 V, 85 C)."])
 block("end the clear delay with the clear phase",
       nand("cy", "clear_dly_b", [last, "clear"], 0.5, 0.6, 0.26) + inv("ci", "clear_dly", "clear_dly_b", 0.4, 0.3, 0.26))
 block("end the access below 0.3 V on the replica",

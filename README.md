@@ -19,13 +19,14 @@ A 5T cell passes a 1 through one NMOS access device, so the written level arrive
     |    |    +-->| sram_array: 16 sram_row,    |          |
     |    |        | own VL1, footer, bypass,    |          |
     | +--v------+ | 16 precharge                |          |
-    | |row_     |-> wl[15:0], byp[15:0]         |          |
+    | |row_     |-> wl[15:0], byp[15:0], wl_rep |          |
     | |decoder  | +-------+---------------------+          |
     | +--^------+         | bl[15:0]                       |
     |    | vwl    +-------v---------------------+          |
     |  wl_boost   | sense_amp x16, output latch |<---------+
     |             +-------+---------------------+
     +-> sense_delay --sae-^       dout[15:0]
+        (rd, wl_rep)
 ```
 
 ## Ports
