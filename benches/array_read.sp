@@ -8,7 +8,7 @@
 * supplies
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
-vref vref_src 0 {vdd-0.1}
+vref vref_src 0 {vdd-0.15}
 rref vref_src vref 200
 
 * control inputs

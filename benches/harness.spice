@@ -2,11 +2,13 @@
 .include stimulus/power_up.spice
 
 * supplies and reference
-* vref stays 100 mV below vdda. A lower vref widens the read-1 margin at the bitline but takes
-* the same amount off the read-0 margin at the sampled sense gates, which limit at ss -40 C.
+* vref sits 150 mV below vdda. The read-1 bitline droops by up to 40 mV before sae at ff 85 C,
+* while a sampled read 0 lies at least 0.4 V below vdda at every corner, so the level sits
+* nearer the read-1 side.
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
-vreference vref_source 0 {vdd-0.1}
+.param vref_drop=0.15
+vreference vref_source 0 {vdd-vref_drop}
 rreference vref_source vref 200
 
 * decouple the reference

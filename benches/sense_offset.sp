@@ -12,7 +12,9 @@ cref vref 0 100f
 * are set 5 mV and 22 mV low because the bitline switch lifts bl as it opens. From
 * 6 ns bl ramps from 150 mV below vref to 150 mV above and back, 2 mV per 2 ns cycle.
 * A 1 mV step gave the same sigma at twice the run time (9.1 against 8.9 mV over 20 samples
-* at tt). The range covers six sigmas at ff 85 C, where one sample in 100 lay beyond 80 mV.
+* at tt). The range covers six sigmas at ff 85 C, the widest corner (11 mV over 100 samples).
+* Read the input that each delay figure saw in input_one_mv and input_zero_mv, because the
+* read-0 step comes out near 80 mV at ss 85 C.
 vblbase blbase 0 {vdd-0.1}
 vblstep blsrc blbase pwl(0 -0.122 2.0n -0.122 2.05n 0.095 4.0n 0.095 4.05n -0.122 6.0n -0.15 306n 0.15 606n -0.15)
 rbl blsrc blfeed 1k
@@ -26,6 +28,11 @@ xblswn bl hold_b blfeed 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u
 cbl bl 0 20f
 
 * bitline hold and sense enable through real inverter pairs
+* sae stays low for 1.25 ns of each 2 ns cycle, which is short of a full reset of the latch
+* at 1.14 V (the low output node takes about 1 ns at ss 85 C). The hysteresis printed there
+* (-4 mV at ss -40 C, 15 to 20 mV at ss and fs 85 C) comes from this short cycle. With a 4 ns
+* cycle it is 0.6 mV and the offset moves by up to 4 mV. The macro gives the amplifier most of
+* its 10 ns cycle to reset.
 vholdsrc holdsrc 0 pulse(0 {vdd} 0.75n 50p 50p 1.15n 2n)
 xhp1 hold_b holdsrc vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xhn1 hold_b holdsrc 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

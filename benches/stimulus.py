@@ -78,14 +78,18 @@ checkerboard_rows = [CHECKERBOARD if row % 2 == 0 else INVERSE for row in range(
 # An access leaves VL1 below ground, so the current is averaged from 800 ns into the standby.
 STANDBY_NS = 1400.0
 STANDBY_WINDOW_NS = (800.0, 1390.0)
-PATTERNS["standby"] = ([("idle",), ("idle",)] + [("write", row, checkerboard_rows[row]) for row in range(16)]
+# A read of 0x0000 first sets the output latches to 0, where they leak most (69 pA per bit more than
+# 1 at ff 85 C). Without a read they kept the level that the first steps happened to give them.
+PATTERNS["standby"] = ([("idle",), ("idle",), ("write", 0, 0x0000), ("read", 0)]
+                       + [("write", row, checkerboard_rows[row]) for row in range(16)]
                        + [("standby", STANDBY_NS)] + [("read", row) for row in range(16)])
 
 # Let a pattern with a standby take longer steps. ngspice caps the step at the print step unless
-# told otherwise, and a standby at 100 ps steps costs more than all the active cycles. The macro
-# and read patterns keep 0.25 ns, because with 1 ns steps ngspice stopped at ss -40 C with a
-# timestep too small late in the set phase of a write.
-MAX_STEP_NS = {"standby": 1.0, "macro": 0.25, "read": 0.25}
+# told otherwise, and a standby at 100 ps steps costs more than all the active cycles. The standby
+# bench takes 10 ns, where VL1 settles with a time constant near 250 ns. The macro and read
+# patterns keep 0.25 ns, because with 1 ns steps ngspice stopped at ss -40 C with a timestep too
+# small late in the set phase of a write.
+MAX_STEP_NS = {"standby": 10.0, "macro": 0.25, "read": 0.25}
 
 
 def edges(steps):

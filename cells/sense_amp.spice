@@ -8,28 +8,35 @@ xsm_bl gate_bl sae bl vdd sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u
 xsm_ref gate_ref sae vref vdd sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * hold capacitors
-* A few fF each limits the droop of the sampled gates as the tail falls. PMOS gates over an
-* n-well at vdd carry no bias while bl sits at vdd, so unlike an NMOS gate (1.8 nA from bl at
-* ff 85 C) they draw no tunnelling current in standby.
-xcl_bl vdd gate_bl vdd vdd sg13_lv_pmos w=2.0u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcl_ref vdd gate_ref vdd vdd sg13_lv_pmos w=2.0u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* A few fF each limits the droop of the sampled gates as the tail falls. They are MIM, because
+* the PMOS gates used before went from depletion into inversion as the sampled gates drooped
+* by 0.4 V at ff 85 C. The held difference then fell by a third during the sense and the offset
+* sigma there was 21 mV. An NMOS gate would draw 1.8 nA from bl in standby at ff 85 C.
+xcl_bl gate_bl vss cap_cmim w=1.63u l=1.63u
+xcl_ref gate_ref vss cap_cmim w=1.63u l=1.63u
 
 * clocked tail
-* Two devices in series hold the standby leakage of the tail path near 3.6 nA at ff 85 C.
-xtail1 tail sae tail_stack vss sg13_lv_nmos w=6.0u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xtail2 tail_stack sae vss vss sg13_lv_nmos w=6.0u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* Two devices in series hold the standby leakage of the tail path near 3.5 nA at ff 85 C. The
+* wider input pair lifts the tail node in standby, so the tail is 5.8 um rather than 6 um to
+* keep that leakage below what it was under the 3 um pair.
+xtail1 tail sae tail_stack vss sg13_lv_nmos w=5.8u l=0.13u as=1.97p ad=1.97p ps=12.28u pd=12.28u
+xtail2 tail_stack sae vss vss sg13_lv_nmos w=5.8u l=0.13u as=1.97p ad=1.97p ps=12.28u pd=12.28u
 
 * input pair
-* 0.78 um2 each, 6.2 mV of offset sigma for the pair.
-xin_bl mid_bl gate_bl tail vss sg13_lv_nmos w=3.0u l=0.26u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xin_ref mid_ref gate_ref tail vss sg13_lv_nmos w=3.0u l=0.26u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* 1.04 um2 each, 5.4 mV of threshold sigma for the pair. The width above 3 um also speeds the
+* first part of the sense, which pays for the longer latch PMOS.
+xin_bl mid_bl gate_bl tail vss sg13_lv_nmos w=4.0u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xin_ref mid_ref gate_ref tail vss sg13_lv_nmos w=4.0u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * cross-coupled latch
 * The NMOS pair refers its mismatch to the input one to one, so it gets 1.04 um2 each.
 xnl_bl out_bl out_ref mid_bl vss sg13_lv_nmos w=4.0u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xnl_ref out_ref out_bl mid_ref vss sg13_lv_nmos w=4.0u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpl_bl out_bl out_ref vdd vdd sg13_lv_pmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpl_ref out_ref out_bl vdd vdd sg13_lv_pmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The PMOS pair turns on early at ff 85 C, where a 2 nm length mismatch at 0.13 um moved the
+* offset by 6 mV. At 0.14 um it moves it by 4 mV. From 0.15 um the resolution at ss 85 C is
+* slower than it was at 0.13 um, even with the wider input pair.
+xpl_bl out_bl out_ref vdd vdd sg13_lv_pmos w=2.0u l=0.14u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpl_ref out_ref out_bl vdd vdd sg13_lv_pmos w=2.0u l=0.14u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * reset while sae is low
 * mid_bl and mid_ref are only equalized, so they start a sense near vdd less a threshold.

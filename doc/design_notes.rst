@@ -252,7 +252,7 @@ The periphery is static CMOS on sg13_lv devices. In this kit a longer NMOS chann
 
 The end-of-access timer and the sense delay watch wl_rep, a replica word line driven from wl_en by its own wl_driver and loaded by 16 access-device gates and the wire of one word line. The timer's detector trips at 0.25 to 0.45 V over the corners.
 
-The sense amplifier is a current-latched comparator whose inputs are sampled onto two held gates as sae rises, so the charge that the input pair draws when its tail turns on stays off the bitline. Each input device is 3.0/0.26 um (0.78 um2) and each NMOS latch device 4.0/0.26 um. Matched buffers feed a NOR output latch and a driver for 20 fF.
+The sense amplifier is a current-latched comparator whose inputs are sampled onto two held gates as sae rises, so the charge that the input pair draws when its tail turns on stays off the bitline. The held gates sit on MIM capacitors of about 4 fF. Each input device is 4.0/0.26 um (1.04 um2), each NMOS latch device 4.0/0.26 um and each PMOS latch device 2.0/0.14 um. Matched buffers feed a NOR output latch and a driver for 20 fF.
 
 Timing
 ------
@@ -466,9 +466,165 @@ sae follows the replica word line through two slow stages and a gate with rd, so
 Sense amplifier
 ---------------
 
-The figures in this section come from the first landing's sense amplifier and have not been rerun since its leakage changes. The 100-sample offset runs at ss -40 C and ff 85 C are still open (signoff/pending).
+The figures in this section come from ``benches/sense_offset.sp``, schematic. The bench is not part of ``signoff/sram.toml``. It was run with ``signoff sim`` from a configuration that lists only ``sense_amp`` and this bench, with the corners of the locked table and a row of 100 samples. signoff then loads the kit's mismatch libraries (``mos_ss_mismatch``, ``mos_ff_mismatch`` and the matching capacitor libraries) and gives sample N the seed N, so the samples are seeds 1 to 100. The offset is the mean of the two thresholds that the 2 mV-per-cycle ramps find, referred to the floating bitline 50 ps before sae rises.
 
-These figures come from ``benches/sense_offset.sp``, schematic, run with ngspice outside sign-off (models mos_tt_mismatch with seeds 1 to 20 for the samples). Offset sigma over 20 mismatch samples at tt is 8.9 mV with a mean of +2.5 mV and a largest sample of +25.8 mV. With only 20 samples the sigma is known to about 16%, so the 12 mV budget is met but not by a wide margin. Nominal offsets are -0.8 mV (tt), +0.4 mV (ss) and -1.0 mV (ff), and sae to dout takes 0.55, 0.69 and 0.42 ns. The input capacitance on the bitline is 8.5 fF with sae low, and the kickback lifts a floating 20 fF bitline by 14 to 19 mV, upward, so a 1 is never upset.
+.. list-table:: Input-referred offset, 100 mismatch samples, schematic
+   :header-rows: 1
+
+   * - Design
+     - Corner
+     - Mean (mV)
+     - Sigma (mV)
+     - 95% interval of sigma (mV)
+     - Largest sample (mV)
+     - Six sigma (mV)
+   * - Before (3.0 um input pair, PMOS hold gates, 0.13 um latch PMOS)
+     - ss, 1.14 V, -40 C
+     - -0.4
+     - 8.0
+     - 7.0 to 9.3
+     - -23.2
+     - 48.0
+   * - Before
+     - ff, 1.32 V, 85 C
+     - -1.8
+     - 21.2
+     - 18.6 to 24.7
+     - -91.2
+     - 127.3
+   * - Now
+     - ss, 1.14 V, -40 C
+     - +1.5
+     - 7.4
+     - 6.5 to 8.6
+     - +20.8
+     - 44.3
+   * - Now
+     - ff, 1.32 V, 85 C
+     - 0.0
+     - 11.0
+     - 9.7 to 12.8
+     - +31.6
+     - 65.9
+
+The earlier figure of 8.9 mV came from 20 samples at tt. At ff 85 C the amplifier had more than twice the offset of ss -40 C, for two reasons that a gate-shift analysis of each device showed (offset change for 10 mV on one gate, nominal ff and ss runs of the bench with a shortened ramp).
+
+1. The sampled gates droop by about 0.4 V as the tail turns on. The PMOS gates that held them went from depletion into inversion during the droop at ff 85 C, where the PMOS threshold is lowest, so the capacitance of the held node grew while the sense was under way. Charge is conserved on that node, so the held difference fell to about two thirds, and every device's mismatch was referred to the input 1.5 times larger (input device 1.51, NMOS latch 1.83, PMOS latch 1.32, against 0.98, 0.79 and 0.20 at ss -40 C). MIM capacitors do not change with voltage. In the present design the three figures at ff are 1.00, 1.03 and 0.72.
+2. The latch PMOS turns on early at ff 85 C, and at 0.13 um its threshold falls steeply with length. The kit draws a length mismatch of 2 nm for every device regardless of its area, and 2 nm on one latch PMOS moved the offset by 6 mV. The sample at -91 mV has one latch PMOS 6.5 nm short. At 0.14 um the same 2 nm moves the offset by 4 mV. Longer devices help more (3 mV at 0.18 um, about 1 mV at 0.26 um), but with the 3 um input pair they put the resolution at ss 85 C at 0.30 ns (0.15 um) to 0.36 ns (0.26 um).
+
+The input pair went from 3.0 to 4.0 um, which lowers its own threshold sigma and speeds the first part of the sense enough to pay for the longer latch PMOS. The tail went from 6.0 to 5.8 um, because the wider pair lifts the tail node in standby. The largest remaining terms at ff 85 C are the length mismatch of the latch PMOS (about 4 mV a device) and the threshold mismatch of the input and NMOS latch devices (3.8 and 3.9 mV a device).
+
+Standby leakage of the 16 amplifiers with their output latches, at ff, 85 C, 1.32 V (DC operating points in the standby state of ``benches/leakage.py``, 8 holding 0 and 8 holding 1), falls from 153.5 nA to 150.9 nA, or from 599.6 to 589.4 pA per bit. The bitline load of one amplifier with sae low (AC at 10 MHz, bitline at VDD) rises from 8.3 to 10.2 fF at ss -40 C and from 8.6 to 9.5 fF at ff 85 C, because of the wider input pair.
+
+Resolution is the time from sae at 50% to a difference of VDD/2 between the two latch outputs. The bench prints it (t_resolve_ns) for the steps of its first cycles, which are meant to be 100 mV. At ss 85 C the read-0 step comes out at only 80 mV, so the resolution was also taken at inputs set to within 2 mV of 80 and 100 mV by adjusting the steps. The table gives the slower of the two directions.
+
+.. list-table:: Resolution time, nominal, schematic (ns)
+   :header-rows: 1
+
+   * - Corner
+     - Bench figure, before
+     - Bench figure, now
+     - At 80 mV, before
+     - At 80 mV, now
+     - At 100 mV, now
+   * - tt, 1.20 V, 27 C
+     - 0.194
+     - 0.188
+     - 0.208
+     - 0.202
+     - 0.192
+   * - ss, 1.14 V, -40 C
+     - 0.239
+     - 0.226
+     - 0.253
+     - 0.237
+     - 0.224
+   * - ff, 1.32 V, 85 C
+     - 0.162
+     - 0.161
+     - 0.174
+     - 0.175
+     - 0.167
+   * - sf, 1.14 V, -40 C
+     - 0.198
+     - 0.191
+     - 0.214
+     - 0.207
+     - 0.197
+   * - fs, 1.32 V, 85 C
+     - 0.185
+     - 0.181
+     - 0.198
+     - 0.192
+     - 0.183
+   * - ss, 1.14 V, 85 C
+     - 0.279
+     - 0.268
+     - 0.288
+     - 0.275
+     - 0.258
+   * - ff, 1.14 V, 85 C
+     - 0.198
+     - 0.199
+     - 0.213
+     - 0.213
+     - 0.204
+   * - fs, 1.14 V, 85 C
+     - 0.242
+     - 0.235
+     - 0.251
+     - 0.240
+     - 0.227
+   * - sf, 1.32 V, -40 C
+     - 0.148
+     - 0.144
+     - 0.160
+     - 0.155
+     - 0.148
+
+Every corner and crossing meets the 0.3 ns budget at the read-1 swing of 80 mV. The slowest case is ss at 85 C and 1.14 V, with 25 ps to spare. Near there the resolution grows by about 75 ps for each factor of e that the input falls, so a sample whose offset takes 25 mV off an 80 mV read-1 swing needs about 0.30 ns. Over the 100 samples the bench's figure is 0.229 ns on average at ss -40 C (largest 0.245 ns) and 0.163 ns at ff 85 C (largest 0.172 ns). From sae to dout takes 0.69 ns at ss -40 C and 0.77 ns at ss 85 C, so the output latch and driver take about 0.5 ns against their 0.4 ns budget. Read access at ss 85 C was 3.06 ns against its 5 ns limit, so the driver keeps its low-leakage sizes.
+
+The bench senses every 2 ns and leaves sae low for 1.25 ns, which is too short for the latch to reset fully at 1.14 V. The hysteresis that it prints is -4 mV at ss -40 C and 15 to 20 mV at ss and fs 85 C with 1.14 V. With a 4 ns cycle it is 0.6 mV at each of these corners, and the offset moves by up to 4 mV. The macro leaves sae low for most of its 10 ns cycle.
+
+Reference level
+---------------
+
+vref is set 150 mV below vdda. A read of 1 keeps six offset sigmas when the bitline at sae, vdda less its droop, lies above vref by at least the mean offset plus six sigmas, which is 66 mV at ff 85 C and 46 mV at ss -40 C, plus about 4 mV for the part of the mean that depends on the offset bench's short cycle. A read of 0 keeps six sigmas when the sampled bitline lies below vref by at least six sigmas less the mean, 43 mV at ss -40 C and 66 mV at ff 85 C.
+
+The read bench at vdda - 100 mV (extracted array, the sense amplifier before its offset repair, one run at each corner and temperature outside CI) gave these sampled margins at sae. The read-1 margin is smallest at ff 85 C (61 mV, so the droop is 39 mV, twice its 20 mV budget), and the read-0 margin is smallest at fs 85 C (0.304 V).
+
+.. list-table:: Sampled margins at sae with vref at vdda - 100 mV, read bench, extracted array (mV)
+   :header-rows: 1
+
+   * - Run
+     - Read 0
+     - Read 1
+   * - tt
+     - 344
+     - 78
+   * - ss, -40 C
+     - 335
+     - 91
+   * - ff, -40 C
+     - 395
+     - 72
+   * - ff, 85 C
+     - 381
+     - 61
+   * - sf, -40 C
+     - 361
+     - 94
+   * - sf, 85 C
+     - 369
+     - 90
+   * - fs, -40 C
+     - 334
+     - 77
+   * - fs, 85 C
+     - 304
+     - 64
+
+At vdda - 100 mV the read-1 margin at ff 85 C is 5 mV short of six sigmas of the repaired amplifier. Moving vref 50 mV down gives the read-1 side about 111 mV against 70 mV and leaves the read-0 side at least 0.25 V against 66 mV, so vref is specified as vdda - 150 mV within 25 mV. The whole-macro benches in ``make test`` run at exactly vdda - 150 mV. The 25 mV tolerance follows from the margins above and was not run as its own bench case.
 
 Standby leakage budget
 ----------------------

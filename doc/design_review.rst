@@ -110,8 +110,8 @@ The plan of the macro was read against its specification before any circuit was 
    * - 20
      - A bitline that reads 1 has only 100 mV against offset, droop and coupling with vref at VDD - 100 mV.
      - medium
-     - The read bench prints both margins at sae on the extracted array. The vref level and the six-sigma margins still wait for the 100-sample offset runs (signoff/pending).
-     - ``read`` bench figures read0_margin_v and read1_margin_v
+     - The read bench prints both margins at sae on the extracted array. With the offset sigma from 100 samples at ss -40 C and ff 85 C (11.0 mV at ff after the amplifier's repair), vref moves to vdda - 150 mV within 25 mV, which keeps six sigmas on both sides at every corner.
+     - ``read`` bench figures read0_margin_v and read1_margin_v at every corner, and read runs at vdda - 125 mV (ff 85 C) and vdda - 175 mV (fs 85 C) outside CI
    * - 21
      - VL1 rests below ground after each access, from the channel charge of the released bypass, so the next write-1 starts below ground.
      - medium

@@ -140,7 +140,7 @@ def test_standby_holds_a_checkerboard_by_rows_and_columns(stimulus):
         assert sorted(step[1] for step in following if step[0] == "read") == list(range(16))
 
 
-@pytest.mark.parametrize("name, step", [("macro", "0.25n"), ("read", "0.25n"), ("standby", "1.0n"), ("words", None)])
+@pytest.mark.parametrize("name, step", [("macro", "0.25n"), ("read", "0.25n"), ("standby", "10.0n"), ("words", None)])
 def test_patterns_with_a_standby_cap_their_step(stimulus, name, step):
     tran = (BENCHES / "stimulus" / f"{name}.spice").read_text().strip().splitlines()[-1]
     print(tran)

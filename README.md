@@ -39,7 +39,7 @@ A 5T cell passes a 1 through one NMOS access device, so the written level arrive
 | addr[3:0] | input | Word (row) address. |
 | din[15:0] | input | Write data. |
 | dout[15:0] | output | Read data, held until the next read. |
-| vref | analog input | Sense reference, VDD - 100 mV. |
+| vref | analog input | Sense reference, vdda - 150 mV within 25 mV. It draws only the charge of 16 sampling switches at each read. |
 | vdda | supply | Array core (cells and precharge), at the vdd level. |
 | vdd, vss | supply | Periphery supply and common ground. |
 
