@@ -639,13 +639,13 @@ Standby leakage budget
      - vdda (pA)
      - pA per bit
    * - Control, ce high
-     - 79140
+     - 77426
      - 0
-     - 309.1
+     - 302.4
    * - Row decoder with word-line, replica and bypass drivers
-     - 80325
+     - 76788
      - 0
-     - 313.8
+     - 300.0
    * - Word-line boost
      - 10605
      - 0
@@ -655,9 +655,9 @@ Standby leakage budget
      - 0
      - 35.1
    * - 16 sense amplifiers with output latches (8 holding 0, 8 holding 1)
-     - 153142
+     - 150532
      - 350
-     - 599.5
+     - 589.3
    * - 16 write drivers, din high
      - 31969
      - 10128
@@ -675,9 +675,9 @@ Standby leakage budget
      - 114043
      - 445.5
    * - Total
-     - 364170
+     - 356309
      - 190469
-     - 2166.6
+     - 2135.9
 
 About a quarter of the periphery figure is gate current in devices that are on in standby. With din low the write drivers leak 40.7 nA more (159 pA per bit). The standby bench at ff on the extracted array measured 2155.8 pA per bit with VL1 at 51.0 mV and 0 errors (``signoff sim signoff/sram.toml standby --corner ff``), and the sum of the blocks with the same cells and the extracted array is 2175.7 pA per bit, 0.9% above it.
 
