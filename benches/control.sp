@@ -94,7 +94,10 @@ set num_threads=1
 echo "control bench: read row 5, write row 10, read row 6"
 save clk vdd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + byp5 byp6 byp10 byp_en wl_en pre_b wr_set wr_clr sae lat_open vwl
-tran 5p 58n
+* cap the step at 20 ps
+* ngspice otherwise caps it at the 5 ps print step. At ss the timing figures move by under 2%
+* against 5 ps steps and the level figures by microvolts, for a quarter of the CPU time.
+tran 5p 58n 0 20p
 echo "control bench: measuring"
 
 * set the thresholds

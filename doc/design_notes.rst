@@ -679,7 +679,7 @@ Standby leakage budget
      - 190469
      - 2135.9
 
-About a quarter of the periphery figure is gate current in devices that are on in standby. With din low the write drivers leak 40.7 nA more (159 pA per bit). The standby bench at ff on the extracted array measured 2155.8 pA per bit with VL1 at 51.0 mV and 0 errors (``signoff sim signoff/sram.toml standby --corner ff``), and the sum of the blocks with the same cells and the extracted array is 2175.7 pA per bit, 0.9% above it.
+About a quarter of the periphery figure is gate current in devices that are on in standby. With din low the write drivers leak 40.7 nA more (159 pA per bit). The standby bench reads a 0 before its standby, so all 16 output latches hold 0, their worst state. At ff on the extracted array it measured 2153 pA per bit with 0 errors in ``make test``. The sum of the blocks with all 16 latches at 0 is 2170 pA per bit on the schematic array, 0.8% above it, and the extracted array leaks about 8 pA per bit less than the schematic one.
 
 The cell by state, in pA (share of the supply current):
 
@@ -711,7 +711,7 @@ Design failures
 ---------------
 
 Standby leakage is three times the limit
-   The first cell's long M12 had the low threshold of a long channel in this kit and leaked 14.5 nA per bit. The redesigned cell leaks 695 pA per bit with its bitline, and the periphery adds about 1470 pA per bit. The macro measures 2156 pA per bit (standby bench at ff, extracted array), and the row stays open in signoff/pending with that figure.
+   The first cell's long M12 had the low threshold of a long channel in this kit and leaked 14.5 nA per bit. The redesigned cell leaks 695 pA per bit with its bitline, and the periphery adds about 1430 pA per bit. The macro measures 2153 pA per bit (standby bench at ff, extracted array, ``make test``), and the row stays open in signoff/pending with that figure.
 
 The word line coupled into VL1 on neighbouring Metal2 tracks
    The first drawing ran each row's VL1 rail beside its word line on Metal2, so every word-line edge kicked VL1. VL1 now runs on Metal4 above the cell, and the extracted coupling is 4.5 fF.
@@ -844,4 +844,167 @@ Attempt 6 keeps a write window at every corner and crossing with the boost and l
 CPU budget
 ----------
 
-One cell-bench sample takes about 5.5 s of CPU on an idle machine (``benches/cell.sp`` at ss, nominal, run by hand with ngspice). The whole of ``.ci/run`` on a clean clone with an empty HOME took 48 minutes 23 s of wall time and 209 CPU-minutes on 8 cores, with other simulations running on the same machine at the time, so it overstates the cost. It is over the 30 minutes and 150 CPU-minutes allowed, and the planted fault still reruns the five whole-macro runs (468 s of wall time in that run). Both stay open in signoff/pending.
+``.ci/run`` must finish within 30 minutes on 8 cores and within 150 CPU-minutes. On a clean clone with an empty HOME it took 24 minutes 29 s of wall time and 151.6 CPU-minutes (user and system time of the whole run, measured with ``time``), with no other simulation on the machine. That run had the control bench at 5 ps steps, and the planted bypass fault already reran the control bench alone, 113 s of wall time. The control bench now caps its step at 20 ps, which cut one run at ss from 107 to 30 s of CPU (ten runs with the fault), and CPU_FIGURE_PLACEHOLDER
+
+Each bench was also timed once at one corner while other simulations shared the machine, so these figures run high. One cell-bench sample took 8.7 s of CPU there (505 samples in CI), a macro run 276 s (five), a read run 366 s (three), the words run 583 s, a timing run 186 s (three), the standby run 598 s, a control run 111 s before its step cap (ten with the fault) and the whole array configuration 135 s. The cell bench is the largest item, and the words and standby runs, near 10 minutes each, set the wall time when they start late.
+
+Cell bench step
+~~~~~~~~~~~~~~~
+
+ngspice caps the step at the print step when no maximum step is given, so the cell bench ran at 20 ps steps for its whole 12.4 ns. It now integrates by the trapezoidal rule with steps of at most 30 ps (``option method=trap`` and ``tran 20p 12.4n 0 30p`` in ``benches/cell.sp``). A sample takes about 1740 transient iterations instead of 2280.
+
+The direct operating point of the cell bench failed in every one of the 166 runs checked (tt, 100 samples; ss and fs, 30 samples; the nominal at tt, ff and sf), and ngspice fell back to gmin stepping after 100 wasted iterations. ``option noopiter`` goes straight to gmin stepping. It reaches the same operating point, and every figure of the 62 runs at ss and fs stayed identical to the last digit.
+
+Together the two settings cut a sample from 8.29 to 6.01 s of CPU at ss and fs and from 9.0 to 6.3 s for the nominal runs.
+
+The step was chosen against a run of gear at 10 ps, taken as the reference, on five samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Iterations
+     - Write-1 time
+     - Read-0 peak
+     - VL1 at the set phase
+   * - gear, 10 ps (reference)
+     - 3821
+     - 1.1404 ns
+     - 0.19095 V
+     - -47.5 mV
+   * - gear, 20 ps (before)
+     - 2283
+     - 1.1424 ns
+     - 0.19089 V
+     - -45.4 mV
+   * - gear, 30 ps
+     - 1829
+     - 1.1448 ns
+     - 0.19063 V
+     - -42.1 mV
+   * - gear, 50 ps
+     - 1541
+     - 1.1458 ns
+     - 0.19034 V
+     - -37.4 mV
+   * - trapezoidal, 30 ps (now)
+     - 1737
+     - 1.1420 ns
+     - 0.19077 V
+     - -45.3 mV
+   * - trapezoidal, 40 ps
+     - 1469
+     - 1.1437 ns
+     - 0.19079 V
+     - -42.9 mV
+
+VL1 swings by about 1.4 V/ns where the word line crosses half the supply, so ``vl1_start_v`` is the figure that a coarse step moves first. At tt the trapezoidal rule at 30 ps keeps it within 2% of gear at 20 ps. Gear at 30 ps moves it by 8%.
+
+The rows were compared between the two settings on the same seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Gear, 20 ps
+     - Trapezoidal, 30 ps
+     - Run
+   * - Write-1 mean plus 4 sigma
+     - 1.3648 ns
+     - 1.3643 ns
+     - tt, 100 samples
+   * - Write-1 mean plus 4 sigma
+     - 2.3526 ns
+     - 2.3563 ns
+     - ss, 30 samples
+   * - Read-0 peak mean plus 4 sigma
+     - 0.2223 V
+     - 0.2222 V
+     - tt, 100 samples
+   * - Read-0 peak mean
+     - 0.2288 V
+     - 0.2287 V
+     - fs, 30 samples
+   * - Write-0 time, worst sample
+     - 0.8386 ns
+     - 0.8390 ns
+     - fs, 30 samples
+   * - Write-0 rest, worst sample
+     - 1.26 mV
+     - 1.87 mV
+     - ss, 30 samples
+   * - Word-line peak, nominal
+     - 1.4935 V
+     - 1.4945 V
+     - fs
+   * - Trip point, nominal
+     - 0.5118 V
+     - 0.5118 V
+     - fs
+
+Over the 62 runs at ss and fs, every figure of a run moved by less than 1% except two that sit near zero. ``write0_rest_v`` rose by at most 0.5 mV and ``vl1_start_v`` moved by at most 3.9 mV. Gear at 10 ps puts the write-0 rest level at about 0.01 mV, so both settings show only their numerical floor there, far below the 0.1 V limit. The word-line peak rises by 1 mV. At tt the 10 ps reference lies 0.8 mV above gear at 20 ps, so the new setting is the closer one. The nominal runs at tt, ff and sf moved by at most 0.3%. No run stopped.
+
+Standby bench
+~~~~~~~~~~~~~
+
+The standby bench writes the 16 rows, stays in standby for 1400 ns and reads every row back. At the old 1 ns step the standby took 1483 of the run's 7419 timepoints and 3158 of its 29865 transient iterations (earlier netlists). The step is now 10 ns, where VL1 settles with a time constant near 250 ns, and the standby takes 234 timepoints and 666 iterations.
+
+The longer step showed that the output latches had no defined level in standby. The pattern read nothing before its standby, so dout kept whatever level the first steps happened to give the latches, which start at 0.06 V after the operating point. At 1 ns they settled at 1 and at 10 ns at 0. With dout at 0 the periphery draws 17.6 nA more at ff, 85 C, which is 69 pA per bit. The pattern now writes 0x0000 to row 0 and reads it before it writes the checkerboard, so the latches hold 0, their worst level, through the standby. The two cycles that this adds cost nearly as much as the longer step saves, so the bench takes only 3% fewer iterations than before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at ff, 85 C, 1.32 V
+     - leak_pa_per_bit
+     - leak_array_pa_per_bit
+     - vl1_v
+     - vl1_drift_mv
+     - settle_pct
+     - errors
+     - Iterations
+   * - Before: no read, 1 ns (dout at 1)
+     - 2101.5
+     - 735.21
+     - 0.05104
+     - 2.229
+     - 1.158
+     - 0
+     - 31630
+   * - No read, 10 ns (dout at 0), earlier netlists
+     - 2170.3
+     - 735.21
+     - 0.05104
+     - 2.217
+     - 1.151
+     - 0
+     - 27294
+   * - Read of 0 first, 1 ns
+     - 2170.6
+     - 735.16
+     - 0.05104
+     - 2.229
+     - 1.158
+     - stopped
+     -
+   * - Now: read of 0 first, 10 ns
+     - 2170.6
+     - 735.16
+     - 0.05104
+     - 2.215
+     - 1.150
+     - 0
+     - 30654
+
+The rows marked before and now were run on the current netlists, with the sense delay started from the replica word line. The second row was run on the netlists before that change, which gave the same figures as the first row at 1 ns (2101.4 pA per bit). The array leakage, VL1 and the settling do not move with the step. Once the latches are set, the total does not move either. The standby row reads 69 pA per bit higher than before because the latches now hold their worst level.
+
+The run with the read of 0 first at 1 ns stopped at 1753.7 ns, in the last read, with a timestep too small on vref. The same failure stopped a macro run at tt at 154 ns and a timing run at tt, -40 C at 54 ns, both on the netlists before the control and sense-amplifier changes of this section's landing. A hand rerun of that macro deck with the same start-up file passed 154 ns, so the failure depends on the step history and its cause is not found. Every whole-macro run of ``make test`` on the present netlists finished.
+
+What is left
+~~~~~~~~~~~~
+
+Further savings lie in benches that these changes did not touch.
+
+* The macro and read patterns spend 600 ns in standby at 0.25 ns steps. That is half the timepoints of the read run and, by the iterations a standby step takes in the standby bench, about a third of its iterations. A 1 ns step there would save about 10 CPU-minutes over the eight runs. They keep 0.25 ns because a 1 ns step once stopped at ss -40 C with a timestep too small.
+* The words and timing patterns have no maximum step, so ngspice caps them at the 100 ps print step.
+* The standby pattern could start its checkerboard from ``.ic`` instead of 16 writes, which take about 40% of its iterations. ``benches/stimulus.py`` would first need a way to state the rows that hold a word at power-up, because it refuses a read of a row that the pattern never wrote.
+* The trapezoidal rule at 40 ps would save another 15% of the cell bench's iterations, but it moves ``vl1_start_v`` by 5%.

@@ -47,21 +47,21 @@ ce, we, addr and din need 0.15 ns of setup and 0.15 ns of hold against the risin
 
 ## Results
 
-The whole-macro benches simulate the extracted array (capacitance only) with schematic periphery. The cell bench runs on the schematic with extracted wire loads for its row and column. The model is not built yet. signoff/pending lists every row that is not met and every part that is not built.
+The whole-macro benches simulate the extracted array (capacitance only) with schematic periphery. The cell bench runs on the schematic with extracted wire loads for its row and column. Every figure below comes from the `make test` run of this landing, on a clean clone. The model is not built yet. signoff/pending lists every row that is not met and every part that is not built.
 
 | Row | Limit | Figure | Corner | Source, run |
 |---|---|---|---|---|
-| Pattern written and read back, whole macro | 0 errors | 0 at tt, ff, sf, fs; 59 at ss (not met) | all five | extracted array, macro bench in `make test` |
+| Pattern written and read back, whole macro | 0 errors | 0 | all five | extracted array, macro bench in `make test` |
 | Distinct word at each of the 16 addresses | 0 errors | 0 | tt | extracted array, words bench in `make test` |
 | Inputs exactly at setup and hold | 0 errors | 0 | ss at -40 and 85 C, ff | extracted array, timing bench in `make test` |
-| Read access, clock to output | at most 5 ns | 3.06 ns at 85 C; at -40 C a read of 0 is lost (not met) | ss, 1.14 V | extracted array, read bench in `make test` |
-| Read access, stretch | at most 2.5 ns | 2.25 ns | tt | extracted array, same bench |
+| Read access, clock to output | at most 5 ns | 3.59 ns at 85 C, 3.24 ns at -40 C | ss, 1.14 V | extracted array, read bench in `make test` |
+| Read access, stretch | at most 2.5 ns | 2.64 ns (not met) | tt | extracted array, same bench |
 | Read energy | at most 6 pJ | 4.17 pJ | tt | extracted array, same run |
 | Write-1 time, mean + 4 sigma | within 3 ns | 2.38 ns | worst of five corners, 100 samples each | schematic, cell bench in `make test` |
-| Read-0 disturb margin, trip point less mean + 4 sigma of the peak | above 0 | 0.232 V | worst of five corners | schematic, same run |
+| Read-0 disturb margin, trip point less mean + 4 sigma of the peak | above 0 | 0.231 V | worst of five corners | schematic, same run |
 | Write-0 time, every sample | at most 1.0 ns | 0.84 ns | worst of five corners | schematic, same run |
-| Word-line peak | at most 1.5 V | 1.493 V | fs, 1.32 V | schematic, same run |
-| Standby leakage, both supplies | at most 700 pA per bit | 2101 pA per bit (not met) | ff, 85 C, 1.32 V | extracted array, standby bench in `make test` |
+| Word-line peak | at most 1.5 V | 1.495 V | fs, 1.32 V | schematic, same run |
+| Standby leakage, both supplies | at most 700 pA per bit | 2153 pA per bit (not met) | ff, 85 C, 1.32 V | extracted array, standby bench in `make test` |
 | Retention after standby | 0 errors | 0 | ff, 85 C, 1.32 V | extracted array, same run |
 | Drawn array | DRC and LVS clean | clean, 1824 devices | | `signoff run signoff/array.toml` in `make test` |
 | LU.b distance to a substrate tie | at most 20 um | 13.71 um | | drawn array, rules bench in `make test` |
