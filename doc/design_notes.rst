@@ -257,7 +257,7 @@ The sense amplifier is a current-latched comparator whose inputs are sampled ont
 Timing
 ------
 
-The control bench (``benches/control.sp``) reads row 5, writes row 10 and reads row 6 while every input changes 0.3 ns after each rising edge and again in mid-cycle. It simulates the control, the row decoder, ``wl_boost``, the sense delay and the replica word line as schematics, with every word line loaded like the replica and the column signals loaded by lumped capacitors. The clk high phase is the datasheet minimum of 4 ns. Each column below is one run of ``signoff sim signoff/sram.toml control --corner C``, with ``--at temp=T --at vdd=V`` for the crossings, made once outside CI on this design.
+The control bench (``benches/control.sp``) reads row 5, writes row 10 and reads row 6 while every input changes 0.3 ns after each rising edge and again in mid-cycle. It simulates the control, the row decoder, ``wl_boost``, the sense delay and the replica word line as schematics, with every word line loaded like the replica and the column signals loaded by lumped capacitors. The clk high phase is the datasheet minimum of 4 ns. Each column below is one run of ``signoff sim signoff/sram.toml control --corner C``, with ``--at temp=T --at vdd=V`` for the crossings, made once outside CI on this design while the bench still took 5 ps steps.
 
 The phase budgets are those of the architecture for ss at 1.14 V and both temperature ends. clk to wl_en is printed for the reads (``t_clk_wl_en_ns``) and the write (``t_clk_wl_en_write_ns``). The set phase (``t_set_ns``) runs from the written word line at 50% to the falling clk edge. The clear window (``t_clear_window_ns``) runs from wr_clr at 50% to the word-line fall, which is the span that the cell bench's write-0 time (also from wr_clr at 50%) must fit in.
 
@@ -844,7 +844,7 @@ Attempt 6 keeps a write window at every corner and crossing with the boost and l
 CPU budget
 ----------
 
-``.ci/run`` must finish within 30 minutes on 8 cores and within 150 CPU-minutes. On a clean clone with an empty HOME it took 24 minutes 29 s of wall time and 151.6 CPU-minutes (user and system time of the whole run, measured with ``time``), with no other simulation on the machine. That run had the control bench at 5 ps steps, and the planted bypass fault already reran the control bench alone, 113 s of wall time. The control bench now caps its step at 20 ps, which cut one run at ss from 107 to 30 s of CPU (ten runs with the fault), and CPU_FIGURE_PLACEHOLDER
+``.ci/run`` must finish within 30 minutes on 8 cores and within 150 CPU-minutes. On a clean clone with an empty HOME it took 24 minutes 29 s of wall time and 151.6 CPU-minutes (user and system time of the whole run, measured with ``time``), with no other simulation on the machine. That run had the control bench at 5 ps steps, and the planted bypass fault already reran the control bench alone, 113 s of wall time. The control bench now caps its step at 20 ps, which cut one run at ss from 107 to 30 s of CPU (ten runs with the fault). The next clean run (commit 514ab08) took 25 minutes 9 s and 149.4 CPU-minutes, with the fault check down to 36 s. That is within both limits, but with less than a CPU-minute to spare, so the model and the flow will need savings from the list at the end of this section.
 
 Each bench was also timed once at one corner while other simulations shared the machine, so these figures run high. One cell-bench sample took 8.7 s of CPU there (505 samples in CI), a macro run 276 s (five), a read run 366 s (three), the words run 583 s, a timing run 186 s (three), the standby run 598 s, a control run 111 s before its step cap (ten with the fault) and the whole array configuration 135 s. The cell bench is the largest item, and the words and standby runs, near 10 minutes each, set the wall time when they start late.
 
