@@ -3,14 +3,7 @@ import sys
 from gates import dev, inv, nand, nor, chain, inv_stacked
 clear_stages = int(sys.argv[1]) if len(sys.argv) > 1 else 2
 
-
-def latch_nand(name, out, set_input, hold_input, set_size, hold_size, nw):
-    """set-reset NAND whose hold pull-up only keeps its output, so it is small and long"""
-    return [dev(f"{name}_p1", out, set_input, "vdd", "p", *set_size),
-            dev(f"{name}_p2", out, hold_input, "vdd", "p", *hold_size),
-            dev(f"{name}_n1", out, set_input, f"{name}_s1", "n", nw),
-            dev(f"{name}_n2", f"{name}_s1", hold_input, "vss", "n", nw)]
-
+# the hold pull-up of a set-reset NAND only keeps its output, so it is small and long
 HOLD = (0.3, 0.26)
 L = []
 
@@ -50,7 +43,7 @@ block("arm the next start",
 block("start an access", nand("go", "go_b", ["clk", "ce_node", "armed"], 0.6, 1.5),
       ["A stack of two clk devices here would cut 2.4 nA of standby leakage but costs 0.044 ns",
        "of the set phase at ss 85 C, so the clk device stays single."])
-block("hold the access flag", latch_nand("ac", "act", "go_b", "act_b", (1.0, 0.2), HOLD, 2.0) + nand("an", "act_b", ["done_b", "act"], 1.5, 0.6, 0.13)
+block("hold the access flag", nand("ac", "act", ["go_b", "act_b"], [(1.0, 0.2), HOLD], 2.0) + nand("an", "act_b", ["done_b", "act"], 1.5, 0.6, 0.13)
       + inv("as1", "act_late_b", "act", 1.0, 0.3, 0.15) + inv("as2", "act_late", "act_late_b", 0.6, 1.0, 0.26),
       ["Devices that are off between accesses are narrow or use 0.2 to 0.26 um channels, and",
        "those that are on are sized freely, because the fast hot corner sets the standby",
@@ -58,7 +51,7 @@ block("hold the access flag", latch_nand("ac", "act", "go_b", "act_b", (1.0, 0.2
        "The hold pull-ups of act, clear and stop are 0.3/0.26 um (1.0 to 0.3 nA each), because",
        "each only keeps a node that its set pull-up has already raised."])
 block("copy act for the word-line and bypass enables",
-      latch_nand("af", "act_fast", "go_b", "act_b", (1.5, 0.2), HOLD, 0.6),
+      nand("af", "act_fast", ["go_b", "act_b"], [(1.5, 0.2), HOLD], 0.6),
       ["act carried about 15 um of gates and took 0.22 ns to rise at ss 85 C. This copy",
        "drives only wl_en_b and byp_en_b, which brings clk to word line in a write from 1.18",
        "to 0.96 ns, so the set phase of a 4 ns clk high phase is at least 3.0 ns."])
@@ -66,7 +59,7 @@ block("flag a read", nor("rd", "rd", ["act_b", "we_l"], 0.6, 0.6, 0.26))
 block("flag a write", nand("wf", "wflag_b", ["act", "we_l"], 1.0, 0.6, 0.15) + inv("wi", "wflag", "wflag_b", 1.0, 0.3, 0.2))
 block("enter the clear phase at the falling clk edge",
       nand("cs", "clear_set_b", ["clock_b", "wflag"], 0.5, 1.5, 0.26)
-      + latch_nand("cl", "clear", "clear_set_b", "clear_b", (1.0, 0.2), HOLD, 0.6)
+      + nand("cl", "clear", ["clear_set_b", "clear_b"], [(1.0, 0.2), HOLD], 0.6)
       + nand("cb", "clear_b", ["clear", "act_late"], 0.5, 1.2, 0.26))
 block("drive the set phase", nand("sb", "set_b", ["clear_b", "wflag"], 1.5, 0.8, 0.13) + inv("ws", "wr_set", "set_b", 2.0, 1.5, 0.2))
 block("drive the clear phase", nand("cn", "clear_nb", ["clear", "wflag"], 0.5, 2.0, 0.26) + inv("wc", "wr_clr", "clear_nb", 4.0, 2.0, 0.2),
@@ -97,7 +90,7 @@ block("stop the word line at sae or after the clear delay",
        dev("ss_n1b", "ss_c", "clear_dly", "vss", "n", 0.6),
        dev("ss_n2", "stop_set_b", "sae", "ss_e", "n", 0.6),
        dev("ss_n2b", "ss_e", "sae", "vss", "n", 0.6)]
-      + latch_nand("st", "stop", "stop_set_b", "stop_b", (1.0, 0.2), HOLD, 1.0)
+      + nand("st", "stop", ["stop_set_b", "stop_b"], [(1.0, 0.2), HOLD], 1.0)
       + nand("sp", "stop_b", ["stop", "act_late"], 1.0, 1.2, 0.15),
       ["Each pull-down of stop_set_b is a stack of two, because both are off between accesses",
        "(2.1 to 0.5 nA). Their delay goes into the clear phase, which needs it."])

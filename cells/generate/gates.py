@@ -17,8 +17,9 @@ def inv(name, out, a, pw, nw, pl=None, nl=None, prail="vdd"):
     return [dev(name + "_p", out, a, prail, "p", pw, pl), dev(name + "_n", out, a, "vss", "n", nw, nl)]
 
 def nand(name, out, ins, pw, nw, pl=None, prail="vdd"):
-    """ins[0] nearest the output"""
-    lines = [dev(f"{name}_p{i+1}", out, x, prail, "p", pw, pl) for i, x in enumerate(ins)]
+    """ins[0] nearest the output; pw is one width for every pull-up, or a (width, length) for each input"""
+    sizes = pw if isinstance(pw, (list, tuple)) else [(pw, pl)] * len(ins)
+    lines = [dev(f"{name}_p{i+1}", out, x, prail, "p", *size) for i, (x, size) in enumerate(zip(ins, sizes))]
     node = out
     for i, x in enumerate(ins):
         nxt = "vss" if i == len(ins) - 1 else f"{name}_s{i+1}"
