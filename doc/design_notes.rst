@@ -624,7 +624,7 @@ The read bench at vdda - 100 mV (extracted array, the sense amplifier before its
      - 304
      - 64
 
-At vdda - 100 mV the read-1 margin at ff 85 C is 5 mV short of six sigmas of the repaired amplifier. Moving vref 50 mV down gives the read-1 side about 111 mV against 70 mV and leaves the read-0 side at least 0.25 V against 66 mV, so vref is specified as vdda - 150 mV within 25 mV. The whole-macro benches in ``make test`` run at exactly vdda - 150 mV. The 25 mV tolerance follows from the margins above and was not run as its own bench case.
+At vdda - 100 mV the read-1 margin at ff 85 C is 5 mV short of six sigmas of the repaired amplifier. Moving vref 50 mV down gives the read-1 side about 111 mV against 70 mV and leaves the read-0 side at least 0.25 V against 66 mV, so vref is specified as vdda - 150 mV within 25 mV. The whole-macro benches in ``make test`` run at exactly vdda - 150 mV. The read bench was also run once at each end of the tolerance, outside CI, at the corner where that end is worst (``signoff sim signoff/sram.toml read --corner C --at temp=85 --at vref_drop=D``, extracted array, repaired amplifier). At ff 85 C with vref at vdda - 125 mV the sampled read-1 margin is 92 mV, and at fs 85 C with vdda - 175 mV the sampled read-0 margin is 326 mV. Both read back 0 errors. At vdda - 150 mV the same bench gave 111 mV of read-1 margin at ff 85 C and 272 mV of read-0 margin at ss -40 C.
 
 Standby leakage budget
 ----------------------
@@ -718,6 +718,15 @@ The word line coupled into VL1 on neighbouring Metal2 tracks
 
 The bypass gate line was unstrapped poly
    The 16 bypass fingers of a row shared one poly line of about 3 kohm, which slowed the bypass edge at the far column. The gate is now strapped to a Metal5 rail in every column.
+
+The set phase was shorter than 3 ns at ss
+   The control bench at ss 85 C measured 2.82 ns from the written word line to the falling clk edge, against 3.0 ns, because the access flag drove about 15 um of gates and took 0.22 ns to rise. A copy of its set-reset gate now drives only the word-line and bypass enables, and the set phase is at least 3.04 ns at every corner and crossing (control bench, schematic).
+
+The sense offset doubled at ff 85 C
+   100 mismatch samples gave an offset sigma of 21.2 mV at ff 85 C against 8.0 mV at ss -40 C. The PMOS gates that held the sampled inputs went into inversion as the inputs drooped, which cut the held difference by a third, and the 0.13 um latch PMOS turned its 2 nm length mismatch into 6 mV per device. MIM hold capacitors and 0.14 um latch PMOS bring the sigma to 11.0 mV (``benches/sense_offset.sp``, schematic).
+
+The output latches had no defined level in standby
+   The standby pattern read nothing before its standby, so dout kept whatever level the first time steps gave the latches, 1 at 1 ns steps and 0 at 10 ns steps, and the standby figure moved by 69 pA per bit with the step. The pattern now reads a row of 0s first, so the latches hold 0, their leakiest level.
 
 Reads of 0 were lost at ss -40 C on the extracted array
    In ``make test`` the whole-macro pattern read 59 bits wrong at ss, -40 C, 1.14 V, and the read bench lost a read of 0 there. A read of row 0 with the word line, the replica, the sense-delay taps and the sampled gates saved (read deck at ss -40 C, run by hand to 87 ns) showed the cause. The decoder took 0.63 ns from wl_en to the word line, and the sense delay, which started from wl_en, raised sae only 0.30 ns after the word line. The sampling switches closed before the falling bitline reached the held gates, which then differed by 2 mV. The sense delay now starts from the replica word line, which rises with the addressed row, so sae comes 0.95 ns after the word line at ss -40 C. The read bench at ss -40 C (extracted array) then gives a sampled read-0 margin of 0.335 V and an access of 3.41 ns, and the macro bench at ss reads back 0 errors.
@@ -844,7 +853,7 @@ Attempt 6 keeps a write window at every corner and crossing with the boost and l
 CPU budget
 ----------
 
-``.ci/run`` must finish within 30 minutes on 8 cores and within 150 CPU-minutes. On a clean clone with an empty HOME it took 24 minutes 29 s of wall time and 151.6 CPU-minutes (user and system time of the whole run, measured with ``time``), with no other simulation on the machine. That run had the control bench at 5 ps steps, and the planted bypass fault already reran the control bench alone, 113 s of wall time. The control bench now caps its step at 20 ps, which cut one run at ss from 107 to 30 s of CPU (ten runs with the fault). The next clean run (commit 514ab08) took 25 minutes 9 s and 149.4 CPU-minutes, with the fault check down to 36 s. That is within both limits, but with less than a CPU-minute to spare, so the model and the flow will need savings from the list at the end of this section.
+``.ci/run`` must finish within 30 minutes on 8 cores and within 150 CPU-minutes. On a clean clone with an empty HOME it took 24 minutes 29 s of wall time and 151.6 CPU-minutes (user and system time of the whole run, measured with ``time``), with no other simulation on the machine. That run had the control bench at 5 ps steps, and the planted bypass fault already reran the control bench alone, 113 s of wall time. The control bench now caps its step at 20 ps, which cut one run at ss from 107 to 30 s of CPU (ten runs with the fault). The next clean run (commit 514ab08) took 25 minutes 9 s and 149.4 CPU-minutes, with the fault check down to 36 s. The run on commit 2a6d89f took 24 minutes 53 s and 148.1 CPU-minutes. That is within both limits, but with under two CPU-minutes to spare, so the model and the flow will need savings from the list at the end of this section.
 
 Each bench was also timed once at one corner while other simulations shared the machine, so these figures run high. One cell-bench sample took 8.7 s of CPU there (505 samples in CI), a macro run 276 s (five), a read run 366 s (three), the words run 583 s, a timing run 186 s (three), the standby run 598 s, a control run 111 s before its step cap (ten with the fault) and the whole array configuration 135 s. The cell bench is the largest item, and the words and standby runs, near 10 minutes each, set the wall time when they start late.
 
