@@ -84,12 +84,17 @@ PATTERNS["standby"] = ([("idle",), ("idle",), ("write", 0, 0x0000), ("read", 0)]
                        + [("write", row, checkerboard_rows[row]) for row in range(16)]
                        + [("standby", STANDBY_NS)] + [("read", row) for row in range(16)])
 
+# The model's transistor read: an all-zero row, whose 16 read currents share one VL1, and the
+# checkerboard, whose ones are read between falling neighbours. Every other read toggles dout.
+PATTERNS["model_read"] = [("idle",), ("idle",), ("write", 15, 0x0000), ("write", 14, CHECKERBOARD),
+                          ("read", 15), ("read", 14), ("read", 15)]
+
 # Let a pattern with a standby take longer steps. ngspice caps the step at the print step unless
 # told otherwise, and a standby at 100 ps steps costs more than all the active cycles. The standby
 # bench takes 10 ns, where VL1 settles with a time constant near 250 ns. The macro and read
 # patterns keep 0.25 ns, because with 1 ns steps ngspice stopped at ss -40 C with a timestep too
 # small late in the set phase of a write.
-MAX_STEP_NS = {"standby": 10.0, "macro": 0.25, "read": 0.25}
+MAX_STEP_NS = {"standby": 10.0, "macro": 0.25, "read": 0.25, "model_read": 0.25}
 
 
 def edges(steps):

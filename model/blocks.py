@@ -1,0 +1,395 @@
+"""Block simulations that give the model its parameters"""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from model.devices import Device, device
+from model.spice import ROOT, SimulationError
+
+VREF_DROP = 0.15
+SHIFT_SIGMAS = (2, 3, 4)
+FREQUENCY = 1e6
+
+
+@dataclass
+class Shift:
+    """One device parameter moved by a number of its mismatch sigmas."""
+    label: str
+    device: object
+    parameter: str
+    sigmas: float
+
+    def value(self, table):
+        delta = self.sigmas * self.device.sigma(self.parameter, table)
+        return delta if self.parameter == "delvto" else 1 + delta
+
+    def placed(self, index):
+        """The same shift on the copy of its device in deck copy index."""
+        moved = Device(self.device.path.replace("@", str(index)), self.device.kind, self.device.width_um,
+                       self.device.length_um)
+        return Shift(self.label, moved, self.parameter, self.sigmas)
+
+    def alter(self, table, undo=False):
+        nominal = 0 if self.parameter == "delvto" else 1
+        value = nominal if undo else self.value(table)
+        return f"alter {self.device.parameter(self.parameter)} = {value:.6g}"
+
+
+def shifts(devices, tail_device, parameters=("delvto", "factuo")):
+    """One sigma on each parameter of each device, and the tail shifts of one threshold."""
+    found = [Shift(f"{name}_{parameter}", item, parameter, 1.0)
+             for name, item in devices.items() for parameter in parameters]
+    found += [Shift(f"tail_{sigmas}", devices[tail_device], "delvto", float(sigmas)) for sigmas in SHIFT_SIGMAS]
+    return found
+
+
+def bisect(step, count, low, high, steps):
+    """Lowest value that passes for each of count cases, all searched in one run a step."""
+    lows, highs = [low] * count, [high] * count
+    for _ in range(steps):
+        middles = [(a + b) / 2 for a, b in zip(lows, highs)]
+        passes = step(middles)
+        for index, passed in enumerate(passes):
+            if passed:
+                highs[index] = middles[index]
+            else:
+                lows[index] = middles[index]
+    return [(a + b) / 2 for a, b in zip(lows, highs)]
+
+
+def cell_devices(sim, path):
+    """The devices of one cell and its inverter, under a deck path."""
+    netlist = sim.netlist
+    found = {name: device(netlist, "sram_cell", name, f"{path}.{name}") for name in ("xm13", "xm11", "xp11")}
+    for name in ("xp12", "xm12a", "xm12b"):
+        found[name] = device(netlist, "cell_inverter", name, f"{path}.xinv.{name}")
+    return found
+
+
+def row_text(sim):
+    return sim.levels(ROOT / "cells" / "sram_row.spice")
+
+
+# timing chain
+
+def timing(sim):
+    """Control, sense and word-line delays of a read, and the boost of a write, from the control bench circuit."""
+    body = sim.circuit("benches/control.sp")
+    control = """
+save clk vdd wl5 wl10 wl_en sae vwl
+tran 5p 40n 0 20p
+let supply = v(vdd)[0]
+let half = supply/2
+let boost_mark = supply + 0.05
+meas tran clk_read when v(clk)=$&half rise=3
+meas tran en_read when v(wl_en)=$&half rise=1 from=21.9n
+meas tran wl_read when v(wl5)=$&half rise=1
+meas tran sae_read when v(sae)=$&half rise=1
+let low10 = supply*0.1
+let high90 = supply*0.9
+meas tran sae_low when v(sae)=$&low10 rise=1
+meas tran sae_high when v(sae)=$&high90 rise=1
+meas tran wl_write when v(wl10)=$&half rise=1
+meas tran boost_up when v(vwl)=$&boost_mark rise=1
+let boost_settled = boost_up + 1n
+meas tran v_boost find v(vwl) at=$&boost_settled
+let t_control_ns = (en_read - clk_read) * 1e9
+let t_sense_ns = (sae_read - en_read) * 1e9
+let t_wl_ns = (wl_read - en_read) * 1e9
+let t_sae_rise_ns = (sae_high - sae_low) * 1e9
+let t_kick_ns = (boost_up - wl_write) * 1e9
+print t_control_ns t_sense_ns t_wl_ns t_sae_rise_ns t_kick_ns v_boost
+"""
+    names = ("t_control_ns", "t_sense_ns", "t_wl_ns", "t_sae_rise_ns", "t_kick_ns", "v_boost")
+    found = sim.run("timing", "control, decoder and sense delay of a read", body, control, names)
+    return {name: found[name] for name in names}
+
+
+# wire and device loads
+
+def capacitances(sim):
+    """Bitline, neighbour and VL1 capacitance of the extracted array with its column periphery, and of one schematic row."""
+    columns = range(16)
+    lines = ["vsupply vdd 0 {vdd}",
+              "xarray " + " ".join(f"bl{c}" for c in columns) + " " + " ".join("0" for _ in range(32))
+              + " " + " ".join(f"vl1_{r}" for r in range(16)) + " vdd vdd 0 sram_array",
+              "vvl1 vl1_15 0 dc 0 ac 0",
+              "vreference vref 0 {vdd-%g}" % VREF_DROP]
+    for c in columns:
+        lines.append(f"vbl{c} bl{c} 0 dc {{vdd-{VREF_DROP}}} ac {1 if c == 15 else 0}")
+        lines.append(f"xwrite{c} 0 0 vdd 0 0 bl{c} vdd 0 write_driver")
+        lines.append(f"xsense{c} bl{c} vref 0 dout{c} vdd 0 sense_amp")
+
+    # one schematic row, for what the cell decks already hold
+    lines.append(row_text(sim))
+    lines.append("xrow " + " ".join(f"rbl{c}" for c in columns) + " 0 0 rvl1 vdd 0 sram_row")
+    for c in columns:
+        lines.append(f"vrbl{c} rbl{c} 0 dc {{vdd-{VREF_DROP}}} ac {1 if c == 15 else 0}")
+    lines.append("vrvl1 rvl1 0 dc 0 ac 0")
+    control = f"""
+let w = 2*pi*{FREQUENCY}
+ac lin 1 {FREQUENCY} {FREQUENCY}
+let c_bl = abs(imag(i(vbl15)))/w
+let c_couple = abs(imag(i(vbl14)))/w
+let c_bl_row = abs(imag(i(vrbl15)))/w
+print c_bl c_couple c_bl_row
+alter @vbl15[acmag] = 0
+alter @vrbl15[acmag] = 0
+alter @vvl1[acmag] = 1
+alter @vrvl1[acmag] = 1
+ac lin 1 {FREQUENCY} {FREQUENCY}
+let w = 2*pi*{FREQUENCY}
+let c_vl1 = abs(imag(i(vvl1)))/w
+let c_vl1_row = abs(imag(i(vrvl1)))/w
+print c_vl1 c_vl1_row
+"""
+    names = ("c_bl", "c_couple", "c_bl_row", "c_vl1", "c_vl1_row")
+    found = sim.run("capacitance", "bitline and VL1 capacitance, extracted array", "\n".join(lines), control, names)
+    return {name: found[name] for name in names}
+
+
+# cell read current
+
+def read_current(sim, table):
+    """Read current of a 0-cell in an all-zero row at the sense level, and the leakage of an unselected 0-cell."""
+    columns = range(16)
+    lines = [row_text(sim), "vsupply vdda 0 {vdd}", "vwl wl 0 {vdd}", "vbyp byp 0 {vdd}",
+             "xrow " + " ".join(f"bl{c}" for c in columns) + " wl byp vl1 vdda 0 sram_row",
+             "xidle " + " ".join(f"ibl{c}" for c in columns) + " 0 0 ivl1 vdda 0 sram_row"]
+    for c in columns:
+        lines.append(f"vbl{c} bl{c} 0 {{vdd-{VREF_DROP}}}")
+        lines.append(f"vibl{c} ibl{c} 0 {{vdd}}")
+        lines.append(f".nodeset v(xrow.xc{c}.a)=0 v(xrow.xc{c}.b)={{vdd}}")
+        lines.append(f".nodeset v(xidle.xc{c}.a)=0 v(xidle.xc{c}.b)={{vdd}}")
+    devices = {name: item for name, item in cell_devices(sim, "xrow.xc15").items() if name in ("xm13", "xm11")}
+    cases = shifts(devices, "xm13")
+    control = ["op", "let i_read = -i(vbl15)", "let i_off = -i(vibl15)", "let v_vl1 = v(vl1)",
+               "print i_read i_off v_vl1"]
+    for index, case in enumerate(cases):
+        control += [case.alter(table), "op", f"let i_case{index} = -i(vbl15)", f"print i_case{index}",
+                    case.alter(table, undo=True)]
+    names = ["i_read", "i_off", "v_vl1"] + [f"i_case{index}" for index in range(len(cases))]
+    found = sim.run("read_current", "cell read current, all-zero row", "\n".join(lines), "\n".join(control), names)
+    return {"i_read": found["i_read"], "i_off": found["i_off"], "v_vl1": found["v_vl1"],
+            "cases": [(case, found[f"i_case{index}"]) for index, case in enumerate(cases)]}
+
+
+# sense amplifier
+
+def sense_copy(index, vdd, vin, c_bl, sae_source):
+    return [f"xsa{index} bl{index} ref{index} sae{index} dout{index} vdd 0 sense_amp",
+            f"vbl{index} bls{index} 0 {vin}",
+            f"rbl{index} bls{index} bl{index} 1k",
+            f"cbl{index} bl{index} 0 {c_bl:.4g}",
+            f"vref{index} refs{index} 0 {vdd - VREF_DROP:.6g}",
+            f"rref{index} refs{index} ref{index} 200",
+            f"cref{index} ref{index} 0 1p",
+            f"vsae{index} saes{index} 0 {sae_source}",
+            f"rsae{index} saes{index} sae{index} 100",
+            f"cout{index} dout{index} 0 20f"]
+
+
+def sense_offset(sim, table, vdd, c_bl, rise_ns):
+    """Input offset of the sense amplifier, nominal and with each bl-side device shifted."""
+    netlist = sim.netlist
+    names = ("xsm_bl", "xin_bl", "xnl_bl", "xpl_bl", "xrs_bl", "xbp_set", "xbn_set")
+    devices = {name: device(netlist, "sense_amp", name, f"xsa@.{name}") for name in names}
+    cases = [None] + shifts(devices, "xin_bl", parameters=("delvto",))
+    cases += [Shift(f"{name}_factuo", devices[name], "factuo", 1.0) for name in ("xin_bl", "xnl_bl")]
+    sae = f"pwl(0 0 0.5n 0 {0.5 + rise_ns:.4g}n {{vdd}})"
+
+    def decide(values, name):
+        lines = ["vsupply vdd 0 {vdd}"]
+        control = []
+        for index, value in enumerate(values):
+            lines += sense_copy(index, vdd, vdd - VREF_DROP + value, c_bl, sae)
+            if cases[index] is not None:
+                control.append(cases[index].placed(index).alter(table))
+        control += ["tran 5p 1.6n"]
+        control += [f"let d{index} = v(xsa{index}.out_bl)[length(time)-1] - v(xsa{index}.out_ref)[length(time)-1]"
+                    for index in range(len(values))]
+        control += [f"print d{index}" for index in range(len(values))]
+        found = sim.run(name, "sense amplifier decisions", "\n".join(lines), "\n".join(control),
+                        [f"d{index}" for index in range(len(values))])
+        return [found[f"d{index}"] for index in range(len(values))]
+
+    # find which side a bitline above vref drives
+    above = decide([0.1] * len(cases), "sense_polarity")
+    below = decide([-0.1] * len(cases), "sense_polarity_low")
+    if any(a * b >= 0 for a, b in zip(above, below)):
+        raise SimulationError("sense amplifier gave the same decision 100 mV above and below vref")
+    counter = [0]
+
+    def step(values):
+        counter[0] += 1
+        found = decide(values, f"sense_offset_{counter[0]}")
+        return [(value > 0) == (sign > 0) for value, sign in zip(found, above)]
+
+    offsets = bisect(step, len(cases), -0.1, 0.1, 12)
+    return {"offset": offsets[0], "cases": list(zip(cases[1:], offsets[1:]))}
+
+
+def sense_resolution(sim, vdd, c_bl, rise_ns, slope, window_ns):
+    """Sampled input, resolution and output delay of a read 0 on a falling bitline and of a read 1.
+
+    A read-0 bitline falls at slope (V/ns) from the word line on, window_ns before sae, at a
+    quarter to twice the nominal current. A read-1 bitline sits a droop below vdd.
+    """
+    scales = (0.25, 0.5, 1.0, 2.0)
+    droops = (0.12, 0.09, 0.06, 0.03, 0.0)
+    second = 4.0
+    sae = (f"pwl(0 0 0.5n 0 {0.5 + rise_ns:.4g}n {{vdd}} 2.0n {{vdd}} {2.0 + rise_ns:.4g}n 0 "
+           f"{second:.4g}n 0 {second + rise_ns:.4g}n {{vdd}})")
+    sae_half = second + rise_ns / 2
+    start = sae_half - window_ns
+    lines = ["vsupply vdd 0 {vdd}"]
+    cases = [("read_0", scale) for scale in scales] + [("read_1", droop) for droop in droops]
+    for index, (kind, value) in enumerate(cases):
+        if kind == "read_0":
+            first = vdd - VREF_DROP + 0.3
+            fall = vdd / (slope * value)
+            source = (f"pwl(0 {first:.6g} 2.4n {first:.6g} 2.5n {vdd:.6g} {start:.4g}n {vdd:.6g} "
+                      f"{start + fall:.4g}n 0)")
+        else:
+            first = vdd - VREF_DROP - 0.3
+            source = f"pwl(0 {first:.6g} 2.4n {first:.6g} 2.5n {vdd - value:.6g})"
+        lines += sense_copy(index, vdd, source, c_bl, sae)
+    control = [f"tran 5p {second + 2.0}n", f"let half = {vdd / 2}"]
+    for index in range(len(cases)):
+        control += [f"meas tran s{index} when v(sae{index})=$&half rise=2",
+                    f"meas tran h{index} when v(xsa{index}.hold_b)=$&half cross=1 from={second}n",
+                    f"meas tran o{index} when v(dout{index})=$&half cross=1 from={second}n",
+                    f"meas tran g{index} find v(xsa{index}.gate_bl) at=$&s{index}",
+                    f"meas tran r{index} find v(xsa{index}.gate_ref) at=$&s{index}",
+                    f"let input{index} = abs(g{index} - r{index})",
+                    f"let resolve{index} = (h{index} - s{index}) * 1e9",
+                    f"let output{index} = (o{index} - h{index}) * 1e9",
+                    f"print input{index} resolve{index} output{index}"]
+    names = [f"{kind}{index}" for index in range(len(cases)) for kind in ("input", "resolve", "output")]
+    found = sim.run("sense_resolution", "sense amplifier resolution", "\n".join(lines), "\n".join(control), names)
+    return [{"kind": kind, "value": value, "input": found[f"input{index}"], "resolve": found[f"resolve{index}"],
+             "output": found[f"output{index}"]} for index, (kind, value) in enumerate(cases)]
+
+
+# write-1
+
+def write_margin(sim, table, vdd, timing_found, loads):
+    """Lowest boosted word-line level at which a 0-cell is written to 1 within 3 ns, nominal and shifted."""
+    columns = range(16)
+    devices = cell_devices(sim, "xrow@.xc15")
+    devices["xfoot"] = device(ROOT / "cells" / "sram_row.spice", "sram_row", "xfoot", "xrow@.xfoot")
+    cases = [None] + shifts({name: devices[name] for name in ("xm13", "xm11")}, "xm13")
+    cases += [Shift(f"{name}_delvto", devices[name], "delvto", 1.0) for name in ("xp11", "xp12", "xm12a", "xm12b", "xfoot")]
+    start, width = 0.5, 3.0
+    kick = start + timing_found["t_kick_ns"]
+    c_bl = max(loads["c_bl"] - loads["c_bl_row"], 0)
+    c_vl1 = max(loads["c_vl1"] - loads["c_vl1_row"], 0)
+
+    def deck(levels):
+        lines = [row_text(sim), "vsupply vdd 0 {vdd}",
+                 f"vsel sel_source 0 pwl(0 {{vdd}} {start}n {{vdd}} {start + 0.05}n 0 {start + width}n 0 "
+                 f"{start + width + 0.05}n {{vdd}})", "rsel sel_source sel 100"]
+        control = []
+        for index, level in enumerate(levels):
+            bitlines = " ".join("vdd" for _ in range(15))
+            lines += [f"xrow{index} {bitlines} bl{index} wl{index} 0 vl1_{index} vdd 0 sram_row",
+                      f"cvl1_{index} vl1_{index} 0 {c_vl1:.4g}",
+                      f"cbl{index} bl{index} 0 {c_bl:.4g}",
+                      f"xwrite{index} vdd vdd 0 vdd 0 bl{index} vdd 0 write_driver",
+                      f"xwl{index} sel wl{index} vwl{index} vdd 0 wl_driver",
+                      f"vvwl{index} vwl{index} 0 pwl(0 {{vdd}} {kick}n {{vdd}} {kick + 0.1}n {level:.6g})",
+                      f".ic v(xrow{index}.xc15.a)=0 v(xrow{index}.xc15.b)={{vdd}} v(vl1_{index})=0"]
+            lines += [f".ic v(xrow{index}.xc{c}.a)={{vdd}} v(xrow{index}.xc{c}.b)=0" for c in columns if c != 15]
+            if cases[index] is not None:
+                control.append(cases[index].placed(index).alter(table))
+        control += ["tran 5p {}n".format(start + width + 0.6), f"let half = {vdd / 2}", f"let high = {0.9 * vdd}"]
+        for index in range(len(levels)):
+            control += [f"let a{index} = -1",
+                        f"meas tran w{index} when v(wl{index})=$&half rise=1",
+                        f"meas tran a{index} when v(xrow{index}.xc15.a)=$&high rise=1",
+                        f"if (a{index} > 0)",
+                        f"let t{index} = (a{index} - w{index}) * 1e9",
+                        "else",
+                        f"let t{index} = 99",
+                        "end",
+                        f"print t{index}"]
+        return "\n".join(lines), "\n".join(control)
+
+    counter = [0]
+
+    def times(levels):
+        counter[0] += 1
+        body, control = deck(levels)
+        found = sim.run(f"write_{counter[0]}", "write-1 of a 0-cell", body, control,
+                        [f"t{index}" for index in range(len(levels))], may_fail=[f"a{index}" for index in range(len(levels))])
+        return [found[f"t{index}"] for index in range(len(levels))]
+
+    boost = timing_found["v_boost"]
+    nominal_times = times([boost] * len(cases))
+    levels = bisect(lambda values: [time <= width for time in times(values)], len(cases), vdd - 0.4, boost + 0.3, 9)
+    return {"v_boost": boost, "t_write1_ns": nominal_times[0], "level": levels[0],
+            "cases": [(case, level, time) for case, level, time in zip(cases[1:], levels[1:], nominal_times[1:])]}
+
+
+# read-0 disturb
+
+def disturb(sim, table, vdd, timing_found, loads):
+    """Peak of node A in a 0-cell of an all-zero row read, and the trip point of its inverter."""
+    columns = range(16)
+    start = 0.5
+    high = timing_found["t_sense_ns"] - timing_found["t_wl_ns"] + 0.3
+    c_bl = max(loads["c_bl"] - loads["c_bl_row"], 0)
+    c_vl1 = max(loads["c_vl1"] - loads["c_vl1_row"], 0)
+    lines = [row_text(sim), "vsupply vdd 0 {vdd}",
+             "vbyp byp_source 0 pwl(0 0 0.3n 0 0.35n {vdd})", "rbyp byp_source byp 1k",
+             f"vsel sel_source 0 pwl(0 {{vdd}} {start}n {{vdd}} {start + 0.05}n 0 {start + high:.4g}n 0 "
+             f"{start + high + 0.05:.4g}n {{vdd}})", "rsel sel_source sel 100",
+             "xwl sel wl vdd vdd 0 wl_driver",
+             "xrow " + " ".join(f"bl{c}" for c in columns) + " wl byp vl1 vdd 0 sram_row",
+             f"cvl1 vl1 0 {c_vl1:.4g}",
+             "xinverter tin tout vdd 0 cell_inverter", "vtin tin 0 0"]
+    for c in columns:
+        lines += [f"cbl{c} bl{c} 0 {c_bl:.4g}", f".ic v(bl{c})={{vdd}} v(xrow.xc{c}.a)=0 v(xrow.xc{c}.b)={{vdd}}"]
+    cell = cell_devices(sim, "xrow.xc15")
+    peak_cases = shifts({name: cell[name] for name in ("xm13", "xm11")}, "xm11")
+    peak_cases.append(Shift("xp11_delvto", cell["xp11"], "delvto", 1.0))
+    inverter = {name: device(sim.netlist, "cell_inverter", name, f"xinverter.{name}") for name in ("xp12", "xm12a", "xm12b")}
+    trip_cases = [Shift(f"{name}_delvto", item, "delvto", 1.0) for name, item in inverter.items()]
+    stop = start + high + 0.6
+
+    def peak(label):
+        return [f"tran 5p {stop:.4g}n", f"meas tran {label} max v(xrow.xc15.a) from=0 to={stop:.4g}n", f"print {label}"]
+
+    def trip(label):
+        return [f"dc vtin 0 {vdd} 0.002", f"meas dc {label} when v(tout)=v(tin)", f"print {label}"]
+
+    control = peak("peak") + trip("trip")
+    for index, case in enumerate(peak_cases):
+        control += [case.alter(table)] + peak(f"peak{index}") + [case.alter(table, undo=True)]
+    for index, case in enumerate(trip_cases):
+        control += [case.alter(table)] + trip(f"trip{index}") + [case.alter(table, undo=True)]
+    names = (["peak", "trip"] + [f"peak{index}" for index in range(len(peak_cases))]
+             + [f"trip{index}" for index in range(len(trip_cases))])
+    found = sim.run("disturb", "read-0 disturb and trip point", "\n".join(lines), "\n".join(control), names)
+    return {"peak": found["peak"], "trip": found["trip"],
+            "peak_cases": [(case, found[f"peak{index}"]) for index, case in enumerate(peak_cases)],
+            "trip_cases": [(case, found[f"trip{index}"]) for index, case in enumerate(trip_cases)]}
+
+
+# transistor read of the whole macro
+
+def transistor_read(sim, vdd):
+    """Read access of the whole macro on the extracted array, the read bench's circuit on a short pattern."""
+    from sram5t import figures
+
+    stimulus = ROOT / "benches" / "stimulus"
+    text = sim.levels(ROOT / "benches" / "read.sp", swap={stimulus / "read.spice": stimulus / "model_read.spice"})
+    if "wrdata read.dat" not in text:
+        raise SimulationError("the read bench no longer writes read.dat")
+    body, control = text.replace("wrdata read.dat", "wrdata model_read.dat").split("\n.control", 1)
+    control = control.split("\n.endc", 1)[0]
+    sim.run("transistor_read", "whole-macro read, extracted array", body, control)
+    data = Path(sim.folder) / "model_read.dat"
+    found = figures.read_bench(data, ROOT / "benches" / "stimulus" / "model_read.json", vdd)
+    return found
