@@ -37,7 +37,8 @@ def characterise(sim, vdd):
     print("model: sense resolution", flush=True)
     window = timing["t_sense_ns"] - timing["t_wl_ns"]
     slope = read["i_read"] / loads["c_bl"] * 1e-9
-    resolution = blocks.sense_resolution(sim, vdd, loads["c_bl"], timing["t_sae_rise_ns"], slope, window)
+    tail_scales = [tails(read["cases"])[k][1] / read["i_read"] for k in sorted(tails(read["cases"]))]
+    resolution = blocks.sense_resolution(sim, vdd, loads["c_bl"], timing["t_sae_rise_ns"], slope, window, tail_scales)
     print("model: write-1 margin", flush=True)
     write = blocks.write_margin(sim, table, vdd, timing, loads)
     print("model: read-0 disturb", flush=True)
@@ -57,7 +58,7 @@ def characterise(sim, vdd):
                 "output": sum(run["output"] for run in found) / len(found)}
 
     read_0, read_1 = runs("read_0"), runs("read_1")
-    read_0["swing"] = [min(slope * run["value"] * window, vdd) for run in resolution if run["kind"] == "read_0"]
+    read_0["current"] = [read["i_read"] * run["value"] for run in resolution if run["kind"] == "read_0"]
     read_1["applied"] = [blocks.VREF_DROP - run["value"] for run in resolution if run["kind"] == "read_1"]
 
     parameters = Parameters(
@@ -78,14 +79,17 @@ def check_tails(model, parameters, raw):
     read, offset, write, disturb = raw["read"], raw["offset"], raw["write"], raw["disturb"]
 
     def read_0(current):
-        return model.sampled_0(model.swing(current)) + parameters.offset
+        return model.sampled_0(current) + parameters.offset
+
+    # the read-0 tails are sense runs on bitlines that fall at the shifted cells' currents
+    sampled_tails = [run["input"] for run in raw["resolution"] if run["kind"] == "read_0_tail"]
 
     def read_1(value):
         return model.sampled_1(blocks.VREF_DROP - model.droop_1) - value
 
     first = {case.label: value for case, value in read["cases"]}
-    checks = {"read_0": tail_check(read_0(read["i_read"]), read_0(first["xm13_delvto"]),
-                                   {k: read_0(case[1]) for k, case in tails(read["cases"]).items()})}
+    shifted = {k: sampled + parameters.offset for k, sampled in zip(sorted(tails(read["cases"])), sampled_tails)}
+    checks = {"read_0": tail_check(read_0(read["i_read"]), read_0(first["xm13_delvto"]), shifted)}
     first = {case.label: value for case, value in offset["cases"]}
     checks["read_1"] = tail_check(read_1(offset["offset"]), read_1(first["xin_bl_delvto"]),
                                   {k: read_1(case[1]) for k, case in tails(offset["cases"]).items()})
@@ -109,6 +113,8 @@ def main():
 
     print("model: transistor read", flush=True)
     transistor = blocks.transistor_read(sim, vdd)
+    if transistor["errors"]:
+        sys.exit(f"model: the transistor read gave {transistor['errors']} wrong bits, so it cannot judge the model")
     access = model.access()
     error = abs(access - transistor["t_access_ns"]) / transistor["t_access_ns"] * 100
     failures = model.failures()
@@ -124,6 +130,8 @@ def main():
         "write_margin_mv": parameters.write_margin * 1e3, "sigma_write_mv": parameters.sigma_write * 1e3,
         "t_write1_ns": raw["write"]["t_write1_ns"], "sigma_t_write1_ns": raw["sigma_t_write1_ns"],
         "disturb_margin_mv": parameters.disturb_margin * 1e3, "sigma_disturb_mv": parameters.sigma_disturb * 1e3,
+        "transistor_margin_0_mv": transistor["read0_margin_v"] * 1e3,
+        "transistor_margin_1_mv": transistor["read1_margin_v"] * 1e3,
         "access_ns": access, "access_transistor_ns": transistor["t_access_ns"], "access_error_pct": error,
         "bit_fail_prob": model.bit_failure(),
     }

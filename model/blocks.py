@@ -1,14 +1,23 @@
 """Block simulations that give the model its parameters"""
 
+import json
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from model.devices import Device, device
 from model.spice import ROOT, SimulationError
+from sram5t import figures, measure
 
 VREF_DROP = 0.15
 SHIFT_SIGMAS = (2, 3, 4)
+NEVER_WRITTEN = 99
+OFFSET_RANGE = 0.2
+# Near 3 ns the write-1 time moves by about 0.1 ns for each mV of level, so a search settles
+# on 1/t within 5e-3 of 1/(3 ns) or on a 2 mV bracket.
+WRITE_TOLERANCE = 5e-3
+LEVEL_WIDTH = 2e-3
 FREQUENCY = 1e6
 
 
@@ -56,6 +65,57 @@ def bisect(step, count, low, high, steps):
             else:
                 lows[index] = middles[index]
     return [(a + b) / 2 for a, b in zip(lows, highs)]
+
+
+def secant_search(step, lows, highs, known, tolerance, width, steps):
+    """Root of an increasing function for each case, all cases in one run a step.
+
+    step maps a list of points to their values, None where a case has no value (a cell that
+    never wrote). lows fail and highs pass; known holds the values already found at highs. Each
+    case takes the secant through its last two values where that lands inside its bracket, and
+    halves the bracket otherwise, until a value lies within tolerance of 0 or the bracket is
+    narrower than width.
+    """
+    lows, highs = list(lows), list(highs)
+    seen = [[(high, value)] if value is not None else [] for high, value in zip(highs, known)]
+    roots = [None] * len(lows)
+
+    def secant(index):
+        (x1, g1), (x2, g2) = seen[index][-2:]
+        return x2 - g2 * (x2 - x1) / (g2 - g1) if g2 != g1 else None
+
+    def proposal(index):
+        point = secant(index) if len(seen[index]) > 1 else None
+        if point is None or not lows[index] < point < highs[index]:
+            point = (lows[index] + highs[index]) / 2
+        return point
+
+    for _ in range(steps):
+        for index, root in enumerate(roots):
+            if root is None and highs[index] - lows[index] < width:
+                roots[index] = (lows[index] + highs[index]) / 2
+        open_cases = [index for index, root in enumerate(roots) if root is None]
+        if not open_cases:
+            break
+        points = [proposal(index) if roots[index] is None else roots[index] for index in range(len(lows))]
+        values = step(points)
+        for index in open_cases:
+            point, value = points[index], values[index]
+            if value is not None and value >= 0:
+                highs[index] = point
+            else:
+                lows[index] = point
+            if value is not None:
+                seen[index].append((point, value))
+                if abs(value) < tolerance:
+                    roots[index] = point
+    for index, root in enumerate(roots):
+        if root is None and highs[index] - lows[index] < width:
+            roots[index] = (lows[index] + highs[index]) / 2
+    for index, root in enumerate(roots):
+        if root is None:
+            raise SimulationError(f"case {index} did not settle between {lows[index]:.4g} and {highs[index]:.4g}")
+    return roots
 
 
 def cell_devices(sim, path):
@@ -215,10 +275,10 @@ def sense_offset(sim, table, vdd, c_bl, rise_ns):
         return [found[f"d{index}"] for index in range(len(values))]
 
     # find which side a bitline above vref drives
-    above = decide([0.1] * len(cases), "sense_polarity")
-    below = decide([-0.1] * len(cases), "sense_polarity_low")
+    above = decide([OFFSET_RANGE] * len(cases), "sense_polarity")
+    below = decide([-OFFSET_RANGE] * len(cases), "sense_polarity_low")
     if any(a * b >= 0 for a, b in zip(above, below)):
-        raise SimulationError("sense amplifier gave the same decision 100 mV above and below vref")
+        raise SimulationError(f"sense amplifier gave the same decision {OFFSET_RANGE} V above and below vref")
     counter = [0]
 
     def step(values):
@@ -226,15 +286,16 @@ def sense_offset(sim, table, vdd, c_bl, rise_ns):
         found = decide(values, f"sense_offset_{counter[0]}")
         return [(value > 0) == (sign > 0) for value, sign in zip(found, above)]
 
-    offsets = bisect(step, len(cases), -0.1, 0.1, 12)
+    offsets = bisect(step, len(cases), -OFFSET_RANGE, OFFSET_RANGE, 13)
     return {"offset": offsets[0], "cases": list(zip(cases[1:], offsets[1:]))}
 
 
-def sense_resolution(sim, vdd, c_bl, rise_ns, slope, window_ns):
+def sense_resolution(sim, vdd, c_bl, rise_ns, slope, window_ns, tail_scales=()):
     """Sampled input, resolution and output delay of a read 0 on a falling bitline and of a read 1.
 
     A read-0 bitline falls at slope (V/ns) from the word line on, window_ns before sae, at a
-    quarter to twice the nominal current. A read-1 bitline sits a droop below vdd.
+    quarter to twice the nominal current, and at the currents of tail_scales. A read-1 bitline
+    sits a droop below vdd.
     """
     scales = (0.25, 0.5, 1.0, 2.0)
     droops = (0.12, 0.09, 0.06, 0.03, 0.0)
@@ -244,9 +305,10 @@ def sense_resolution(sim, vdd, c_bl, rise_ns, slope, window_ns):
     sae_half = second + rise_ns / 2
     start = sae_half - window_ns
     lines = ["vsupply vdd 0 {vdd}"]
-    cases = [("read_0", scale) for scale in scales] + [("read_1", droop) for droop in droops]
+    cases = ([("read_0", scale) for scale in scales] + [("read_0_tail", scale) for scale in tail_scales]
+             + [("read_1", droop) for droop in droops])
     for index, (kind, value) in enumerate(cases):
-        if kind == "read_0":
+        if kind.startswith("read_0"):
             first = vdd - VREF_DROP + 0.3
             fall = vdd / (slope * value)
             source = (f"pwl(0 {first:.6g} 2.4n {first:.6g} 2.5n {vdd:.6g} {start:.4g}n {vdd:.6g} "
@@ -303,7 +365,7 @@ def write_margin(sim, table, vdd, timing_found, loads):
             lines += [f".ic v(xrow{index}.xc{c}.a)={{vdd}} v(xrow{index}.xc{c}.b)=0" for c in columns if c != 15]
             if cases[index] is not None:
                 control.append(cases[index].placed(index).alter(table))
-        control += ["tran 5p {}n".format(start + width + 0.6), f"let half = {vdd / 2}", f"let high = {0.9 * vdd}"]
+        control += ["tran 20p {}n".format(start + width + 0.6), f"let half = {vdd / 2}", f"let high = {0.9 * vdd}"]
         for index in range(len(levels)):
             control += [f"let a{index} = -1",
                         f"meas tran w{index} when v(wl{index})=$&half rise=1",
@@ -311,7 +373,7 @@ def write_margin(sim, table, vdd, timing_found, loads):
                         f"if (a{index} > 0)",
                         f"let t{index} = (a{index} - w{index}) * 1e9",
                         "else",
-                        f"let t{index} = 99",
+                        f"let t{index} = {NEVER_WRITTEN}",
                         "end",
                         f"print t{index}"]
         return "\n".join(lines), "\n".join(control)
@@ -325,9 +387,17 @@ def write_margin(sim, table, vdd, timing_found, loads):
                         [f"t{index}" for index in range(len(levels))], may_fail=[f"a{index}" for index in range(len(levels))])
         return [found[f"t{index}"] for index in range(len(levels))]
 
+    # search on 1/t, which is smooth in the level
+    def margins(levels):
+        return [1 / time - 1 / width if time < NEVER_WRITTEN else None for time in times(levels)]
+
     boost = timing_found["v_boost"]
     nominal_times = times([boost] * len(cases))
-    levels = bisect(lambda values: [time <= width for time in times(values)], len(cases), vdd - 0.4, boost + 0.3, 9)
+    known = [1 / time - 1 / width if time <= width else None for time in nominal_times]
+    highs = [boost if value is not None else boost + 0.3 for value in known]
+    levels = secant_search(margins, [vdd - 0.4] * len(cases), highs, known, WRITE_TOLERANCE, LEVEL_WIDTH, 10)
+    if min(levels) < vdd - 0.4 + 0.01:
+        raise SimulationError("a write-1 level search ended at the foot of its range")
     return {"v_boost": boost, "t_write1_ns": nominal_times[0], "level": levels[0],
             "cases": [(case, level, time) for case, level, time in zip(cases[1:], levels[1:], nominal_times[1:])]}
 
@@ -381,15 +451,30 @@ def disturb(sim, table, vdd, timing_found, loads):
 
 def transistor_read(sim, vdd):
     """Read access of the whole macro on the extracted array, the read bench's circuit on a short pattern."""
-    from sram5t import figures
 
     stimulus = ROOT / "benches" / "stimulus"
     text = sim.levels(ROOT / "benches" / "read.sp", swap={stimulus / "read.spice": stimulus / "model_read.spice"})
     if "wrdata read.dat" not in text:
         raise SimulationError("the read bench no longer writes read.dat")
-    body, control = text.replace("wrdata read.dat", "wrdata model_read.dat").split("\n.control", 1)
+    body, control = text.split("\n.control", 1)
     control = control.split("\n.endc", 1)[0]
+
+    # save the rails of the rows that this pattern accesses
+    pattern = stimulus / "model_read.json"
+    rows = figures.accessed_rows(json.loads(pattern.read_text()))
+    lines = []
+    for line in control.splitlines():
+        if line.startswith("wrdata read.dat"):
+            vectors = [vector for vector in line.split()[2:] if not re.fullmatch(r"xdut\.(vl1_|byp)\d+", vector)]
+            vectors += [f"xdut.{rail}{row}" for rail in ("vl1_", "byp") for row in rows]
+            line = "wrdata model_read.dat " + " ".join(vectors)
+        lines.append(line)
+    control = "\n".join(lines)
     sim.run("transistor_read", "whole-macro read, extracted array", body, control)
-    data = Path(sim.folder) / "model_read.dat"
-    found = figures.read_bench(data, ROOT / "benches" / "stimulus" / "model_read.json", vdd)
+    schedule = json.loads(pattern.read_text())
+    trace, dout = figures.read_trace(Path(sim.folder) / "model_read.dat", schedule)
+    found = figures.read_access(trace, dout, schedule, vdd)
+    found.update(figures.read_margins(trace, schedule, vdd))
+    found["errors"] = measure.read_errors(trace["time"], dout, vdd,
+                                          [(read["strobe_ns"] * 1e-9, read["word"]) for read in schedule["reads"]])
     return found

@@ -58,8 +58,8 @@ def interpolate(x, points, values):
 class Model:
     """Read access and failure of one corner.
 
-    read_0 and read_1 hold the sense amplifier's block runs: the bitline swing or applied input of
-    each run, the input sampled at sae, the resolution time and the output delay.
+    read_0 and read_1 hold the sense amplifier's block runs: the cell current or the bitline droop
+    of each run, the input sampled at sae, the resolution time and the output delay.
     """
 
     def __init__(self, p):
@@ -75,24 +75,28 @@ class Model:
         self.droop_1 = leak + 2 * p.c_couple / p.c_bl * self.swing_0
 
         # input margins against the sense threshold
-        self.margin_0 = self.sampled_0(self.swing_0) + p.offset
+        self.margin_0 = self.sampled_0(p.i_read) + p.offset
         self.margin_1 = self.sampled_1(VREF_DROP - self.droop_1) - p.offset
         self.fit_0 = fit_resolution(p.read_0["input"], p.read_0["resolve"])
         self.fit_1 = fit_resolution(p.read_1["input"], p.read_1["resolve"])
 
-        # current mismatch moves the read-0 input through the swing
-        step = 0.05 * self.swing_0
-        gain = (self.sampled_0(self.swing_0 + step) - self.sampled_0(self.swing_0 - step)) / (2 * step)
-        self.sigma_0 = math.hypot(p.sigma_offset, gain * self.swing_0 * p.sigma_i_read / p.i_read)
+        # current mismatch moves the read-0 input through the bitline's fall
+        step = 0.05 * p.i_read
+        gain = (self.sampled_0(p.i_read + step) - self.sampled_0(p.i_read - step)) / (2 * step)
+        self.sigma_0 = math.hypot(p.sigma_offset, gain * p.sigma_i_read)
         self.sigma_1 = p.sigma_offset
 
     def swing(self, current):
         """A 0-cell discharges the bitline for the window; the bitline stops at ground."""
         return min(current * self.window * 1e-9 / self.p.c_bl, self.vdd)
 
-    def sampled_0(self, swing):
-        """The sampling switch lags a falling bitline, so the input pair sees less than the swing."""
-        return interpolate(swing, self.p.read_0["swing"], self.p.read_0["input"])
+    def sampled_0(self, current):
+        """Input at sae of a read 0 at this cell current.
+
+        The sampling switch lags a falling bitline, so the input pair sees less than the swing, and
+        a bitline that reached ground early has had longer to pull its sampled gate down.
+        """
+        return interpolate(current, self.p.read_0["current"], self.p.read_0["input"])
 
     def sampled_1(self, applied):
         return interpolate(applied, self.p.read_1["applied"], self.p.read_1["input"])

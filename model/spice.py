@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
-FAILURES = ("timestep too small", "error:", "singular matrix", "no convergence", "fatal", "aborted")
+FAILURES = ("timestep too small", "error:", "no convergence", "fatal", "aborted")
 
 
 class SimulationError(RuntimeError):
@@ -99,6 +99,10 @@ class Simulator:
         for failure in FAILURES:
             if failure in lowered:
                 raise SimulationError(f"{name}: ngspice reported '{failure}', see {log}")
+
+        # accept a singular operating point only where gmin stepping then found one
+        if lowered.count("singular matrix") > lowered.count("dynamic gmin stepping completed"):
+            raise SimulationError(f"{name}: ngspice reported a singular matrix that it did not resolve, see {log}")
         found = {}
         for line in result.stdout.splitlines():
             match = FIGURE.match(line)

@@ -33,14 +33,19 @@ def accessed_rows(schedule):
     return sorted({access["row"] for access in schedule["accesses"]})
 
 
-def read_bench(data, pattern, vdd):
-    """Access time, read energy, sense margins, the VL1 levels around each access and the bits read wrong."""
-    schedule = _reads(pattern)
+def read_trace(data, schedule):
+    """The read bench's trace: clk, dout, supply currents, sae, vref, bitlines, sampled inputs and accessed rails."""
     rows = accessed_rows(schedule)
     bitlines = [f"bl{bit}" for bit in range(BITS)]
     sampled = [f"sampled_bl{bit}" for bit in range(BITS)] + [f"sampled_ref{bit}" for bit in range(BITS)]
     rails = [f"vl1_{row}" for row in rows] + [f"byp{row}" for row in rows]
-    trace, dout = _load(data, ["i_vdd", "i_vdda", "sae", "vref"] + bitlines + sampled + rails)
+    return _load(data, ["i_vdd", "i_vdda", "sae", "vref"] + bitlines + sampled + rails)
+
+
+def read_bench(data, pattern, vdd):
+    """Access time, read energy, sense margins, the VL1 levels around each access and the bits read wrong."""
+    schedule = _reads(pattern)
+    trace, dout = read_trace(data, schedule)
     found = read_access(trace, dout, schedule, vdd)
     found.update(read_margins(trace, schedule, vdd))
     found.update(vl1_after_access(trace, schedule, vdd))
