@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all macro stimulus netlists test pytest signoff clean
+.PHONY: all macro stimulus netlists test pytest signoff clean bist flow model model-sweep plots
 
 all: macro
 
@@ -45,3 +45,25 @@ layout:
 
 layout-picture:
 	$(KLAYOUT_PYTHON) layout/sram_array.py --png doc/layout.png
+
+# March C- engine against the behavioural macro, then through the flow
+bist:
+	$(PYTHON) benches/bist.py
+
+flow:
+	$(PYTHON) benches/flow.py
+
+# model at the typical corner, and against supply at every corner
+# The sweep is 20 model runs of about 7 CPU-minutes each, too long for CI.
+SWEEP_VDD := 1.14,1.2,1.26,1.32
+
+model: layout
+	signoff sim signoff/sram.toml model --corner tt -j 1 --out build/sim/model
+
+model-sweep: layout
+	signoff sim signoff/sram.toml model --corner tt,ss,ff,sf,fs --at vdd=$(SWEEP_VDD) -j $(JOBS) --out build/sweep/model
+	$(PYTHON) doc/records.py model build/sweep/model --run "make model-sweep on commit $$(git rev-parse --short HEAD)"
+
+# datasheet plots from the records in doc/records
+plots:
+	$(PYTHON) doc/plots.py

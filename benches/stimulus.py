@@ -84,9 +84,9 @@ PATTERNS["standby"] = ([("idle",), ("idle",), ("write", 0, 0x0000), ("read", 0)]
                        + [("write", row, checkerboard_rows[row]) for row in range(16)]
                        + [("standby", STANDBY_NS)] + [("read", row) for row in range(16)])
 
-# The model's transistor read is the start of the read pattern. Each read toggles every bit,
-# and the all-zero row puts 16 read currents on one VL1.
-PATTERNS["model_read"] = PATTERNS["read"][:4] + [("read", 15), ("read", 0), ("read", 15)]
+# The model's transistor read is the start of the read pattern with one idle cycle, not two.
+# Each read toggles every bit, and the all-zero row puts 16 read currents on one VL1.
+PATTERNS["model_read"] = PATTERNS["read"][1:4] + [("read", 15), ("read", 0), ("read", 15)]
 
 # Let a pattern with a standby take longer steps. ngspice caps the step at the print step unless
 # told otherwise, and a standby at 100 ps steps costs more than all the active cycles. The standby

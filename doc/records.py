@@ -97,6 +97,42 @@ def standby_runs(folders):
     return rows
 
 
+def header_conditions(header):
+    """Corner, supply and temperature of a command bench run, from the header that signoff gives it."""
+    if not header.is_file():
+        raise RecordError(f"{header}: no such file")
+    text = header.read_text(errors="replace")
+    corner = re.search(r"cornerMOSlv\.lib mos_(\w+?)(?:_mismatch)?$", text, re.M)
+    vdd = re.search(r"^\.param vdd=([0-9.]+)$", text, re.M)
+    temp = re.search(r"^\.temp (-?[0-9.]+)$", text, re.M)
+    if not (corner and vdd and temp):
+        raise RecordError(f"{header}: cannot read the corner, supply and temperature")
+    return corner.group(1), float(vdd.group(1)), float(temp.group(1))
+
+
+def model_runs(folders):
+    """Model and transistor read access and bit-failure probability of each model run."""
+    rows = []
+    for folder in folders:
+        runs = [log.parent for log in sorted(Path(folder).rglob("command.log"))]
+        if not runs:
+            raise RecordError(f"{folder}: no model run")
+        for run in runs:
+            corner, vdd, temp = header_conditions(run / "header.spice")
+            log = run / "command.log"
+            values = [figure(log, name) for name in ("access_ns", "access_transistor_ns", "bit_fail_prob")]
+            print(f"  {corner}, {vdd:g} V, {temp:g} C: model {values[0]:.3f} ns, transistors {values[1]:.3f} ns, "
+                  f"bit failure {values[2]:.3g}")
+            rows.append((corner, f"{temp:g}", f"{vdd:g}", f"{values[0]:.4g}", f"{values[1]:.4g}", f"{values[2]:.4g}"))
+
+    keys = [row[:3] for row in rows]
+    twice = sorted({key for key in keys if keys.count(key) > 1})
+    if twice:
+        raise RecordError(f"more than one run at {', '.join(' '.join(key) for key in twice)}")
+    rows.sort(key=lambda row: (CORNERS.index(row[0]) if row[0] in CORNERS else len(CORNERS), float(row[2])))
+    return rows
+
+
 def write(path, command, run, columns, rows):
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
@@ -109,10 +145,10 @@ def write(path, command, run, columns, rows):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=("write1", "standby"))
+    parser.add_argument("record", choices=("write1", "standby", "model"))
     parser.add_argument("folders", nargs="+", type=Path,
                         help="the cell bench folder of a sign-off run (write1), "
-                             "or standby runs or their sim folder (standby)")
+                             "or standby or model runs or their sim folder (standby, model)")
     parser.add_argument("--run", required=True, help="the run that made the folders, as the record names it")
     parser.add_argument("--out", type=Path, default=Path(__file__).resolve().parent / "records")
     args = parser.parse_args()
@@ -125,6 +161,11 @@ def main():
             print(f"reading {args.folders[0]}")
             rows = write1_samples(args.folders[0], CORNERS)
             write(args.out / "write1_samples.csv", command, args.run, ("corner", "sample", "t_write1_ns"), rows)
+        elif args.record == "model":
+            print(f"reading model runs under {len(args.folders)} folders")
+            rows = model_runs(args.folders)
+            columns = ("corner", "temp_c", "vdd_v", "model_access_ns", "transistor_access_ns", "bit_fail_prob")
+            write(args.out / "model_supply.csv", command, args.run, columns, rows)
         else:
             print(f"reading standby runs under {len(args.folders)} folders")
             rows = standby_runs(args.folders)

@@ -73,26 +73,29 @@ def secant_search(step, lows, highs, known, tolerance, width, steps):
     step maps a list of points to their values, None where a case has no value (a cell that
     never wrote). lows fail and highs pass; known holds the values already found at highs. Each
     case takes the secant through its last two values where that lands inside its bracket, and
-    halves the bracket otherwise, until a value lies within tolerance of 0 or the bracket is
-    narrower than width.
+    halves the bracket otherwise or after two steps that moved the same end, until a value lies
+    within tolerance of 0 or the bracket is no wider than width.
     """
     lows, highs = list(lows), list(highs)
     seen = [[(high, value)] if value is not None else [] for high, value in zip(highs, known)]
     roots = [None] * len(lows)
+    same_end = [0] * len(lows)
+    last_end = [None] * len(lows)
 
     def secant(index):
         (x1, g1), (x2, g2) = seen[index][-2:]
         return x2 - g2 * (x2 - x1) / (g2 - g1) if g2 != g1 else None
 
     def proposal(index):
-        point = secant(index) if len(seen[index]) > 1 else None
+        point = secant(index) if len(seen[index]) > 1 and same_end[index] < 2 else None
         if point is None or not lows[index] < point < highs[index]:
+            same_end[index] = 0
             point = (lows[index] + highs[index]) / 2
         return point
 
     for _ in range(steps):
         for index, root in enumerate(roots):
-            if root is None and highs[index] - lows[index] < width:
+            if root is None and highs[index] - lows[index] <= width:
                 roots[index] = (lows[index] + highs[index]) / 2
         open_cases = [index for index, root in enumerate(roots) if root is None]
         if not open_cases:
@@ -101,16 +104,19 @@ def secant_search(step, lows, highs, known, tolerance, width, steps):
         values = step(points)
         for index in open_cases:
             point, value = points[index], values[index]
-            if value is not None and value >= 0:
+            end = "high" if value is not None and value >= 0 else "low"
+            if end == "high":
                 highs[index] = point
             else:
                 lows[index] = point
+            same_end[index] = same_end[index] + 1 if last_end[index] == end else 1
+            last_end[index] = end
             if value is not None:
                 seen[index].append((point, value))
                 if abs(value) < tolerance:
                     roots[index] = point
     for index, root in enumerate(roots):
-        if root is None and highs[index] - lows[index] < width:
+        if root is None and highs[index] - lows[index] <= width:
             roots[index] = (lows[index] + highs[index]) / 2
     for index, root in enumerate(roots):
         if root is None:
@@ -129,6 +135,22 @@ def cell_devices(sim, path):
 
 def row_text(sim):
     return sim.levels(ROOT / "cells" / "sram_row.spice")
+
+
+def cell_row_text(sim):
+    """The row's netlist and a copy of it, model_row, that keeps its footer and bypass but only cell 15.
+
+    A write deck of one cell then runs about five times faster, and the wires and the other
+    cells come back as the extracted loads of the word line and VL1.
+    """
+    text = row_text(sim)
+    found = re.search(r"^\.subckt sram_row .*?^\.ends\b.*?$", text, re.M | re.S | re.I)
+    if not found:
+        raise SimulationError("no sram_row subcircuit in cells/sram_row.spice")
+    kept = [line for line in found.group(0).splitlines()
+            if not re.match(r"xc(\d+)\s", line, re.I) or line.lower().startswith("xc15 ")]
+    kept[0] = re.sub(r"^\.subckt sram_row", ".subckt model_row", kept[0], flags=re.I)
+    return text + "\n" + "\n".join(kept)
 
 
 # timing chain
@@ -171,22 +193,26 @@ print t_control_ns t_sense_ns t_wl_ns t_sae_rise_ns t_kick_ns v_boost
 def capacitances(sim):
     """Bitline, neighbour and VL1 capacitance of the extracted array with its column periphery, and of one schematic row."""
     columns = range(16)
+    word_lines = " ".join("0" for _ in range(15)) + " wl15"
     lines = ["vsupply vdd 0 {vdd}",
-              "xarray " + " ".join(f"bl{c}" for c in columns) + " " + " ".join("0" for _ in range(32))
-              + " " + " ".join(f"vl1_{r}" for r in range(16)) + " vdd vdd 0 sram_array",
-              "vvl1 vl1_15 0 dc 0 ac 0",
-              "vreference vref 0 {vdd-%g}" % VREF_DROP]
+             "xarray " + " ".join(f"bl{c}" for c in columns) + f" {word_lines} " + " ".join("0" for _ in range(16))
+             + " " + " ".join(f"vl1_{r}" for r in range(16)) + " vdd vdd 0 sram_array",
+             "vvl1 vl1_15 0 dc 0 ac 0",
+             "vwl15 wl15 0 dc 0 ac 0",
+             "vreference vref 0 {vdd-%g}" % VREF_DROP]
     for c in columns:
         lines.append(f"vbl{c} bl{c} 0 dc {{vdd-{VREF_DROP}}} ac {1 if c == 15 else 0}")
         lines.append(f"xwrite{c} 0 0 vdd 0 0 bl{c} vdd 0 write_driver")
         lines.append(f"xsense{c} bl{c} vref 0 dout{c} vdd 0 sense_amp")
 
-    # one schematic row, for what the cell decks already hold
-    lines.append(row_text(sim))
+    # one schematic row and its one-cell copy, for what the cell decks already hold
+    lines.append(cell_row_text(sim))
     lines.append("xrow " + " ".join(f"rbl{c}" for c in columns) + " 0 0 rvl1 vdd 0 sram_row")
     for c in columns:
         lines.append(f"vrbl{c} rbl{c} 0 dc {{vdd-{VREF_DROP}}} ac {1 if c == 15 else 0}")
     lines.append("vrvl1 rvl1 0 dc 0 ac 0")
+    lines.append("xcellrow " + " ".join("vdd" for _ in range(15)) + " cbl15 cwl 0 cvl1 vdd 0 model_row")
+    lines += ["vcbl15 cbl15 0 dc {vdd}", "vcwl cwl 0 dc 0 ac 0", "vcvl1 cvl1 0 dc 0 ac 0"]
     control = f"""
 let w = 2*pi*{FREQUENCY}
 ac lin 1 {FREQUENCY} {FREQUENCY}
@@ -198,13 +224,25 @@ alter @vbl15[acmag] = 0
 alter @vrbl15[acmag] = 0
 alter @vvl1[acmag] = 1
 alter @vrvl1[acmag] = 1
+alter @vcvl1[acmag] = 1
 ac lin 1 {FREQUENCY} {FREQUENCY}
 let w = 2*pi*{FREQUENCY}
 let c_vl1 = abs(imag(i(vvl1)))/w
 let c_vl1_row = abs(imag(i(vrvl1)))/w
-print c_vl1 c_vl1_row
+let c_vl1_cell = abs(imag(i(vcvl1)))/w
+print c_vl1 c_vl1_row c_vl1_cell
+alter @vvl1[acmag] = 0
+alter @vrvl1[acmag] = 0
+alter @vcvl1[acmag] = 0
+alter @vwl15[acmag] = 1
+alter @vcwl[acmag] = 1
+ac lin 1 {FREQUENCY} {FREQUENCY}
+let w = 2*pi*{FREQUENCY}
+let c_wl = abs(imag(i(vwl15)))/w
+let c_wl_cell = abs(imag(i(vcwl)))/w
+print c_wl c_wl_cell
 """
-    names = ("c_bl", "c_couple", "c_bl_row", "c_vl1", "c_vl1_row")
+    names = ("c_bl", "c_couple", "c_bl_row", "c_vl1", "c_vl1_row", "c_vl1_cell", "c_wl", "c_wl_cell")
     found = sim.run("capacitance", "bitline and VL1 capacitance, extracted array", "\n".join(lines), control, names)
     return {name: found[name] for name in names}
 
@@ -286,7 +324,7 @@ def sense_offset(sim, table, vdd, c_bl, rise_ns):
         found = decide(values, f"sense_offset_{counter[0]}")
         return [(value > 0) == (sign > 0) for value, sign in zip(found, above)]
 
-    offsets = bisect(step, len(cases), -OFFSET_RANGE, OFFSET_RANGE, 13)
+    offsets = bisect(step, len(cases), -OFFSET_RANGE, OFFSET_RANGE, 12)
     return {"offset": offsets[0], "cases": list(zip(cases[1:], offsets[1:]))}
 
 
@@ -338,7 +376,6 @@ def sense_resolution(sim, vdd, c_bl, rise_ns, slope, window_ns, tail_scales=()):
 
 def write_margin(sim, table, vdd, timing_found, loads):
     """Lowest boosted word-line level at which a 0-cell is written to 1 within 3 ns, nominal and shifted."""
-    columns = range(16)
     devices = cell_devices(sim, "xrow@.xc15")
     devices["xfoot"] = device(ROOT / "cells" / "sram_row.spice", "sram_row", "xfoot", "xrow@.xfoot")
     cases = [None] + shifts({name: devices[name] for name in ("xm13", "xm11")}, "xm13")
@@ -346,26 +383,27 @@ def write_margin(sim, table, vdd, timing_found, loads):
     start, width = 0.5, 3.0
     kick = start + timing_found["t_kick_ns"]
     c_bl = max(loads["c_bl"] - loads["c_bl_row"], 0)
-    c_vl1 = max(loads["c_vl1"] - loads["c_vl1_row"], 0)
+    c_vl1 = max(loads["c_vl1"] - loads["c_vl1_cell"], 0)
+    c_wl = max(loads["c_wl"] - loads["c_wl_cell"], 0)
 
     def deck(levels):
-        lines = [row_text(sim), "vsupply vdd 0 {vdd}",
+        lines = [cell_row_text(sim), "vsupply vdd 0 {vdd}",
                  f"vsel sel_source 0 pwl(0 {{vdd}} {start}n {{vdd}} {start + 0.05}n 0 {start + width}n 0 "
                  f"{start + width + 0.05}n {{vdd}})", "rsel sel_source sel 100"]
         control = []
         for index, level in enumerate(levels):
             bitlines = " ".join("vdd" for _ in range(15))
-            lines += [f"xrow{index} {bitlines} bl{index} wl{index} 0 vl1_{index} vdd 0 sram_row",
+            lines += [f"xrow{index} {bitlines} bl{index} wl{index} 0 vl1_{index} vdd 0 model_row",
                       f"cvl1_{index} vl1_{index} 0 {c_vl1:.4g}",
+                      f"cwl{index} wl{index} 0 {c_wl:.4g}",
                       f"cbl{index} bl{index} 0 {c_bl:.4g}",
                       f"xwrite{index} vdd vdd 0 vdd 0 bl{index} vdd 0 write_driver",
                       f"xwl{index} sel wl{index} vwl{index} vdd 0 wl_driver",
                       f"vvwl{index} vwl{index} 0 pwl(0 {{vdd}} {kick}n {{vdd}} {kick + 0.1}n {level:.6g})",
                       f".ic v(xrow{index}.xc15.a)=0 v(xrow{index}.xc15.b)={{vdd}} v(vl1_{index})=0"]
-            lines += [f".ic v(xrow{index}.xc{c}.a)={{vdd}} v(xrow{index}.xc{c}.b)=0" for c in columns if c != 15]
             if cases[index] is not None:
                 control.append(cases[index].placed(index).alter(table))
-        control += ["tran 20p {}n".format(start + width + 0.6), f"let half = {vdd / 2}", f"let high = {0.9 * vdd}"]
+        control += ["tran 20p {}n".format(start + width + 0.3), f"let half = {vdd / 2}", f"let high = {0.9 * vdd}"]
         for index in range(len(levels)):
             control += [f"let a{index} = -1",
                         f"meas tran w{index} when v(wl{index})=$&half rise=1",
@@ -395,8 +433,8 @@ def write_margin(sim, table, vdd, timing_found, loads):
     nominal_times = times([boost] * len(cases))
     known = [1 / time - 1 / width if time <= width else None for time in nominal_times]
     highs = [boost if value is not None else boost + 0.3 for value in known]
-    levels = secant_search(margins, [vdd - 0.4] * len(cases), highs, known, WRITE_TOLERANCE, LEVEL_WIDTH, 10)
-    if min(levels) < vdd - 0.4 + 0.01:
+    levels = secant_search(margins, [vdd / 2] * len(cases), highs, known, WRITE_TOLERANCE, LEVEL_WIDTH, 10)
+    if min(levels) < vdd / 2 + 0.01:
         raise SimulationError("a write-1 level search ended at the foot of its range")
     return {"v_boost": boost, "t_write1_ns": nominal_times[0], "level": levels[0],
             "cases": [(case, level, time) for case, level, time in zip(cases[1:], levels[1:], nominal_times[1:])]}
