@@ -110,8 +110,15 @@ def header_conditions(header):
     return corner.group(1), float(vdd.group(1)), float(temp.group(1))
 
 
+# the model bench's figures in the record, under the record's column names
+MODEL_FIGURES = {"model_access_ns": "access_ns", "transistor_access_ns": "access_transistor_ns",
+                 "access_error_pct": "access_error_pct", "bit_fail_prob": "bit_fail_prob",
+                 "read_margin_sigma": "read_margin_sigma", "write_margin_mv": "write_margin_mv",
+                 "sigma_write_mv": "sigma_write_mv", "sigma_offset_mv": "sigma_offset_mv"}
+
+
 def model_runs(folders):
-    """Model and transistor read access and bit-failure probability of each model run."""
+    """Read access, bit-failure probability and margins of each model run."""
     rows = []
     for folder in folders:
         runs = [log.parent for log in sorted(Path(folder).rglob("command.log"))]
@@ -120,10 +127,10 @@ def model_runs(folders):
         for run in runs:
             corner, vdd, temp = header_conditions(run / "header.spice")
             log = run / "command.log"
-            values = [figure(log, name) for name in ("access_ns", "access_transistor_ns", "bit_fail_prob")]
-            print(f"  {corner}, {vdd:g} V, {temp:g} C: model {values[0]:.3f} ns, transistors {values[1]:.3f} ns, "
-                  f"bit failure {values[2]:.3g}")
-            rows.append((corner, f"{temp:g}", f"{vdd:g}", f"{values[0]:.4g}", f"{values[1]:.4g}", f"{values[2]:.4g}"))
+            values = {column: figure(log, name) for column, name in MODEL_FIGURES.items()}
+            print(f"  {corner}, {vdd:g} V, {temp:g} C: model {values['model_access_ns']:.3f} ns, "
+                  f"transistors {values['transistor_access_ns']:.3f} ns, bit failure {values['bit_fail_prob']:.3g}")
+            rows.append((corner, f"{temp:g}", f"{vdd:g}") + tuple(f"{value:.4g}" for value in values.values()))
 
     keys = [row[:3] for row in rows]
     twice = sorted({key for key in keys if keys.count(key) > 1})
@@ -164,7 +171,7 @@ def main():
         elif args.record == "model":
             print(f"reading model runs under {len(args.folders)} folders")
             rows = model_runs(args.folders)
-            columns = ("corner", "temp_c", "vdd_v", "model_access_ns", "transistor_access_ns", "bit_fail_prob")
+            columns = ("corner", "temp_c", "vdd_v") + tuple(MODEL_FIGURES)
             write(args.out / "model_supply.csv", command, args.run, columns, rows)
         else:
             print(f"reading standby runs under {len(args.folders)} folders")

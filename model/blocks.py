@@ -491,15 +491,27 @@ def transistor_read(sim, vdd):
     """Read access of the whole macro on the extracted array, the read bench's circuit on a short pattern."""
 
     stimulus = ROOT / "benches" / "stimulus"
-    text = sim.levels(ROOT / "benches" / "read.sp", swap={stimulus / "read.spice": stimulus / "model_read.spice"})
+    pattern = stimulus / "model_read.json"
+    schedule = json.loads(pattern.read_text())
+
+    # the pattern's stimulus sets its preset rows, so the power-up file here leaves them out
+    preset = tuple(f".ic v(xdut.xarray.xrow{row}_" for row in schedule["presets"])
+    lines = (stimulus / "power_up.spice").read_text().splitlines()
+    kept = [line for line in lines if not line.startswith(preset)]
+    if len(lines) - len(kept) != 16 * len(preset):
+        raise SimulationError("power_up.spice does not set 16 cells in each preset row")
+    power_up = Path(sim.folder) / "power_up.spice"
+    power_up.write_text("\n".join(kept) + "\n")
+
+    text = sim.levels(ROOT / "benches" / "read.sp",
+                      swap={stimulus / "read.spice": stimulus / "model_read.spice", stimulus / "power_up.spice": power_up})
     if "wrdata read.dat" not in text:
         raise SimulationError("the read bench no longer writes read.dat")
     body, control = text.split("\n.control", 1)
     control = control.split("\n.endc", 1)[0]
 
     # save the rails of the rows that this pattern accesses
-    pattern = stimulus / "model_read.json"
-    rows = figures.accessed_rows(json.loads(pattern.read_text()))
+    rows = figures.accessed_rows(schedule)
     lines = []
     for line in control.splitlines():
         if line.startswith("wrdata read.dat"):
@@ -509,7 +521,6 @@ def transistor_read(sim, vdd):
         lines.append(line)
     control = "\n".join(lines)
     sim.run("transistor_read", "whole-macro read, extracted array", body, control)
-    schedule = json.loads(pattern.read_text())
     trace, dout = figures.read_trace(Path(sim.folder) / "model_read.dat", schedule)
     found = figures.read_access(trace, dout, schedule, vdd)
     found.update(figures.read_margins(trace, schedule, vdd))
