@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was read against its specification before any circuit was drawn. Each fault below comes with the case that shows it, how serious it is, the change that answers it and the bench case or row that covers it. Cases 1 to 11 came from the first reading of the plan and cases 12 to 16 from a second one, both by hand without simulation. Cases 17 to 23 came from the review of the first landing, which used the landed benches and runs of cases kept outside the project. Case 24 came from the extracted benches of the second landing.
+The plan of the macro was read against its specification before any circuit was drawn. Each fault below comes with the case that shows it, how serious it is, the change that answers it and the bench case or row that covers it. Cases 1 to 11 came from the first reading of the plan and cases 12 to 16 from a second one, both by hand without simulation. Cases 17 to 23 came from the review of the first landing, which used the landed benches and runs of cases kept outside the project. Case 24 came from the extracted benches of the second landing, and cases 25 to 31 from building the model, the March C- engine and its flow, and from the runs that judged them.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan of the macro was read against its specification before any circuit was 
      - The access-time model counted the decoder twice, because the sense delay already starts at the word-line enable, and treated a slow bitline as a late output rather than a read error.
      - high
      - Access is control delay plus sense delay plus sense resolution plus output delay. The bitline swing at sae enters the failure probability.
-     - ``model_access`` row (the model is not built yet, so the row is pending).
+     - ``model_access`` row at every corner: ``model/equations.py`` adds the four delays, and a read margin below zero is a read failure, never a longer access.
    * - 4
      - Mismatch rows run only at the typical corner never judge write-1 at sf -40 C or disturb at fs 85 C.
      - high
@@ -91,7 +91,7 @@ The plan of the macro was read against its specification before any circuit was 
      - A Gaussian tail on the write-1 time hides cells that cannot be written, because the time grows without bound as the margin closes.
      - high
      - The model computes write failure from the write margin in volts at the 3 ns limit.
-     - ``model_bit_fail`` row (the model is not built yet, so the rule stands in its pending entry).
+     - ``model_bit_fail`` row: the model bench searches the lowest word-line level that writes within 3 ns and takes the tail of the margin to the boost level.
    * - 17
      - Standby leakage is 17280 pA per bit against 700 at ff, 85 C, 1.32 V, mostly from the long M12 of the first cell.
      - high
@@ -132,3 +132,38 @@ The plan of the macro was read against its specification before any circuit was 
      - high
      - The sense delay starts from the replica word line, which rises with the addressed row, so the bitline gets the same time to fall whatever the decoder delay. This changes the plan, in which the delay started from wl_en.
      - ``macro_corners`` at ss, ``read_access`` at ss -40 C, read bench figure read0_margin_v
+   * - 25
+     - The first model took the read-0 input as the cell current times the time to sae over the bitline capacitance. At ss that swing is the whole supply (1140 mV), but the sampling switch lags a falling bitline, and the transistor read samples only about 270 mV below vref.
+     - high
+     - The read-0 input comes from sense-amplifier runs on bitlines that fall at 0.25 to 2 times the cell current, interpolated in the current, and the current's sigma passes through that interpolation.
+     - ``model_access`` and ``model_read_margin`` rows; the model bench prints the transistor read's sampled margins beside the model's.
+   * - 26
+     - A linear model about the nominal device can be wrong many sigmas out, where the failure probability is read.
+     - medium
+     - The model bench shifts the threshold of the device that sets each margin by 2, 3 and 4 sigma and compares the simulated margin with the prediction.
+     - ``tail_*_mv`` figures of the model bench at every corner, table in the design notes.
+   * - 27
+     - The model's write-1 deck loaded its word line with the 16 cells of a schematic row but not with the row's wire, so its word line rose faster than the macro's.
+     - medium
+     - The deck now holds the written cell alone and adds the extracted word line less that cell, and the extracted bitline and VL1 loads likewise, which also makes each deck smaller.
+     - Model bench, write-1 runs.
+   * - 28
+     - At ss the model's write-1 margin (about 2 sigma) predicts a bit-failure probability near 0.02, while 100 cell-bench samples all write within 2.27 ns. Threshold mismatch lifts the level from which VL1 starts a write, which the linear model does not see.
+     - medium
+     - Recorded in the design notes, with the runs that show the cause. The model's figure stands as the pessimistic one.
+     - ``model_bit_fail`` stretch row, open in signoff/pending.
+   * - 29
+     - The engine drives the macro straight from flip-flops on the same clock, so its ce, we, addr and din must keep the macro's 0.15 ns hold against the clock skew at the macro, and it compares a read two edges after it issues it, so dout must come within one period.
+     - high
+     - The engine's constraints budget 0.15 ns of setup and hold at its outputs and 4.0 ns for dout, counted from the mean clock arrival at its registers, and the flow repairs both corners with a 5% derate.
+     - ``flow_setup`` and ``flow_hold`` rows on the routed engine.
+   * - 30
+     - A behavioural model that turns unknown inputs into known words hides an engine that leaves its outputs unknown after reset.
+     - medium
+     - The model makes the words an unknown ce, we or address could touch unknown, and dout too when the cycle could be a read. The bench checks every engine output for unknowns after each reset.
+     - ``bist_reset`` and ``bist_bench`` rows.
+   * - 31
+     - The model at five corners and its planted fault at five more add about 50 CPU-minutes to CI, which had 52 to spare.
+     - medium
+     - The model's transistor read starts its two rows from power-up states instead of writing them, which takes a third off the largest block run.
+     - CI time in the design notes.

@@ -17,6 +17,7 @@ OFFSET_RANGE = 0.2
 # Near 3 ns the write-1 time moves by about 0.1 ns for each mV of level, so a search settles
 # on 1/t within 5e-3 of 1/(3 ns) or on a 2 mV bracket.
 WRITE_TOLERANCE = 5e-3
+WRITE_STEPS = 20
 LEVEL_WIDTH = 2e-3
 FREQUENCY = 1e6
 
@@ -433,7 +434,9 @@ def write_margin(sim, table, vdd, timing_found, loads):
     nominal_times = times([boost] * len(cases))
     known = [1 / time - 1 / width if time <= width else None for time in nominal_times]
     highs = [boost if value is not None else boost + 0.3 for value in known]
-    levels = secant_search(margins, [vdd / 2] * len(cases), highs, known, WRITE_TOLERANCE, LEVEL_WIDTH, 10)
+    # Secant and halving steps alternate at worst, so 20 steps bring a bracket of up to 1.2 V under
+    # LEVEL_WIDTH. The search ends as soon as every case has settled.
+    levels = secant_search(margins, [vdd / 2] * len(cases), highs, known, WRITE_TOLERANCE, LEVEL_WIDTH, WRITE_STEPS)
     if min(levels) < vdd / 2 + 0.01:
         raise SimulationError("a write-1 level search ended at the foot of its range")
     return {"v_boost": boost, "t_write1_ns": nominal_times[0], "level": levels[0],

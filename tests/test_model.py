@@ -2,6 +2,7 @@
 
 import math
 
+import numpy as np
 import pytest
 from scipy.stats import norm
 
@@ -93,6 +94,23 @@ def test_secant_search_settles_on_a_steep_write_curve():
     roots = blocks.secant_search(margins, [0.8, 0.8], [1.34, 1.34], known, 5e-3, 2e-3, 10)
     expected = [limit + 0.2 ** (1 / 0.7) for limit in limits]
     assert roots == pytest.approx(expected, abs=2e-3)
+
+
+def test_secant_search_settles_at_a_cliff_within_the_write_steps():
+    # Case 5 of the write-1 search at ff, 1.26 V in a model sweep: the write-1 times found at the
+    # levels it tried, joined by straight lines in 1/t, with no write below 0.951 V. The secant
+    # keeps landing below the cliff, and 10 steps left a 3.3 mV bracket.
+    levels = [0.951, 0.9526, 0.9562, 0.9727, 1.0055, 1.381]
+    times = [3.3, 2.5068, 2.125, 1.598, 1.2868, 0.70854]
+    values = [1 / time - 1 / 3 for time in times]
+
+    def margins(points):
+        return [None if point < levels[0] else float(np.interp(point, levels, values)) for point in points]
+
+    with pytest.raises(blocks.SimulationError):
+        blocks.secant_search(margins, [0.63], [1.381], margins([1.381]), 5e-3, 2e-3, 10)
+    root = blocks.secant_search(margins, [0.63], [1.381], margins([1.381]), 5e-3, 2e-3, blocks.WRITE_STEPS)
+    assert levels[0] < root[0] < levels[1]
 
 
 def test_secant_search_fails_when_a_case_does_not_settle():

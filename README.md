@@ -47,7 +47,7 @@ ce, we, addr and din need 0.15 ns of setup and 0.15 ns of hold against the risin
 
 ## Results
 
-The whole-macro benches simulate the extracted array (capacitance only) with schematic periphery. The cell bench runs on the schematic with extracted wire loads for its row and column. Every figure below comes from the `make test` run of this landing, on a clean clone. The model is not built yet. signoff/pending lists every row that is not met and every part that is not built.
+The whole-macro benches simulate the extracted array (capacitance only) with schematic periphery. The cell bench runs on the schematic with extracted wire loads for its row and column. The model predicts read access and bit failures from block runs on the schematic cells with the extracted array's loads, and is judged against a transistor read of the extracted array. Every figure below comes from the `make test` run of this landing, on a clean clone, unless the row names another run. signoff/pending lists every row that is not met. doc/datasheet.rst gives the same figures with more detail.
 
 | Row | Limit | Figure | Corner | Source, run |
 |---|---|---|---|---|
@@ -63,17 +63,30 @@ The whole-macro benches simulate the extracted array (capacitance only) with sch
 | Word-line peak | at most 1.5 V | 1.495 V | fs, 1.32 V | schematic, same run |
 | Standby leakage, both supplies | at most 700 pA per bit | 2153 pA per bit (not met) | ff, 85 C, 1.32 V | extracted array, standby bench in `make test` |
 | Retention after standby | 0 errors | 0 | ff, 85 C, 1.32 V | extracted array, same run |
+| Model read access against the transistor read | within 15% | @@R_ACCESS@@ | every corner | model and extracted array, model bench in `make test` |
+| Model read margin, smaller of read 0 and read 1 | at least 6 sigma | @@R_SIGMA@@ | every corner | model, same run |
+| Model bit-failure probability, stretch | at most 1e-6 | @@R_FAIL@@ (not met) | ss, 1.14 V | model, same run |
+| March C- engine against the behavioural macro, with 12 injected faults | 0 errors | 0 | | Icarus, bist bench in `make test` |
+| Unknown engine outputs after reset | 0 | 0 | | Icarus, same run |
+| Engine through the stock flow: routing violations | 0 | @@R_VIOL@@ | | flow bench in `make test` |
+| Engine setup and hold slack, 10 ns clock, 5% derate | at least 0 | setup @@R_SETUP@@ ns, hold @@R_HOLD@@ ns | slow and fast | routed and extracted engine, same run |
 | Drawn array | DRC and LVS clean | clean, 1824 devices | | `signoff run signoff/array.toml` in `make test` |
 | LU.b distance to a substrate tie | at most 20 um | 13.71 um | | drawn array, rules bench in `make test` |
 
 ## Using the project
 
-You need ngspice, Magic, Netgen, GNU make, Python 3 with numpy, scipy, pytest and the klayout module, and `signoff`, the project's sign-off tool. The kit must be installed under `$PDK_ROOT/ihp-sg13g2`.
+You need ngspice, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD, KLayout, GNU make, Python 3 with numpy, scipy, matplotlib, pytest and the klayout module, OpenROAD-flow-scripts in `$FLOW_HOME`, and `signoff`, the project's sign-off tool. The kit must be installed under `$PDK_ROOT/ihp-sg13g2`.
 
 | Command | What it does |
 |---|---|
 | `make` | Runs the macro bench at the typical corner and prints its results. |
 | `make test` | Draws the array, runs the tests of the benches and measurement code, then `signoff run` on every configuration in signoff/. |
+| `make bist` | Runs the March C- engine against the behavioural macro in Icarus Verilog. |
+| `make flow` | Takes the engine through the stock OpenROAD flow and times it at the slow and fast corners. |
+| `make model` | Runs the model bench at the typical corner. |
+| `make model-sweep` | Runs the model bench at every corner and at 1.14, 1.2, 1.26 and 1.32 V (20 runs, too long for CI) and writes doc/records/model_supply.csv. |
+| `make plots` | Draws the datasheet's plots from the records in doc/records. |
+| `make layout-picture` | Draws doc/layout.png from the array script. |
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints before it runs.
 
@@ -82,9 +95,12 @@ You need ngspice, Magic, Netgen, GNU make, Python 3 with numpy, scipy, pytest an
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit a file, one file a block |
+| rtl/ | March C- engine and the behavioural model of the macro, in SystemVerilog |
+| flow/ | The engine's configuration, constraints and hooks for the stock OpenROAD flow |
+| model/ | Read access and bit-failure model: equations, block decks and the model bench |
 | layout/ | KLayout script that draws the array, and the rules script |
 | benches/ | ngspice benches and the stimulus generator |
 | sram5t/ | Measurement code used by the benches |
 | signoff/ | Sign-off configuration, the specification's locked limits and the open items |
-| tests/ | Tests of the measurement code, with their cases and planted faults |
-| doc/ | Design review, design notes |
+| tests/ | Tests of the measurement code and the model, the engine's Icarus bench (tests/bist), test cases and planted faults |
+| doc/ | Datasheet, design review, design notes, the records of runs too long for CI (doc/records) and the plots drawn from them |
