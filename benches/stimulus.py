@@ -86,8 +86,9 @@ PATTERNS["standby"] = ([("idle",), ("idle",), ("write", 0, 0x0000), ("read", 0)]
 
 # The model's transistor read reads rows 15 and 0 of the read pattern, which hold their words from
 # power-up (PRESETS), so that its cycles go to reads and not to writes. Each read toggles every
-# bit, and the all-zero row puts 16 read currents on one VL1.
-PATTERNS["model_read"] = [("idle",), ("read", 15), ("read", 0), ("read", 15)]
+# bit, and the all-zero row puts 16 read currents on one VL1. It starts without an idle cycle:
+# at ss one gave the same access to 0.3 ps and the same margins to 0.3 mV.
+PATTERNS["model_read"] = [("read", 15), ("read", 0), ("read", 15)]
 
 # Rows that a pattern finds holding a word at power-up. Its stimulus sets their cells with .ic,
 # and a deck that also includes power_up.spice must leave out that file's lines for these rows.

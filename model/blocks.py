@@ -19,7 +19,9 @@ OFFSET_RANGE = 0.2
 WRITE_TOLERANCE = 5e-3
 WRITE_STEPS = 20
 LEVEL_WIDTH = 2e-3
-FREQUENCY = 1e6
+# capacitance: a 10 mV step, its charge counted over 0.5 ns
+CHARGE_STEP = 0.01
+CHARGE_WINDOW_NS = 0.5
 
 
 @dataclass
@@ -192,66 +194,72 @@ print t_control_ns t_sense_ns t_wl_ns t_sae_rise_ns t_kick_ns v_boost
 # wire and device loads
 
 def capacitances(sim):
-    """Bitline, neighbour and VL1 capacitance of the extracted array with its column periphery, and of one schematic row."""
+    """Bitline, neighbour, VL1 and word-line capacitance of the extracted array with its column periphery,
+    and of one schematic row and one schematic cell.
+
+    Each capacitance is the charge that a source gives its node for a small step, less the
+    current it drew before the step. Every cell starts holding a 1 from .ic, as in the write-1
+    that the cell bench times, where the other 15 cells of the row hold 1; an AC run instead
+    took the cells at whatever operating point ngspice found, often their metastable point.
+    """
     columns = range(16)
+    steps = {"bl": 0.5, "vl1": 1.2, "wl": 1.9}
+    stop = max(steps.values()) + CHARGE_WINDOW_NS + 0.2
+
+    def stepped(node, level, kind):
+        at = steps[kind]
+        return (f"pwl(0 {{{level}}} {at}n {{{level}}} {at + 0.1:.4g}n {{{level}+{CHARGE_STEP}}})"
+                if node else f"dc {{{level}}}")
+
     word_lines = " ".join("0" for _ in range(15)) + " wl15"
     lines = ["vsupply vdd 0 {vdd}",
              "xarray " + " ".join(f"bl{c}" for c in columns) + f" {word_lines} " + " ".join("0" for _ in range(16))
              + " " + " ".join(f"vl1_{r}" for r in range(16)) + " vdd vdd 0 sram_array",
-             "vvl1 vl1_15 0 dc 0 ac 0",
-             "vwl15 wl15 0 dc 0 ac 0",
+             f"vvl1 vl1_15 0 {stepped(True, 0, 'vl1')}",
+             f"vwl15 wl15 0 {stepped(True, 0, 'wl')}",
              "vreference vref 0 {vdd-%g}" % VREF_DROP]
     for c in columns:
-        lines.append(f"vbl{c} bl{c} 0 dc {{vdd-{VREF_DROP}}} ac {1 if c == 15 else 0}")
+        lines.append(f"vbl{c} bl{c} 0 {stepped(c == 15, f'vdd-{VREF_DROP}', 'bl')}")
         lines.append(f"xwrite{c} 0 0 vdd 0 0 bl{c} vdd 0 write_driver")
         lines.append(f"xsense{c} bl{c} vref 0 dout{c} vdd 0 sense_amp")
+    lines += [f".ic v(xarray.xrow{r}_xc{c}_a)={{vdd}} v(xarray.xrow{r}_xc{c}_b)=0" for r in range(16) for c in columns]
 
     # one schematic row and its one-cell copy, for what the cell decks already hold
     lines.append(cell_row_text(sim))
     lines.append("xrow " + " ".join(f"rbl{c}" for c in columns) + " 0 0 rvl1 vdd 0 sram_row")
     for c in columns:
-        lines.append(f"vrbl{c} rbl{c} 0 dc {{vdd-{VREF_DROP}}} ac {1 if c == 15 else 0}")
-    lines.append("vrvl1 rvl1 0 dc 0 ac 0")
+        lines.append(f"vrbl{c} rbl{c} 0 {stepped(c == 15, f'vdd-{VREF_DROP}', 'bl')}")
+        lines.append(f".ic v(xrow.xc{c}.a)={{vdd}} v(xrow.xc{c}.b)=0")
+    lines.append(f"vrvl1 rvl1 0 {stepped(True, 0, 'vl1')}")
     lines.append("xcellrow " + " ".join("vdd" for _ in range(15)) + " cbl15 cwl 0 cvl1 vdd 0 model_row")
-    lines += ["vcbl15 cbl15 0 dc {vdd}", "vcwl cwl 0 dc 0 ac 0", "vcvl1 cvl1 0 dc 0 ac 0"]
-    control = f"""
-let w = 2*pi*{FREQUENCY}
-ac lin 1 {FREQUENCY} {FREQUENCY}
-let c_bl = abs(imag(i(vbl15)))/w
-let c_couple = abs(imag(i(vbl14)))/w
-let c_bl_row = abs(imag(i(vrbl15)))/w
-print c_bl c_couple c_bl_row
-alter @vbl15[acmag] = 0
-alter @vrbl15[acmag] = 0
-alter @vvl1[acmag] = 1
-alter @vrvl1[acmag] = 1
-alter @vcvl1[acmag] = 1
-ac lin 1 {FREQUENCY} {FREQUENCY}
-let w = 2*pi*{FREQUENCY}
-let c_vl1 = abs(imag(i(vvl1)))/w
-let c_vl1_row = abs(imag(i(vrvl1)))/w
-let c_vl1_cell = abs(imag(i(vcvl1)))/w
-print c_vl1 c_vl1_row c_vl1_cell
-alter @vvl1[acmag] = 0
-alter @vrvl1[acmag] = 0
-alter @vcvl1[acmag] = 0
-alter @vwl15[acmag] = 1
-alter @vcwl[acmag] = 1
-ac lin 1 {FREQUENCY} {FREQUENCY}
-let w = 2*pi*{FREQUENCY}
-let c_wl = abs(imag(i(vwl15)))/w
-let c_wl_cell = abs(imag(i(vcwl)))/w
-print c_wl c_wl_cell
-"""
-    names = ("c_bl", "c_couple", "c_bl_row", "c_vl1", "c_vl1_row", "c_vl1_cell", "c_wl", "c_wl_cell")
-    found = sim.run("capacitance", "bitline and VL1 capacitance, extracted array", "\n".join(lines), control, names)
+    lines += ["vcbl15 cbl15 0 dc {vdd}", f"vcwl cwl 0 {stepped(True, 0, 'wl')}", f"vcvl1 cvl1 0 {stepped(True, 0, 'vl1')}",
+              ".ic v(xcellrow.xc15.a)={vdd} v(xcellrow.xc15.b)=0"]
+
+    # each capacitance is read at its source over the window after its node's step
+    reads = {"c_bl": ("vbl15", "bl"), "c_couple": ("vbl14", "bl"), "c_bl_row": ("vrbl15", "bl"),
+             "c_vl1": ("vvl1", "vl1"), "c_vl1_row": ("vrvl1", "vl1"), "c_vl1_cell": ("vcvl1", "vl1"),
+             "c_wl": ("vwl15", "wl"), "c_wl_cell": ("vcwl", "wl")}
+    control = [f"tran 2p {stop:.4g}n 0 20p"]
+    for name, (source, kind) in reads.items():
+        start, end = steps[kind], steps[kind] + CHARGE_WINDOW_NS
+        control += [f"meas tran q_{name} integ i({source}) from={start}n to={end}n",
+                    f"meas tran i_{name} find i({source}) at={start}n",
+                    f"let {name} = abs(q_{name} - i_{name} * {CHARGE_WINDOW_NS}e-9) / {CHARGE_STEP}",
+                    f"print {name}"]
+    names = tuple(reads)
+    found = sim.run("capacitance", "bitline, VL1 and word-line capacitance, extracted array", "\n".join(lines),
+                    "\n".join(control), names)
     return {name: found[name] for name in names}
 
 
 # cell read current
 
 def read_current(sim, table):
-    """Read current of a 0-cell in an all-zero row at the sense level, and the leakage of an unselected 0-cell."""
+    """Read current of a 0-cell in an all-zero row at the sense level, and the leakage of an unselected 0-cell.
+
+    Every cell starts at 0 from .ic and settles for 2 ns. An operating point alone left the cells
+    of the unselected row at their metastable point, which understated the leakage by about 15%.
+    """
     columns = range(16)
     lines = [row_text(sim), "vsupply vdda 0 {vdd}", "vwl wl 0 {vdd}", "vbyp byp 0 {vdd}",
              "xrow " + " ".join(f"bl{c}" for c in columns) + " wl byp vl1 vdda 0 sram_row",
@@ -259,17 +267,24 @@ def read_current(sim, table):
     for c in columns:
         lines.append(f"vbl{c} bl{c} 0 {{vdd-{VREF_DROP}}}")
         lines.append(f"vibl{c} ibl{c} 0 {{vdd}}")
-        lines.append(f".nodeset v(xrow.xc{c}.a)=0 v(xrow.xc{c}.b)={{vdd}}")
-        lines.append(f".nodeset v(xidle.xc{c}.a)=0 v(xidle.xc{c}.b)={{vdd}}")
+        lines.append(f".ic v(xrow.xc{c}.a)=0 v(xrow.xc{c}.b)={{vdd}}")
+        lines.append(f".ic v(xidle.xc{c}.a)=0 v(xidle.xc{c}.b)={{vdd}}")
     devices = {name: item for name, item in cell_devices(sim, "xrow.xc15").items() if name in ("xm13", "xm11")}
     cases = shifts(devices, "xm13")
-    control = ["op", "let i_read = -i(vbl15)", "let i_off = -i(vibl15)", "let v_vl1 = v(vl1)",
-               "print i_read i_off v_vl1"]
+
+    def settled(vector):
+        return f"{vector}[length(time)-1]"
+
+    control = ["tran 5p 2n", f"let i_read = -{settled('i(vbl15)')}", f"let i_off = -{settled('i(vibl15)')}",
+               f"let v_vl1 = {settled('v(vl1)')}", f"let a_idle = {settled('v(xidle.xc15.a)')}",
+               "print i_read i_off v_vl1 a_idle"]
     for index, case in enumerate(cases):
-        control += [case.alter(table), "op", f"let i_case{index} = -i(vbl15)", f"print i_case{index}",
+        control += [case.alter(table), "tran 5p 2n", f"let i_case{index} = -{settled('i(vbl15)')}", f"print i_case{index}",
                     case.alter(table, undo=True)]
-    names = ["i_read", "i_off", "v_vl1"] + [f"i_case{index}" for index in range(len(cases))]
+    names = ["i_read", "i_off", "v_vl1", "a_idle"] + [f"i_case{index}" for index in range(len(cases))]
     found = sim.run("read_current", "cell read current, all-zero row", "\n".join(lines), "\n".join(control), names)
+    if found["a_idle"] > 0.1:
+        raise SimulationError(f"the unselected 0-cell rests at {found['a_idle']:.3f} V, not at 0")
     return {"i_read": found["i_read"], "i_off": found["i_off"], "v_vl1": found["v_vl1"],
             "cases": [(case, found[f"i_case{index}"]) for index, case in enumerate(cases)]}
 
