@@ -225,13 +225,13 @@ Figures marked ``make test`` come from the ``make test`` run of the last landing
    * - Read access (model)
      - each corner
      - within 15% of the transistors
-     - within @@MAXERR@@% (@@MAXERR_CORNER@@), @@SS_ACCESS@@ ns at ss
+     - within 1.3% (ss), 3.22 ns at ss
      - model, against the extracted array
      - model bench, ``make test``
    * - Read margin (model), smaller of read 0 and read 1
      - each corner
      - at least 6 sigma (project's own)
-     - @@MIN_SIGMA@@ sigma (@@MIN_SIGMA_CORNER@@)
+     - 9.95 sigma (fs)
      - model
      - model bench, ``make test``
    * - Read energy, one access
@@ -267,7 +267,7 @@ Figures marked ``make test`` come from the ``make test`` run of the last landing
    * - Bit failure probability (model)
      - ss, 1.14 V
      - 1e-6 (target)
-     - @@SS_BF@@ (not met), nearly all from write 1
+     - 0.073 (not met), nearly all from write 1
      - model
      - model bench, ``make test``
    * - Standby current per bit, vdd and vdda
@@ -317,11 +317,55 @@ Read access against supply
 The model
 ~~~~~~~~~
 
-The model (``model/``) predicts read access as the control delay, plus the sense delay, plus the time the sense amplifier takes to resolve the input present at sae, plus the output delay, and the failure probability of one bit as the sum of the Gaussian tails of its read-0, read-1, write-1 and disturb margins, each in volts. Its parameters come from runs of the blocks on the schematic cells with the extracted array's loads at each corner, and it is judged against a transistor read of the extracted array in the same bench. The table gives it at each corner's own supply (``make model-sweep`` on commit 2f70de1, doc/records/model_supply.csv, which the model bench of ``make test`` repeats at the five corners).
+The model (``model/``) predicts read access as the control delay, plus the sense delay, plus the time the sense amplifier takes to resolve the input present at sae, plus the output delay, and the failure probability of one bit as the sum of the Gaussian tails of its read-0, read-1, write-1 and disturb margins, each in volts. Its parameters come from runs of the blocks on the schematic cells with the extracted array's loads at each corner, and it is judged against a transistor read of the extracted array in the same bench. The table gives it at each corner's own supply (``make model-sweep`` on commit f3eb541, doc/records/model_supply.csv, which the model bench of ``make test`` repeats at the five corners).
 
-@@DS_TABLE@@
+.. list-table:: Model and transistor read at each corner's own supply
+   :header-rows: 1
 
-At ss, 1.14 V the model puts a bit's failure probability at @@SS_BF@@, nearly all of it from a write-1 margin of @@SS_WM@@ mV against a sigma of @@SS_SW@@ mV. The cell bench's 100 mismatch samples at that corner all write within 2.27 ns, and the design notes show why the model, linear about the nominal device, is pessimistic there. Treat the figure as an upper bound until a sampled run settles it.
+   * - Corner
+     - Model access (ns)
+     - Transistor read (ns)
+     - Error (%)
+     - Read margin (sigma)
+     - Write-1 margin (mV)
+     - Bit failure
+   * - tt, 1.2 V, 27 C
+     - 2.581
+     - 2.560
+     - 0.81
+     - 14.1
+     - 281
+     - 3.4e-23
+   * - ss, 1.14 V, -40 C
+     - 3.219
+     - 3.178
+     - 1.28
+     - 15.4
+     - 41
+     - 0.073
+   * - ff, 1.32 V, 85 C
+     - 1.979
+     - 1.993
+     - 0.66
+     - 10.6
+     - 481
+     - 8.7e-27
+   * - sf, 1.14 V, -40 C
+     - 2.735
+     - 2.722
+     - 0.46
+     - 14.8
+     - 106
+     - 1.2e-05
+   * - fs, 1.32 V, 85 C
+     - 2.283
+     - 2.285
+     - 0.08
+     - 10.0
+     - 481
+     - 1.2e-23
+
+At ss, 1.14 V the model puts a bit's failure probability at 0.073, nearly all of it from a write-1 margin of 41 mV against a sigma of 28.5 mV. The cell bench's 100 mismatch samples at that corner all write within 2.27 ns, and the design notes show why the model, linear about the nominal device, is pessimistic there. Treat the figure as an upper bound until a sampled run settles it.
 
 Write-1 time
 ~~~~~~~~~~~~
@@ -407,7 +451,7 @@ The behavioural model has the macro's ports, with vref, vdda, vdd and vss as ino
 
 The March C- engine runs the six elements of March C- over the 16 words with all-0 and all-1 words, which is 160 accesses, one a cycle. A rising start begins a run, done rises once the last read is compared, and fail stays high with fail_addr holding the first address that read back wrong until the next run. rst_n is an asynchronous reset, active low. The engine compares each read at the second rising edge after it issues the command, so dout must be valid within one period of the macro's edge, which tACC gives. Its ce, we, addr and din come straight from flip-flops clocked by the same clk, so the path from them to the macro must keep the 0.15 ns hold against the clock skew at the macro. Put your own multiplexer between the engine and the functional path to the macro.
 
-The engine closes timing through the kit's stock OpenROAD flow on sg13g2_stdcell at the 10 ns clock, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5% derate. Its constraints (``flow/constraint.sdc``) budget 0.15 ns of setup and hold at every output to the macro and take dout at most 4.0 ns and at least 1.5 ns after the edge. The routed engine has @@FLOW_VIOL@@ routing violations and, on its extracted wires, a worst setup slack of @@FLOW_SETUP@@ ns (slow) and a worst hold slack of @@FLOW_HOLD@@ ns (fast), on a 140.16 by 139.86 um block (flow bench, ``make test``). Your own top level must still balance the engine's clock with the macro's.
+The engine closes timing through the kit's stock OpenROAD flow on sg13g2_stdcell at the 10 ns clock, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5% derate. Its constraints (``flow/constraint.sdc``) budget 0.15 ns of setup and hold at every output to the macro and take dout at most 4.0 ns and at least 1.5 ns after the edge. The routed engine has 0 routing violations and, on its extracted wires, a worst setup slack of 4.433 ns (slow) and a worst hold slack of 0.114 ns (fast), on a 140.16 by 139.86 um block (flow bench, ``make test``). Your own top level must still balance the engine's clock with the macro's.
 
 What is not met
 ---------------
@@ -416,7 +460,7 @@ The macro is not signed off. These are the open items that affect you.
 
 * Standby current is 2153 pA per bit at ff, 85 C, 1.32 V against the 700 pA limit, 551 nA for the macro. The array alone leaks 695 pA per bit (``benches/leakage.py``, DC, extracted array), mostly through the access device of each 0-cell from the precharged bitline, and the periphery adds about 1430 pA per bit, of which the 16 sense amplifiers give 589. Plan your standby power on the measured figure.
 * Read access at tt is 2.64 ns against the 2.5 ns target. The 5 ns limit at ss is met.
-* The model's bit-failure probability at ss, 1.14 V is @@SS_BF@@ against the 1e-6 target, from the write-1 margin. The sampled cell bench does not show it (see The model above).
+* The model's bit-failure probability at ss, 1.14 V is 0.073 against the 1e-6 target, from the write-1 margin. The sampled cell bench does not show it (see The model above).
 * Outside the five corners, at 1.14 V and 85 C in the ss and fs corners, a write of 0 took up to 1.05 ns against 1.0 ns in the cell bench (20 samples), and at sf, 1.32 V, -40 C the boosted word line peaks at 1.503 V, 3 mV over the devices' 1.5 V limit. The kit's MIM capacitors were simulated only with the capacitor corner that goes with each MOS corner, never with the opposite pairing.
 * At the fast corners at 85 C the clear phase of a write is only 5 to 10% longer than the slowest write of 0 among the cell-bench samples.
 * Three whole-macro runs on earlier netlists, and the standby run at ff, -40 C above, stopped in ngspice with a timestep too small on vref. The cause is not found. If you simulate the transistor netlist, you may meet it.

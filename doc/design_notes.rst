@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes record how the macro was sized and what went wrong on the way. Every figure names the run that made it and says whether it comes from the schematic or from the extracted array. Simulations use ngspice 45 with the kit's models. The cell was redesigned for standby leakage in the second pass (attempt 6 of the attempts table), the array was drawn, and the whole-macro benches now simulate the extracted array with schematic periphery.
+These notes record how the macro was sized and what went wrong on the way. Every figure names the run that made it and says whether it comes from the schematic or from the extracted array. Simulations use ngspice 45 with the kit's models. The cell was redesigned for standby leakage in the second pass (attempt 6 of the attempts table), the array was drawn, and the whole-macro benches now simulate the extracted array with schematic periphery. The third pass added the access and failure model, the March C- engine with its flow, and the datasheet.
 
 Cell and row sizes
 ------------------
@@ -707,6 +707,192 @@ The cell by state, in pA (share of the supply current):
 
 The array sets the floor. It leaks 695 pA per bit on the extracted array and 703 on the schematic, so the macro cannot meet the 700 pA limit with this cell whatever the periphery does. The largest single path is M13 of a 0-cell leaking from the precharged bitline (241 pA per bit averaged over both states), then the M12 stack (207 pA per bit). In the periphery the largest path is the clocked tail stack of each sense amplifier, 3.7 nA per amplifier. Three periphery changes that leave the timing alone were measured on copies and save about 14 nA in all (54 pA per bit): a switched rail for the first stage of the word-line drivers (7.6 nA), stacked output-latch keepers in the sense amplifiers (4.5 nA) and stacked feedback devices in the input latches (1.9 nA). They are not in the design yet.
 
+Model
+-----
+
+``model/`` predicts read access and the failure probability of one bit from block runs at one corner (``python3 model/bench.py``, the ``model`` bench). Each block is simulated through the sign-off header and netlist of the corner, and no bench shares a result with another. ``model/equations.py`` holds the equations, ``model/blocks.py`` the block decks and ``model/bench.py`` joins them.
+
+Read access is the control delay (clk to wl_en), plus the sense delay (wl_en to sae), plus the time the latch takes to resolve the input present at sae, plus the output delay to dout at 50%. The decoder is not added again, because the sense delay starts at wl_en and already holds it. The input at sae is not the bitline swing. The sampling switch lags a falling bitline, so the model takes the sampled input from sense-amplifier runs on a bitline that falls from the word line at 0.25, 0.5, 1 and 2 times the cell current, over the bitline capacitance, and interpolates in the cell current. Read-1 runs hold the bitline 0 to 120 mV below vdd, and the read-1 droop is the leakage of the 15 unselected 0-cells of the column from the clock edge to sae plus the coupling of both neighbours falling their full read-0 swing. The resolution time is fitted as a + tau ln(1 V / v) over the runs.
+
+A slow bitline is a read error, not a late output. Each read margin is the sampled input less the offset, and its sigma joins the offset sigma with the cell-current sigma carried through the interpolation. A write-1 fails when the cell does not reach 90% of vdd within 3 ns: the model searches the lowest boosted word-line level that writes within 3 ns, and the write margin is the boost level less that level, in volts, with its sigma from the same search under shifted devices. The read-0 disturb margin is the trip point of the opposite inverter less the peak of node A in a read of an all-zero row. The bit-failure probability is the sum of the four Gaussian tails, a union bound.
+
+Every sigma comes from one-sigma shifts of each device that bears on the figure, by the kit's Pelgrom coefficients for sg13_lv threshold and current factor (``sg13g2_moslv_mismatch.lib``), one device at a time, with the two sides of a matched pair counted twice. The block runs are:
+
+* timing: the control bench's circuit, reading row 5 and writing row 10 (control, sense and word-line delays, sae rise, the boost level);
+* loads: the charge that a 10 mV step draws at a bitline, a VL1 rail and a word line of the extracted array with its column periphery, and of one schematic row and one schematic cell, so that each cell deck adds only the wire and cells it does not hold; every cell holds a 1 from .ic, as in the cell bench's write-1, where the other 15 cells of the row hold 1;
+* read current: the settled current of a 0-cell in an all-zero row with its bitline at the sense level, and the leakage of an unselected 0-cell, in a 2 ns transient with every cell at 0 from .ic;
+* sense offset: twelve steps of bisection between -0.2 and +0.2 V on copies of the amplifier, nominal and with each bitline-side device shifted;
+* sense resolution: the read-0 and read-1 runs above, on copies of the amplifier;
+* write-1: a one-cell row with the extracted word-line, bitline and VL1 loads, the row's write driver and word-line driver, the boost stepped to its level at the measured kick time, and a secant search on 1/t of the level;
+* disturb: a read of an all-zero row on the schematic row with the extracted column and VL1 loads, and the DC trip point of the cell inverter;
+* the transistor read it is compared with: the read bench's circuit (extracted array, schematic periphery) on a short pattern that reads row 15 (0xFFFF), row 0 (0x0000) and row 15 again, so that every dout bit falls and then rises. Rows 15 and 0 start holding their words from power-up, and the first read comes at the first edge.
+
+The figures below are from ``make model-sweep`` on commit f3eb541, at the corner's own supply (the model rows of ``make test`` run the same code). The transistor read's access and its sampled margins (in brackets) come from the extracted array; every other figure is the model's, from block runs on the schematic cells.
+
+.. list-table:: Model at each corner's own supply, ``make model-sweep`` on commit f3eb541 (transistor read in brackets, extracted array)
+   :header-rows: 1
+
+   * - Corner
+     - Model access (ns)
+     - Transistor read (ns)
+     - Error (%)
+     - Read-0 margin (mV)
+     - Read-1 margin (mV)
+     - Offset sigma (mV)
+     - Read margin (sigma)
+     - Write-1 margin (mV)
+     - Write sigma (mV)
+     - Disturb margin (mV)
+     - Bit failure
+   * - tt, 1.2 V, 27 C
+     - 2.581
+     - 2.560
+     - 0.81
+     - 388 (348)
+     - 103 (153)
+     - 7.3
+     - 14.1
+     - 281
+     - 28.5
+     - 332
+     - 3.4e-23
+   * - ss, 1.14 V, -40 C
+     - 3.219
+     - 3.178
+     - 1.28
+     - 281 (269)
+     - 104 (172)
+     - 6.8
+     - 15.4
+     - 41
+     - 28.5
+     - 399
+     - 0.073
+   * - ff, 1.32 V, 85 C
+     - 1.979
+     - 1.993
+     - 0.66
+     - 470 (426)
+     - 72 (141)
+     - 6.8
+     - 10.6
+     - 481
+     - 34.1
+     - 247
+     - 8.7e-27
+   * - sf, 1.14 V, -40 C
+     - 2.735
+     - 2.722
+     - 0.46
+     - 346 (338)
+     - 103 (169)
+     - 7.0
+     - 14.8
+     - 106
+     - 25.0
+     - 402
+     - 1.2e-05
+   * - fs, 1.32 V, 85 C
+     - 2.283
+     - 2.285
+     - 0.08
+     - 401 (346)
+     - 72 (134)
+     - 7.2
+     - 10.0
+     - 481
+     - 35.8
+     - 258
+     - 1.2e-23
+
+The model is within 1.3% of the transistor read at every corner, against the 15% of model_access. The read margins keep at least 9.95 sigmas, and the smallest is the read 1 at the fast corners, where the unselected 0-cells leak most. The write-1 margin sets the bit-failure probability at ss and sf and is far from it elsewhere.
+
+The transistor read-1 margin is larger than the model's (for example 153 mV against 103 mV at tt) because the model counts both neighbours falling their full swing, and no neighbour falls in a read of 0xFFFF. The model's read-0 margin lies 2.5 to 16% above the transistor read's, most at fs (401 against 346 mV). That is the model's optimistic side; against about 45 mV for six sigmas of the offset it changes no verdict.
+
+Check on the tails
+~~~~~~~~~~~~~~~~~~
+
+The probabilities lie far below what 100 samples resolve, so the model bench also shifts the threshold of the device that sets each margin by 2, 3 and 4 sigma and compares the margin that the linear model predicts with the simulated one: the access device M13 for the read 0 (sense runs at the shifted cell's current) and the write 1, the bitline-side input device for the read 1, and the pull-down M11 for the disturb. The table gives the largest difference over the three shifts, in mV, from the same sweep.
+
+.. list-table:: Largest difference between the linear model and the simulated margin over 2, 3 and 4 sigma (mV), same runs
+   :header-rows: 1
+
+   * - Corner
+     - Read 0, M13
+     - Read 1, input device
+     - Write 1, M13
+     - Disturb, M11
+   * - tt, 1.2 V, 27 C
+     - 5.7
+     - 0.1
+     - 0.5
+     - 1.3
+   * - ss, 1.14 V, -40 C
+     - 4.5
+     - 0.1
+     - 1.1
+     - 2.4
+   * - ff, 1.32 V, 85 C
+     - 6.9
+     - 0.0
+     - 0.6
+     - 0.7
+   * - sf, 1.14 V, -40 C
+     - 6.6
+     - 0.1
+     - 1.1
+     - 2.3
+   * - fs, 1.32 V, 85 C
+     - 5.1
+     - 0.2
+     - 4.0
+     - 0.7
+
+The read-0 margin differs most, by 4.5 to 6.9 mV, and there the simulated margin is always the larger, so the model is pessimistic. Where the model is optimistic, the differences are small against the sigmas: the disturb margin at 4 sigma is up to 2.4 mV smaller than predicted (ss), a sixth of its 14.9 mV sigma, and the write-1 margin up to 1.1 mV smaller (sf), under a twentieth of its sigma.
+
+The model and the cell bench disagree at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, 1.14 V the model gives a write-1 margin of 41 mV with a sigma of 28.5 mV, so the stretch target of 1e-6 bit failures is missed (0.073). The cell bench's 100 samples at ss all write within 2.27 ns, and the two disagree on two counts.
+
+* The model's write deck, one cell with lumped loads and the boosted rail stepped to the level and at the time that the timing run measures, writes its nominal cell in 2.43 ns, against 2.25 ns for the cell bench's nominal run, which has the whole row, the decoder's row-0 devices and the kick capacitor itself.
+* The samples' mean (1.77 ns) lies well below the cell bench's own nominal run. One cell-bench sample at ss (seed 1), run outside CI with threshold mismatch alone, wrote in 1.93 ns with VL1 starting the write at -14 mV, where the nominal run starts at -66 mV, left by the bypass of the preceding read. With current-factor mismatch alone or width and length mismatch alone the same sample wrote in 2.22 and 2.23 ns. Threshold mismatch in the 16 bypass fingers and footers thus lifts the level from which VL1 starts, which speeds every write 1, and a model that is linear about the nominal device does not see it.
+
+Both make the model's figure at ss pessimistic against the sampled bench. The stretch row stays open with the model's figure.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/sense_input_minimum.patch`` draws the sense amplifier's input pair at 0.15/0.13 um, the smallest device, instead of 4.0/0.26 um. The model bench on a copy with the patch at ss (``signoff sim signoff/sram.toml model --corner ss``, commit e004978) gave an offset sigma of 42.9 mV against 6.8 and a read margin of 2.33 sigmas against 6, so model_read_margin catches it. The whole macro still reads back 0 errors in that run's transistor read, so only the model's margin row shows the slip.
+
+March C- engine and its flow
+----------------------------
+
+``rtl/march_c.sv`` runs March C- over the 16 words with all-0 and all-1 words: up or down (w0); up (r0, w1); up (r1, w0); down (r0, w1); down (r1, w0); up or down (r0), 160 accesses, one a cycle. A small table gives each element its direction and its one or two operations, and one counter walks the addresses, xored with 1111 for a descending element. Every port to the macro comes straight from a flip-flop. The macro takes a command at the edge after the engine issues it and holds the word on dout from its access time to its next read, so the engine compares a read at the second rising edge after it issues it, through a two-stage record of the reads in flight, and needs dout within one period of the macro's edge. A rising start begins a run, done rises once the last read is compared, and fail stays high with fail_addr holding the first address that read back wrong. rst_n clears every flip-flop at once.
+
+``rtl/sram5t_16x16.sv`` is the behavioural model of the macro: a read updates dout ACCESS_NS after the rising edge (3.6 ns, near the 3.59 ns of the read bench at ss, 85 C), writes and standby cycles hold dout, and cells and dout start unknown. An unknown ce, we or address at an edge makes the words it could have touched unknown, and dout too if the cycle could have been a read.
+
+The bench (``tests/bist/bist_tb.sv``, run by ``benches/bist.py`` with Icarus Verilog) puts the model inside its own wrapper, ``tests/bist/faulty_sram.sv``, which injects one fault at a time at the macro's ports: stuck-at-0 and stuck-at-1 cells, up and down transition faults, inversion coupling faults on a rise or fall of an aggressor below or above the victim, and idempotent coupling faults of all four kinds, twelve runs in all. The engine must report each fault at the victim's address, pass a good memory, and issue exactly the reference command stream cycle by cycle. Every output is checked for unknowns after reset at power-up, after a reset in the middle of a failing run and after a reset at the start of a run, and fail and done are checked to rise only when they should. ``python3 benches/bist.py`` on commit 1f5c3a6 printed errors = 0 and unknown_outputs = 0.
+
+``tests/faults/march_order.patch`` drops the descending flag of the fourth element, so down (r0, w1) runs from address 0 up to 15, a slip in the element table. The bench counts every command that departs from the reference stream as an error, and the engine with the patch also misses two of the bench's coupling faults, both with a rising aggressor. On a copy with the patch, ``python3 benches/bist.py`` (commit 1f5c3a6) found 32 such commands in each run, missed the idempotent faults of 1 below 14 and of 8 above 7, and printed errors = 484.
+
+The flow
+~~~~~~~~
+
+``flow/`` takes the engine through the kit's stock OpenROAD flow (``$FLOW_HOME``, platform ihp-sg13g2, sg13g2_stdcell) at the 10 ns clock: synthesis with the slang front end, a 100.8 by 102.06 um core at 60% placement density, clock tree, repair at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate in the constraints, routing and fill. ``benches/flow.py`` runs every stage from a clean work area, counts the violations left by detailed routing in its report, log and metrics together, and times the final layout with its extracted parasitics at each corner in OpenSTA. The outputs to the macro carry 0.15 ns of setup and 0.15 ns of hold against the clock's mean arrival at the registers, which stands for the macro's clock pin, and dout is budgeted at 4.0 ns after the edge at most and 1.5 ns at least.
+
+The settings that depart from the flow's defaults, each with its reason:
+
+* The flow unsets SDC_FILE before the clock tree step, so the hook that repairs timing after the tree reads the constraints under its own name, ENGINE_SDC.
+* Port budgets count from the built tree, so the clock-tree step's own repair is skipped (SKIP_CTS_REPAIR_TIMING) and a hook (``flow/post_cts.tcl``) repairs setup and hold at both corners once the tree exists.
+* Liberty's fanout limit of 8 binds the clock tree, so its clusters hold 8 sinks and its root is buffered every 100 um.
+* ``flow/tracks.tcl`` lays the Metal1 to Metal5 tracks on the 0.48 um site and 0.42 um row pitch, and ``flow/fastroute.tcl`` reduces the capacity of the routing layers by 0.3 for the global router.
+* Repair works on placement estimates, so it keeps 0.1 ns of hold margin (HOLD_SLACK_MARGIN) for the step to the extracted wires.
+* Decap cells can break the kit's rule M1.b, so the fill uses fill cells alone.
+* The annotation report lists the unconnected outputs of the clock tree's dummy loads as unannotated, so the check of parasitic coverage (``flow/sta.tcl``) counts only listed pins that sit on a net, and fails on any such pin.
+
+``python3 benches/flow.py`` on commit 1f5c3a6 (91 s of wall time, 76 s of CPU) gave 0 routing violations, a worst setup slack of 4.433 ns at the slow corner and a worst hold slack of 0.114 ns at the fast corner (0.315 ns at the slow corner). Both corners are timed on the one extraction that the flow makes, so the wires do not change with the corner.
+
 Design failures
 ---------------
 
@@ -775,6 +961,24 @@ The standby bench ran for more than 35 minutes
 
 Cells left at their metastable point drew 0.44 mA
    At ss -40 C the operating point left the cells of rows that are never written at their metastable point, where they drew about 0.44 mA from vdda for the whole run and doubled the read energy to 8.3 pJ. The whole-macro benches now start every cell in a fixed pseudo-random state (``benches/stimulus/power_up.spice``), which stands for the undefined state at power-up.
+
+The model's first read-0 input was the whole bitline swing
+   The first model took the read-0 input as the cell current times the time from the word line to sae over the bitline capacitance. At ss that is the whole supply (1140 mV), while the transistor read samples about 270 mV below vref, because the sampling switch lags a falling bitline and the held gate sees only part of the fall. The model now takes the sampled input from sense-amplifier runs on falling bitlines at four currents and interpolates in the cell current.
+
+The write-1 block was the slowest part of the model
+   The write-1 level was first found by bisection, and each step simulated a whole 16-cell row for every shifted case. A secant search on 1/t, which is smooth in the level, with halving whenever the secant leaves the bracket or moves the same end twice, replaced the bisection, and the decks now hold only the written cell with the extracted loads of the rest. With the one-cell decks the block took about 45 s of CPU at ss against about 150 s before (model bench, signoff sim, commit e004978 and the one before it).
+
+The write-1 search ended at the foot of its range at ff
+   The search first started at vdd - 0.4 V, and at ff the cell still writes within 3 ns there, so the root lay outside the bracket. The search now starts at vdd / 2, and the bench stops with an error if a level ends within 10 mV of that foot.
+
+The write-1 search stopped short at ff, 1.26 V
+   In the first ``make model-sweep`` one shifted case at ff, 1.26 V ended its ten steps with a 3.3 mV bracket against the 2 mV it needs. Its write-1 time runs from 2.5 ns to no write at all within about 3 mV, so every secant from the written side landed below the cliff and wasted a step. At worst the search halves the bracket every second step, so it now has 20 steps, enough for a 1.2 V bracket, and ``tests/test_model.py`` replays that case's curve.
+
+The model's transistor read took half of the model bench
+   Writing rows 15 and 0 before reading them took two of six whole-macro cycles, and the transistor read took about 165 s of a 315 s model run at ss with other runs on the machine. Its rows now start holding their words from power-up, set by ``.ic`` in its stimulus (``benches/stimulus.py``, PRESETS), and the run takes about 111 s (model bench at ss, signoff sim, commit 1f5c3a6). The access it measures moved from 3.189 to 3.178 ns at ss, and its error against the model from 0.96 to 1.29%. Its first idle cycle then went too, which left the access at ss within 0.3 ps and the sampled margins within 0.3 mV (one run of the block at ss by hand).
+
+The model's loads and leakage came from cells at their metastable point
+   The first load deck was an AC run, and the read-current deck an operating point with .nodeset on the cells. The operating point left every idle cell at its metastable point (node A at 0.57 V, node B at 0.54 V at ss), where an AC run sees the positive feedback of the cell and not its held state. A VL1 rail of 16 schematic cells then read 16.4 fF against 17.5 fF for a single cell, and the write-1 deck added 15 fF where the rail and its 15 other cells hold 25 fF. The leakage of an unselected 0-cell read 47 fA against 55 fA with the cell held at 0 (ss). Both decks now start every cell from .ic in a transient, the load deck in the 1 state of the cell bench's write-1 and the read-current deck at 0, and the capacitance is the charge that a 10 mV step draws, less the current before the step. At ss the write deck's VL1 load went from 15 to 25 fF, which slows its nominal write-1 from 2.26 to 2.43 ns.
 
 Standby leakage, attempts
 -------------------------

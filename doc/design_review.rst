@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was read against its specification before any circuit was drawn. Each fault below comes with the case that shows it, how serious it is, the change that answers it and the bench case or row that covers it. Cases 1 to 11 came from the first reading of the plan and cases 12 to 16 from a second one, both by hand without simulation. Cases 17 to 23 came from the review of the first landing, which used the landed benches and runs of cases kept outside the project. Case 24 came from the extracted benches of the second landing, and cases 25 to 31 from building the model, the March C- engine and its flow, and from the runs that judged them.
+The plan of the macro was read against its specification before any circuit was drawn. Each fault below comes with the case that shows it, how serious it is, the change that answers it and the bench case or row that covers it. Cases 1 to 11 came from the first reading of the plan and cases 12 to 16 from a second one, both by hand without simulation. Cases 17 to 23 came from the review of the first landing, which used the landed benches and runs of cases kept outside the project. Case 24 came from the extracted benches of the second landing, and cases 25 to 32 from building the model, the March C- engine and its flow, and from the runs that judged them.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +148,7 @@ The plan of the macro was read against its specification before any circuit was 
      - The deck now holds the written cell alone and adds the extracted word line less that cell, and the extracted bitline and VL1 loads likewise, which also makes each deck smaller.
      - Model bench, write-1 runs.
    * - 28
-     - At ss the model's write-1 margin (about 2 sigma) predicts a bit-failure probability near 0.02, while 100 cell-bench samples all write within 2.27 ns. Threshold mismatch lifts the level from which VL1 starts a write, which the linear model does not see.
+     - At ss the model's write-1 margin (41 mV, 1.45 sigma) predicts a bit-failure probability of 0.073, while 100 cell-bench samples all write within 2.27 ns. The model's one-cell write deck is slower than the cell bench's nominal run, and threshold mismatch lifts the level from which VL1 starts a write, which the linear model does not see.
      - medium
      - Recorded in the design notes, with the runs that show the cause. The model's figure stands as the pessimistic one.
      - ``model_bit_fail`` stretch row, open in signoff/pending.
@@ -167,3 +167,8 @@ The plan of the macro was read against its specification before any circuit was 
      - medium
      - The model's transistor read starts its two rows from power-up states instead of writing them, which takes a third off the largest block run.
      - CI time in the design notes.
+   * - 32
+     - The model's load and leakage decks took the cells at the operating point that ngspice found, and it left idle cells at their metastable point. The VL1 load of the write-1 deck read 15 fF where the rail and its other cells hold 25 fF, and the leakage of an unselected 0-cell 15% low.
+     - high
+     - Both decks start every cell from .ic in a transient, and the read-current deck stops if the unselected cell does not rest at 0.
+     - Model bench at every corner; the design notes give the figures before and after.

@@ -63,13 +63,13 @@ The whole-macro benches simulate the extracted array (capacitance only) with sch
 | Word-line peak | at most 1.5 V | 1.495 V | fs, 1.32 V | schematic, same run |
 | Standby leakage, both supplies | at most 700 pA per bit | 2153 pA per bit (not met) | ff, 85 C, 1.32 V | extracted array, standby bench in `make test` |
 | Retention after standby | 0 errors | 0 | ff, 85 C, 1.32 V | extracted array, same run |
-| Model read access against the transistor read | within 15% | @@R_ACCESS@@ | every corner | model and extracted array, model bench in `make test` |
-| Model read margin, smaller of read 0 and read 1 | at least 6 sigma | @@R_SIGMA@@ | every corner | model, same run |
-| Model bit-failure probability, stretch | at most 1e-6 | @@R_FAIL@@ (not met) | ss, 1.14 V | model, same run |
+| Model read access against the transistor read | within 15% | within 1.3% (ss) | every corner | model and extracted array, model bench in `make test` |
+| Model read margin, smaller of read 0 and read 1 | at least 6 sigma | 9.95 sigma (fs) | every corner | model, same run |
+| Model bit-failure probability, stretch | at most 1e-6 | 0.073 (not met) | ss, 1.14 V | model, same run |
 | March C- engine against the behavioural macro, with 12 injected faults | 0 errors | 0 | | Icarus, bist bench in `make test` |
 | Unknown engine outputs after reset | 0 | 0 | | Icarus, same run |
-| Engine through the stock flow: routing violations | 0 | @@R_VIOL@@ | | flow bench in `make test` |
-| Engine setup and hold slack, 10 ns clock, 5% derate | at least 0 | setup @@R_SETUP@@ ns, hold @@R_HOLD@@ ns | slow and fast | routed and extracted engine, same run |
+| Engine through the stock flow: routing violations | 0 | 0 | | flow bench in `make test` |
+| Engine setup and hold slack, 10 ns clock, 5% derate | at least 0 | setup 4.433 ns, hold 0.114 ns | slow and fast | routed and extracted engine, same run |
 | Drawn array | DRC and LVS clean | clean, 1824 devices | | `signoff run signoff/array.toml` in `make test` |
 | LU.b distance to a substrate tie | at most 20 um | 13.71 um | | drawn array, rules bench in `make test` |
 
