@@ -361,7 +361,7 @@ The model (``model/``) predicts read access as the control delay, plus the sense
      - 2.283
      - 2.285
      - 0.08
-     - 10.0
+     - 9.95
      - 481
      - 1.2e-23
 

@@ -799,7 +799,7 @@ The figures below are from ``make model-sweep`` on commit f3eb541, at the corner
      - 401 (346)
      - 72 (134)
      - 7.2
-     - 10.0
+     - 9.95
      - 481
      - 35.8
      - 258

@@ -86,7 +86,9 @@ class Simulator:
         """
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
-        deck.write_text(f"* {title}\n.include {self.header}\n.include {self.netlist}\n{body}\n"
+        # Every operating point here falls back to gmin stepping, so the direct attempt is skipped;
+        # the transistor read and the load deck then take about 10 s less each, with the same figures.
+        deck.write_text(f"* {title}\n.include {self.header}\n.include {self.netlist}\n.option noopiter\n{body}\n"
                         f".control\n{control}\n.endc\n.end\n")
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.environment,
                                 capture_output=True, text=True)
