@@ -20,11 +20,24 @@ test: stimulus netlists layout pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
+# The configurations share no files, so they run side by side, each with its output in a log
+# that is printed whole, in order, once all have finished.
 signoff:
+	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( signoff run $$config -j $(JOBS) > build/logs/signoff_$$name.log 2>&1; \
+		  echo $$? > build/logs/signoff_$$name.status ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		signoff run $$config -j $(JOBS) || exit 1; \
-	done
+		cat build/logs/signoff_$$name.log; \
+		[ "$$(cat build/logs/signoff_$$name.status)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -58,7 +58,12 @@ def word_of_row(row):
     return (row * 0x1111) ^ (0x8421 >> (row % 4)) ^ (0x0F0F if row & 8 else 0)
 
 
-PATTERNS["words"] = ([("idle",), ("idle",)] + [("write", row, word_of_row(row)) for row in range(16)]
+# Every row starts with its own word (PRESETS), rows 0, 1, 2, 4 and 8 are written with the inverse,
+# and all 16 rows are read back. A read decoder that drops, sticks or swaps an address bit reads
+# another row's word, and a write decoder that does so leaves a written row unchanged or overwrites
+# row 0 or row 2**k, which one of the 16 reads then finds.
+WORDS_WRITTEN = (0, 1, 2, 4, 8)
+PATTERNS["words"] = ([("idle",), ("idle",)] + [("write", row, word_of_row(row) ^ 0xFFFF) for row in WORDS_WRITTEN]
                      + [("read", row) for row in range(16)])
 
 # Rows 3 and 7 differ in a2 alone, so every address bit moves at the hold time between them, and
@@ -80,8 +85,9 @@ STANDBY_NS = 1400.0
 STANDBY_WINDOW_NS = (800.0, 1390.0)
 # A read of 0x0000 first sets the output latches to 0, where they leak most (69 pA per bit more than
 # 1 at ff 85 C). Without a read they kept the level that the first steps happened to give them.
-PATTERNS["standby"] = ([("idle",), ("idle",), ("write", 0, 0x0000), ("read", 0)]
-                       + [("write", row, checkerboard_rows[row]) for row in range(16)]
+# Rows 1 to 15 hold the checkerboard from power-up and row 0 is written to it, so that the active
+# cycles, which took most of the bench's time, shrink from 20 to 4 before the standby.
+PATTERNS["standby"] = ([("idle",), ("idle",), ("read", 0), ("write", 0, checkerboard_rows[0])]
                        + [("standby", STANDBY_NS)] + [("read", row) for row in range(16)])
 
 # The model's transistor read reads rows 15 and 0 of the read pattern, which hold their words from
@@ -90,9 +96,12 @@ PATTERNS["standby"] = ([("idle",), ("idle",), ("write", 0, 0x0000), ("read", 0)]
 # at ss one gave the same access to 0.3 ps and the same margins to 0.3 mV.
 PATTERNS["model_read"] = [("read", 15), ("read", 0), ("read", 15)]
 
-# Rows that a pattern finds holding a word at power-up. Its stimulus sets their cells with .ic,
-# and a deck that also includes power_up.spice must leave out that file's lines for these rows.
-PRESETS = {"model_read": {15: 0xFFFF, 0: 0x0000}}
+# Rows that a pattern finds holding a word at power-up. Its stimulus sets their cells with .ic.
+# The benches include the stimulus after power_up.spice, and ngspice keeps the last .ic of a node,
+# so the stimulus's states stand; the model's transistor read leaves those rows out of power_up.spice.
+PRESETS = {"model_read": {15: 0xFFFF, 0: 0x0000},
+           "words": {row: word_of_row(row) for row in range(16)},
+           "standby": {0: 0x0000, **{row: checkerboard_rows[row] for row in range(1, 16)}}}
 
 # Time after the last cycle of a pattern that ends on a read, so that the read's whole cycle,
 # which its energy and margins take, lies inside the waveform.
@@ -101,8 +110,9 @@ TAIL_NS = {"model_read": 1.0}
 # Let a pattern with a standby take longer steps. ngspice caps the step at the print step unless
 # told otherwise, and a standby at 100 ps steps costs more than all the active cycles. The standby
 # bench takes 10 ns, where VL1 settles with a time constant near 250 ns. The macro and read
-# patterns keep 0.25 ns, because with 1 ns steps ngspice stopped at ss -40 C with a timestep too
-# small late in the set phase of a write.
+# patterns keep 0.25 ns: with 1 ns steps ngspice stopped at ss -40 C with a timestep too small late
+# in the set phase of a write, and with 0.5 ns the read run at ss -40 C stopped on vref at 735 ns
+# and the other runs took longer.
 MAX_STEP_NS = {"standby": 10.0, "macro": 0.25, "read": 0.25, "model_read": 0.25}
 
 

@@ -420,7 +420,7 @@ Standby current against temperature
      - 735
      - 0
 
-The standby bench writes a checkerboard, holds ce low with clk stopped low for 1400 ns and reads every row back. The current is averaged from 800 ns into the standby, with all 16 output latches at 0, their leakiest state. VL1 lifts more slowly below ff, 85 C, so in the other runs it is still moving at the end of the window, and the current falls by 4 to 12% from the first half of the window to the second (read from the runs' waveforms). Those figures read a little high. At ff, -40 C ngspice stopped at 1683 ns, in the read-back after the standby, with a timestep too small on vref, so that run gives no figure.
+The standby bench starts rows 1 to 15 holding a checkerboard from power-up, reads a row of 0s and writes row 0 to complete the checkerboard, holds ce low with clk stopped low for 1400 ns and reads every row back. The temperature record above was made on commit 3db505c, when the bench still wrote all 16 rows before the standby. The current is averaged from 800 ns into the standby, with all 16 output latches at 0, their leakiest state. VL1 lifts more slowly below ff, 85 C, so in the other runs it is still moving at the end of the window, and the current falls by 4 to 12% from the first half of the window to the second (read from the runs' waveforms). Those figures read a little high. At ff, -40 C ngspice stopped at 1683 ns, in the read-back after the standby, with a timestep too small on vref, so that run gives no figure.
 
 Layout
 ------

@@ -809,6 +809,8 @@ The model is within 1.3% of the transistor read at every corner, against the 15%
 
 The transistor read-1 margin is larger than the model's (for example 153 mV against 103 mV at tt) because the model counts both neighbours falling their full swing, and no neighbour falls in a read of 0xFFFF. The model's read-0 margin lies 2.5 to 16% above the transistor read's, most at fs (401 against 346 mV). That is the model's optimistic side; against about 45 mV for six sigmas of the offset it changes no verdict.
 
+The model's offset sigma is also optimistic. It shifts the threshold of the seven bitline-side devices and the current factor of the input and latch NMOS, one at a time, and gives 6.8 mV at ff, where 100 full mismatch samples of the amplifier gave 11.0 mV (``benches/sense_offset.sp``, schematic, the run recorded under the sense amplifier's design failures). The samples also draw width and length mismatch, which the 0.14 um latch PMOS turn into several mV each, and the model leaves those out. With the sampled 11.0 mV the smallest read margin, the read 1 at fs (72 mV), is 6.5 sigma instead of 9.95, still above the row's 6. The offset row that catches the planted fault (model_sense_offset, at most 12.5 mV at ff) holds for the sampled figure too.
+
 Check on the tails
 ~~~~~~~~~~~~~~~~~~
 
@@ -863,7 +865,7 @@ Both make the model's figure at ss pessimistic against the sampled bench. The st
 Planted fault
 ~~~~~~~~~~~~~
 
-``tests/faults/sense_input_minimum.patch`` draws the sense amplifier's input pair at 0.15/0.13 um, the smallest device, instead of 4.0/0.26 um. The model bench on a copy with the patch at ss (``signoff sim signoff/sram.toml model --corner ss``, commit e004978) gave an offset sigma of 42.9 mV against 6.8 and a read margin of 2.33 sigmas against 6, so model_read_margin catches it. The whole macro still reads back 0 errors in that run's transistor read, so only the model's margin row shows the slip.
+``tests/faults/sense_input_minimum.patch`` draws the sense amplifier's input pair at 0.15/0.13 um, the smallest device, instead of 4.0/0.26 um. The model bench on a copy with the patch at ss (``signoff sim signoff/sram.toml model --corner ss``, commit e004978) gave an offset sigma of 42.9 mV against 6.8 and a read margin of 2.33 sigmas against 6. The whole macro still reads back 0 errors in that run's transistor read, so only the model's rows show the slip. The sign-off fault check judges it on model_sense_offset, the offset sigma at ff against 12.5 mV, a row of one corner: judged on model_read_margin it reran the model bench at all five corners, two at a time, and took 12.7 minutes of the CI run on commit a8a97ca.
 
 March C- engine and its flow
 ----------------------------
@@ -1057,7 +1059,17 @@ Attempt 6 keeps a write window at every corner and crossing with the boost and l
 CPU budget
 ----------
 
-``.ci/run`` must finish within 30 minutes on 8 cores and within 150 CPU-minutes. On a clean clone with an empty HOME it took 24 minutes 29 s of wall time and 151.6 CPU-minutes (user and system time of the whole run, measured with ``time``), with no other simulation on the machine. That run had the control bench at 5 ps steps, and the planted bypass fault already reran the control bench alone, 113 s of wall time. The control bench now caps its step at 20 ps, which cut one run at ss from 107 to 30 s of CPU (ten runs with the fault). The next clean run (commit 514ab08) took 25 minutes 9 s and 149.4 CPU-minutes, with the fault check down to 36 s. The run on commit 2a6d89f took 24 minutes 53 s and 148.1 CPU-minutes. That is within both limits, but with under two CPU-minutes to spare, so the model and the flow will need savings from the list at the end of this section.
+``.ci/run`` must finish within 30 minutes on 8 cores and within 150 CPU-minutes (200 CPU-minutes from the landing that added the model and the flow). On a clean clone with an empty HOME it took 24 minutes 29 s of wall time and 151.6 CPU-minutes (user and system time of the whole run, measured with ``time``), with no other simulation on the machine. That run had the control bench at 5 ps steps, and the planted bypass fault already reran the control bench alone, 113 s of wall time. The control bench now caps its step at 20 ps, which cut one run at ss from 107 to 30 s of CPU (ten runs with the fault). The next clean run (commit 514ab08) took 25 minutes 9 s and 149.4 CPU-minutes, with the fault check down to 36 s. The run on commit 2a6d89f took 24 minutes 53 s and 148.1 CPU-minutes. That is within both limits, but with under two CPU-minutes to spare, so the model and the flow will need savings from the list at the end of this section.
+
+With the model and the flow added, the clean run on commit a8a97ca took 42 minutes 39 s and 227.3 CPU-minutes, over both limits. signoff started the runs in the order of the rows, so the words and standby runs, about 12 minutes each, began only after the 505 cell-bench samples and set the end of the simulation phase at 29 minutes. The planted model fault then reran the model bench at all five corners, two at a time, for 12.7 minutes. Three changes followed:
+
+* The model fault is judged on model_sense_offset, a model row at ff alone, so the fault check runs the model bench once.
+* The words bench starts every row with its own word from power-up and rewrites rows 0, 1, 2, 4 and 8 (23 cycles instead of 34), and the standby bench starts 15 rows of its checkerboard from power-up (21 cycles instead of 37). ``benches/stimulus.py`` states those rows in PRESETS and sets them with ``.ic`` after power_up.spice, whose states they replace because ngspice keeps the last ``.ic`` of a node.
+* ``make signoff`` runs the array and macro configurations side by side.
+
+Steps of up to 0.5 ns in the macro and read patterns were tried too (``signoff sim`` of both benches on their corners, outside CI). The read run at ss -40 C stopped with a timestep too small on vref at 735 ns, and the other runs took longer than at 0.25 ns (about 7.2 against 6 minutes for a read run, 10.7 against 8 for a macro run), so the patterns keep 0.25 ns.
+
+@@CI_FINAL@@
 
 Each bench was also timed once at one corner while other simulations shared the machine, so these figures run high. One cell-bench sample took 8.7 s of CPU there (505 samples in CI), a macro run 276 s (five), a read run 366 s (three), the words run 583 s, a timing run 186 s (three), the standby run 598 s, a control run 111 s before its step cap (ten with the fault) and the whole array configuration 135 s. The cell bench is the largest item, and the words and standby runs, near 10 minutes each, set the wall time when they start late.
 
@@ -1218,6 +1230,6 @@ What is left
 Further savings lie in benches that these changes did not touch.
 
 * The macro and read patterns spend 600 ns in standby at 0.25 ns steps. That is half the timepoints of the read run and, by the iterations a standby step takes in the standby bench, about a third of its iterations. A 1 ns step there would save about 10 CPU-minutes over the eight runs. They keep 0.25 ns because a 1 ns step once stopped at ss -40 C with a timestep too small.
-* The words and timing patterns have no maximum step, so ngspice caps them at the 100 ps print step.
-* The standby pattern could start its checkerboard from ``.ic`` instead of 16 writes, which take about 40% of its iterations. ``benches/stimulus.py`` would first need a way to state the rows that hold a word at power-up, because it refuses a read of a row that the pattern never wrote.
+* The words and timing patterns have no maximum step, so ngspice caps them at the 100 ps print step. A words run at tt with steps of up to 0.25 ns took 793 s of CPU against 810 s at the cap, the two run side by side, so that was not taken.
+* In the model bench each search step is a new ngspice run, and reading the kit's models and the netlist takes about a third of a small deck's time (25 decks a corner). The transistor read spends about 35 s of its 95 s in the operating point. Starting it from ``uic`` instead took 40 s off but moved its access by 16 ps at ss, and steps of up to 50 ps in the timing deck halved it but moved the control delay by 14 ps, so neither was taken.
 * The trapezoidal rule at 40 ps would save another 15% of the cell bench's iterations, but it moves ``vl1_start_v`` by 5%.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was read against its specification before any circuit was drawn. Each fault below comes with the case that shows it, how serious it is, the change that answers it and the bench case or row that covers it. Cases 1 to 11 came from the first reading of the plan and cases 12 to 16 from a second one, both by hand without simulation. Cases 17 to 23 came from the review of the first landing, which used the landed benches and runs of cases kept outside the project. Case 24 came from the extracted benches of the second landing, and cases 25 to 32 from building the model, the March C- engine and its flow, and from the runs that judged them.
+The plan of the macro was read against its specification before any circuit was drawn. Each fault below comes with the case that shows it, how serious it is, the change that answers it and the bench case or row that covers it. Cases 1 to 11 came from the first reading of the plan and cases 12 to 16 from a second one, both by hand without simulation. Cases 17 to 23 came from the review of the first landing, which used the landed benches and runs of cases kept outside the project. Case 24 came from the extracted benches of the second landing, and cases 25 to 34 from building the model, the March C- engine and its flow, and from the runs that judged them.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +75,7 @@ The plan of the macro was read against its specification before any circuit was 
    * - 13
      - The short pattern uses rows 0, 1, 14 and 15 only, whose upper three address bits are equal, so a decoder that ignores an address bit passes.
      - medium
-     - A distinct word is written to each of the 16 addresses and all 16 are read back at the typical corner.
+     - Every row holds a distinct word, and all 16 are read back at the typical corner. The words first came from 16 writes; to cut CI time, the rows now start with their words from power-up and rows 0, 1, 2, 4 and 8 are rewritten with the inverse, so that a read decoder that drops, sticks or swaps an address bit reads a wrong word, and a write decoder that drops or sticks one overwrites row 0 or row 2**k or leaves the written row unchanged.
      - ``words`` bench (``macro_words`` row).
    * - 14
      - A capacitive boost scales with the supply, so the selected word line and the off devices of the drivers see about 1.55 V at 1.32 V, above the 1.5 V drain limit.
@@ -172,3 +172,13 @@ The plan of the macro was read against its specification before any circuit was 
      - high
      - Both decks start every cell from .ic in a transient, and the read-current deck stops if the unselected cell does not rest at 0.
      - Model bench at every corner; the design notes give the figures before and after.
+   * - 33
+     - The model's offset sigma (6.8 mV at ff) comes from threshold and current-factor shifts of the bitline-side devices, while 100 full mismatch samples of the amplifier give 11.0 mV, because width and length mismatch are left out. Its read margins in sigmas read about 1.6 times too high.
+     - medium
+     - Recorded in the design notes with the margin that the sampled sigma leaves (6.5 sigma at fs). The offset row of the planted fault is set so that the sampled figure also meets it.
+     - ``model_read_margin`` and ``model_sense_offset`` rows; ``benches/sense_offset.sp`` outside CI.
+   * - 34
+     - The planted model fault, judged on a row of every corner, reran the model bench at five corners two at a time after the other checks, and CI took 42.7 minutes against 30.
+     - high
+     - The fault is judged on model_sense_offset, a model row at ff alone; the two sign-off configurations run side by side; the words and standby patterns start their rows' words from power-up instead of writing them all.
+     - CI time in the design notes.

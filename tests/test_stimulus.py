@@ -84,9 +84,9 @@ def test_timing_ramps_take_20_ps():
     assert ramps and all(ramp == pytest.approx(0.02, abs=1e-6) for ramp in ramps)
 
 
-def held_words(steps):
-    """The word that each row holds after each step, as a list of dicts."""
-    held, states = {}, []
+def held_words(steps, presets=None):
+    """The word that each row holds after each step, as a list of dicts, from the rows preset at power-up."""
+    held, states = dict(presets or {}), []
     for step in steps:
         if step[0] == "write":
             held[step[1]] = step[2]
@@ -128,7 +128,7 @@ def test_read_pattern_reads_ones_between_falling_neighbours(stimulus):
 
 def test_standby_holds_a_checkerboard_by_rows_and_columns(stimulus):
     steps = stimulus.PATTERNS["standby"]
-    states = held_words(steps)
+    states = held_words(steps, stimulus.PRESETS["standby"])
     standbys = [index for index, step in enumerate(steps) if step[0] == "standby"]
     assert standbys
     for index in standbys:
@@ -168,3 +168,15 @@ def test_read_bench_saves_the_rails_of_the_accessed_rows():
     rails = [name for name in saved if name.startswith(("xdut.vl1_", "xdut.byp"))]
     assert rails == [f"xdut.vl1_{row}" for row in rows] + [f"xdut.byp{row}" for row in rows]
     assert saved[-len(rails):] == rails
+
+
+def test_words_reads_a_distinct_word_from_every_row_after_writing_each_address_bit(stimulus):
+    steps = stimulus.PATTERNS["words"]
+    states = held_words(steps, stimulus.PRESETS["words"])
+    written = [step[1] for step in steps if step[0] == "write"]
+    assert 0 in written and all(1 << bit in written for bit in range(4))
+    first_read = next(index for index, step in enumerate(steps) if step[0] == "read")
+    assert first_read > max(index for index, step in enumerate(steps) if step[0] == "write")
+    held = states[first_read]
+    assert sorted(held) == list(range(16)) and len(set(held.values())) == 16
+    assert sorted(step[1] for step in steps[first_read:] if step[0] == "read") == list(range(16))
