@@ -264,6 +264,12 @@ Figures marked ``make test`` come from the ``make test`` run of the last landing
      - 1.495 V
      - schematic
      - cell bench, ``make test``
+   * - Sense offset sigma (model)
+     - ff, 1.32 V
+     - at most 12.5 mV (project's own)
+     - 6.8 mV; 100 full mismatch samples gave 11.0 mV (``benches/sense_offset.sp``, outside CI)
+     - model; samples on the schematic
+     - model bench, ``make test``
    * - Bit failure probability (model)
      - ss, 1.14 V
      - 1e-6 (target)
@@ -273,7 +279,7 @@ Figures marked ``make test`` come from the ``make test`` run of the last landing
    * - Standby current per bit, vdd and vdda
      - ff, 85 C, 1.32 V
      - at most 700 pA
-     - 2153 pA (not met), 551 nA for the macro
+     - 2154 pA (not met), 551 nA for the macro
      - extracted array
      - standby bench, ``make test``
    * - Standby current per bit, vdd and vdda
@@ -458,7 +464,7 @@ What is not met
 
 The macro is not signed off. These are the open items that affect you.
 
-* Standby current is 2153 pA per bit at ff, 85 C, 1.32 V against the 700 pA limit, 551 nA for the macro. The array alone leaks 695 pA per bit (``benches/leakage.py``, DC, extracted array), mostly through the access device of each 0-cell from the precharged bitline, and the periphery adds about 1430 pA per bit, of which the 16 sense amplifiers give 589. Plan your standby power on the measured figure.
+* Standby current is 2154 pA per bit at ff, 85 C, 1.32 V against the 700 pA limit, 551 nA for the macro. The array alone leaks 695 pA per bit (``benches/leakage.py``, DC, extracted array), mostly through the access device of each 0-cell from the precharged bitline, and the periphery adds about 1430 pA per bit, of which the 16 sense amplifiers give 589. Plan your standby power on the measured figure.
 * Read access at tt is 2.64 ns against the 2.5 ns target. The 5 ns limit at ss is met.
 * The model's bit-failure probability at ss, 1.14 V is 0.073 against the 1e-6 target, from the write-1 margin. The sampled cell bench does not show it (see The model above).
 * Outside the five corners, at 1.14 V and 85 C in the ss and fs corners, a write of 0 took up to 1.05 ns against 1.0 ns in the cell bench (20 samples), and at sf, 1.32 V, -40 C the boosted word line peaks at 1.503 V, 3 mV over the devices' 1.5 V limit. The kit's MIM capacitors were simulated only with the capacitor corner that goes with each MOS corner, never with the opposite pairing.

@@ -679,7 +679,7 @@ Standby leakage budget
      - 190469
      - 2135.9
 
-About a quarter of the periphery figure is gate current in devices that are on in standby. With din low the write drivers leak 40.7 nA more (159 pA per bit). The standby bench reads a 0 before its standby, so all 16 output latches hold 0, their worst state. At ff on the extracted array it measured 2153 pA per bit with 0 errors in ``make test``. The sum of the blocks with all 16 latches at 0 is 2170 pA per bit on the schematic array, 0.8% above it, and the extracted array leaks about 8 pA per bit less than the schematic one.
+About a quarter of the periphery figure is gate current in devices that are on in standby. With din low the write drivers leak 40.7 nA more (159 pA per bit). The standby bench reads a 0 before its standby, so all 16 output latches hold 0, their worst state. At ff on the extracted array it measured 2153 pA per bit with 0 errors in ``make test`` before the pattern started its rows from power-up, and 2154 pA per bit after (commit 07940b6). The sum of the blocks with all 16 latches at 0 is 2170 pA per bit on the schematic array, 0.8% above it, and the extracted array leaks about 8 pA per bit less than the schematic one.
 
 The cell by state, in pA (share of the supply current):
 
@@ -865,7 +865,7 @@ Both make the model's figure at ss pessimistic against the sampled bench. The st
 Planted fault
 ~~~~~~~~~~~~~
 
-``tests/faults/sense_input_minimum.patch`` draws the sense amplifier's input pair at 0.15/0.13 um, the smallest device, instead of 4.0/0.26 um. The model bench on a copy with the patch at ss (``signoff sim signoff/sram.toml model --corner ss``, commit e004978) gave an offset sigma of 42.9 mV against 6.8 and a read margin of 2.33 sigmas against 6. The whole macro still reads back 0 errors in that run's transistor read, so only the model's rows show the slip. The sign-off fault check judges it on model_sense_offset, the offset sigma at ff against 12.5 mV, a row of one corner: judged on model_read_margin it reran the model bench at all five corners, two at a time, and took 12.7 minutes of the CI run on commit a8a97ca.
+``tests/faults/sense_input_minimum.patch`` draws the sense amplifier's input pair at 0.15/0.13 um, the smallest device, instead of 4.0/0.26 um. The model bench on a copy with the patch at ss (``signoff sim signoff/sram.toml model --corner ss``, commit e004978) gave an offset sigma of 42.9 mV against 6.8 and a read margin of 2.33 sigmas against 6. The whole macro still reads back 0 errors in that run's transistor read, so only the model's rows show the slip. The sign-off fault check judges it on model_sense_offset, the offset sigma at ff against 12.5 mV, a row of one corner; in the clean CI run on commit 07940b6 the patched copy gave 44.4 mV there, and a read margin of 2.03 sigma. Judged on model_read_margin it reran the model bench at all five corners, two at a time, and took 12.7 minutes of the CI run on commit a8a97ca.
 
 March C- engine and its flow
 ----------------------------
@@ -899,7 +899,7 @@ Design failures
 ---------------
 
 Standby leakage is three times the limit
-   The first cell's long M12 had the low threshold of a long channel in this kit and leaked 14.5 nA per bit. The redesigned cell leaks 695 pA per bit with its bitline, and the periphery adds about 1430 pA per bit. The macro measures 2153 pA per bit (standby bench at ff, extracted array, ``make test``), and the row stays open in signoff/pending with that figure.
+   The first cell's long M12 had the low threshold of a long channel in this kit and leaked 14.5 nA per bit. The redesigned cell leaks 695 pA per bit with its bitline, and the periphery adds about 1430 pA per bit. The macro measures 2154 pA per bit (standby bench at ff, extracted array, ``make test`` on commit 07940b6), and the row stays open in signoff/pending with that figure.
 
 The word line coupled into VL1 on neighbouring Metal2 tracks
    The first drawing ran each row's VL1 rail beside its word line on Metal2, so every word-line edge kicked VL1. VL1 now runs on Metal4 above the cell, and the extracted coupling is 4.5 fF.
@@ -1069,7 +1069,7 @@ With the model and the flow added, the clean run on commit a8a97ca took 42 minut
 
 Steps of up to 0.5 ns in the macro and read patterns were tried too (``signoff sim`` of both benches on their corners, outside CI). The read run at ss -40 C stopped with a timestep too small on vref at 735 ns, and the other runs took longer than at 0.25 ns (about 7.2 against 6 minutes for a read run, 10.7 against 8 for a macro run), so the patterns keep 0.25 ns.
 
-@@CI_FINAL@@
+The clean run on commit 07940b6 took 34 minutes 41 s and 235.9 CPU-minutes, still over both limits. The fault check fell from 764 to 257 s and the words and standby runs from about 12 to about 9 and 8 minutes, but the same runs were slower throughout: the 505 cell-bench samples took 11.6 minutes of the machine against 9.2, a macro run about 11.5 minutes against 8 and a read run 8.8 against 6, with nothing else on the machine in either run. The simulation phase took 30.3 minutes against 28.9. The work removed (four model runs, 11 words cycles and 16 standby cycles) is about 28 CPU-minutes at the speed of the first run, which would have brought it to about 199. The CI limits stay unmet, and signoff/pending says so (ci_time). What is left below would take a few more minutes off; the rest of the time is in benches that the locked rows ask for at every corner (macro at five corners, read at three, 505 cell samples), and in the order in which signoff starts them.
 
 Each bench was also timed once at one corner while other simulations shared the machine, so these figures run high. One cell-bench sample took 8.7 s of CPU there (505 samples in CI), a macro run 276 s (five), a read run 366 s (three), the words run 583 s, a timing run 186 s (three), the standby run 598 s, a control run 111 s before its step cap (ten with the fault) and the whole array configuration 135 s. The cell bench is the largest item, and the words and standby runs, near 10 minutes each, set the wall time when they start late.
 

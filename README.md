@@ -61,10 +61,11 @@ The whole-macro benches simulate the extracted array (capacitance only) with sch
 | Read-0 disturb margin, trip point less mean + 4 sigma of the peak | above 0 | 0.231 V | worst of five corners | schematic, same run |
 | Write-0 time, every sample | at most 1.0 ns | 0.84 ns | worst of five corners | schematic, same run |
 | Word-line peak | at most 1.5 V | 1.495 V | fs, 1.32 V | schematic, same run |
-| Standby leakage, both supplies | at most 700 pA per bit | 2153 pA per bit (not met) | ff, 85 C, 1.32 V | extracted array, standby bench in `make test` |
+| Standby leakage, both supplies | at most 700 pA per bit | 2154 pA per bit (not met) | ff, 85 C, 1.32 V | extracted array, standby bench in `make test` |
 | Retention after standby | 0 errors | 0 | ff, 85 C, 1.32 V | extracted array, same run |
 | Model read access against the transistor read | within 15% | within 1.3% (ss) | every corner | model and extracted array, model bench in `make test` |
 | Model read margin, smaller of read 0 and read 1 | at least 6 sigma | 9.95 sigma (fs) | every corner | model, same run |
+| Model sense offset sigma, project's own row | at most 12.5 mV | 6.8 mV (100 full mismatch samples gave 11.0 mV outside CI) | ff, 85 C, 1.32 V | model, same run |
 | Model bit-failure probability, stretch | at most 1e-6 | 0.073 (not met) | ss, 1.14 V | model, same run |
 | March C- engine against the behavioural macro, with 12 injected faults | 0 errors | 0 | | Icarus, bist bench in `make test` |
 | Unknown engine outputs after reset | 0 | 0 | | Icarus, same run |
