@@ -97,8 +97,8 @@ PATTERNS["standby"] = ([("idle",), ("idle",), ("read", 0), ("write", 0, checkerb
 PATTERNS["model_read"] = [("read", 15), ("read", 0), ("read", 15)]
 
 # Rows that a pattern finds holding a word at power-up. Its stimulus sets their cells with .ic.
-# The benches include the stimulus after power_up.spice, and ngspice keeps the last .ic of a node,
-# so the stimulus's states stand; the model's transistor read leaves those rows out of power_up.spice.
+# The benches, and the model's transistor read, include the stimulus after power_up.spice, and
+# ngspice keeps the last .ic of a node, so the stimulus's states stand.
 PRESETS = {"model_read": {15: 0xFFFF, 0: 0x0000},
            "words": {row: word_of_row(row) for row in range(16)},
            "standby": {0: 0x0000, **{row: checkerboard_rows[row] for row in range(1, 16)}}}

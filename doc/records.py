@@ -43,6 +43,18 @@ def conditions(deck):
     return found.group(1), float(found.group(2)), float(found.group(3))
 
 
+def corner_rank(corner):
+    return CORNERS.index(corner) if corner in CORNERS else len(CORNERS)
+
+
+def refuse_repeats(rows):
+    """Refuse two runs of the same conditions, the first three columns of a row."""
+    keys = [row[:3] for row in rows]
+    twice = sorted({key for key in keys if keys.count(key) > 1})
+    if twice:
+        raise RecordError(f"more than one run at {', '.join(' '.join(key) for key in twice)}")
+
+
 def write1_samples(folder, corners):
     """t_write1_ns of every mismatch sample in a cell bench folder, by corner and sample."""
     samples = {corner: {} for corner in corners}
@@ -87,13 +99,8 @@ def standby_runs(folders):
             print(f"  {corner}, {vdd:g} V, {temp:g} C: {leak:.1f} pA per bit, array {leak_array:.1f}")
             rows.append((corner, f"{vdd:g}", f"{temp:g}", f"{leak:.5g}", f"{leak_array:.5g}"))
 
-    # refuse two runs of the same conditions
-    keys = [row[:3] for row in rows]
-    twice = sorted({key for key in keys if keys.count(key) > 1})
-    if twice:
-        raise RecordError(f"more than one run at {', '.join(' '.join(key) for key in twice)}")
-    rows.sort(key=lambda row: (CORNERS.index(row[0]) if row[0] in CORNERS else len(CORNERS),
-                               float(row[1]), float(row[2])))
+    refuse_repeats(rows)
+    rows.sort(key=lambda row: (corner_rank(row[0]), float(row[1]), float(row[2])))
     return rows
 
 
@@ -132,11 +139,8 @@ def model_runs(folders):
                   f"transistors {values['transistor_access_ns']:.3f} ns, bit failure {values['bit_fail_prob']:.3g}")
             rows.append((corner, f"{temp:g}", f"{vdd:g}") + tuple(f"{value:.4g}" for value in values.values()))
 
-    keys = [row[:3] for row in rows]
-    twice = sorted({key for key in keys if keys.count(key) > 1})
-    if twice:
-        raise RecordError(f"more than one run at {', '.join(' '.join(key) for key in twice)}")
-    rows.sort(key=lambda row: (CORNERS.index(row[0]) if row[0] in CORNERS else len(CORNERS), float(row[2])))
+    refuse_repeats(rows)
+    rows.sort(key=lambda row: (corner_rank(row[0]), float(row[2])))
     return rows
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from model.devices import Device, device
 from model.spice import ROOT, SimulationError
-from sram5t import figures, measure
+from sram5t import figures
 
 VREF_DROP = 0.15
 SHIFT_SIGMAS = (2, 3, 4)
@@ -509,20 +509,10 @@ def transistor_read(sim, vdd):
     """Read access of the whole macro on the extracted array, the read bench's circuit on a short pattern."""
 
     stimulus = ROOT / "benches" / "stimulus"
-    pattern = stimulus / "model_read.json"
-    schedule = json.loads(pattern.read_text())
+    schedule = json.loads((stimulus / "model_read.json").read_text())
 
-    # the pattern's stimulus sets its preset rows, so the power-up file here leaves them out
-    preset = tuple(f".ic v(xdut.xarray.xrow{row}_" for row in schedule["presets"])
-    lines = (stimulus / "power_up.spice").read_text().splitlines()
-    kept = [line for line in lines if not line.startswith(preset)]
-    if len(lines) - len(kept) != 16 * len(preset):
-        raise SimulationError("power_up.spice does not set 16 cells in each preset row")
-    power_up = Path(sim.folder) / "power_up.spice"
-    power_up.write_text("\n".join(kept) + "\n")
-
-    text = sim.levels(ROOT / "benches" / "read.sp",
-                      swap={stimulus / "read.spice": stimulus / "model_read.spice", stimulus / "power_up.spice": power_up})
+    # the pattern's stimulus comes after power_up.spice, so its .ic lines set the preset rows
+    text = sim.levels(ROOT / "benches" / "read.sp", swap={stimulus / "read.spice": stimulus / "model_read.spice"})
     if "wrdata read.dat" not in text:
         raise SimulationError("the read bench no longer writes read.dat")
     body, control = text.split("\n.control", 1)
@@ -540,8 +530,4 @@ def transistor_read(sim, vdd):
     control = "\n".join(lines)
     sim.run("transistor_read", "whole-macro read, extracted array", body, control)
     trace, dout = figures.read_trace(Path(sim.folder) / "model_read.dat", schedule)
-    found = figures.read_access(trace, dout, schedule, vdd)
-    found.update(figures.read_margins(trace, schedule, vdd))
-    found["errors"] = measure.read_errors(trace["time"], dout, vdd,
-                                          [(read["strobe_ns"] * 1e-9, read["word"]) for read in schedule["reads"]])
-    return found
+    return figures.read_figures(trace, dout, schedule, vdd)

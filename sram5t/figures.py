@@ -42,14 +42,20 @@ def read_trace(data, schedule):
     return _load(data, ["i_vdd", "i_vdda", "sae", "vref"] + bitlines + sampled + rails)
 
 
+def read_figures(trace, dout, schedule, vdd):
+    """Access time, read energy, sense margins and the bits read wrong of one read trace."""
+    found = read_access(trace, dout, schedule, vdd)
+    found.update(read_margins(trace, schedule, vdd))
+    found["errors"] = measure.read_errors(trace["time"], dout, vdd, _strobes(schedule))
+    return found
+
+
 def read_bench(data, pattern, vdd):
     """Access time, read energy, sense margins, the VL1 levels around each access and the bits read wrong."""
     schedule = _reads(pattern)
     trace, dout = read_trace(data, schedule)
-    found = read_access(trace, dout, schedule, vdd)
-    found.update(read_margins(trace, schedule, vdd))
+    found = read_figures(trace, dout, schedule, vdd)
     found.update(vl1_after_access(trace, schedule, vdd))
-    found["errors"] = measure.read_errors(trace["time"], dout, vdd, _strobes(schedule))
     return found
 
 
