@@ -2,6 +2,7 @@
 """Standby leakage budget of the macro, block by block"""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -14,6 +15,12 @@ VDD = 1.32
 VREF = VDD - 0.1
 BITS = 256
 LIMIT_PA_PER_BIT = 700
+SLEEP_BUDGET_PA_PER_BIT = 480
+
+# search for the level of floating bitlines: residual current of one bitline and scale of the search (A)
+FLOAT_RESIDUAL = 1e-12
+FLOAT_SCALE = 1e-10
+FLOAT_STEPS = 20
 CELL_FILES = ("control", "row_decoder", "wl_driver", "wl_boost", "wl_replica", "sense_delay", "sense_amp",
               "write_driver", "cell_inverter", "sram_cell", "sram_row", "sram_array", "sram5t_16x16")
 
@@ -118,18 +125,33 @@ def flatten(library, name, nodes, path=""):
 
 
 class Block:
-    """One block in one standby state. Each pin is (volts, supply that feeds it in the macro)."""
+    """One block in one standby state. Each pin is (volts, supply that feeds it in the macro).
 
-    def __init__(self, name, title, cell, count, pins, nodeset=None, checks=None):
+    cut is (gate, rail, node): every MOS device with that gate has its channel end on the rail
+    moved to the node, which nothing else drives.
+    """
+
+    def __init__(self, name, title, cell, count, pins, nodeset=None, checks=None, cut=None):
         self.name, self.title, self.cell, self.count = name, title, cell, count
         self.pins = pins
         self.nodeset = nodeset or {}
         self.checks = checks or []
+        self.cut = cut
 
 
 def deck(block, library, probed=True):
     """A DC deck of the block with a 0 V probe in every terminal of every MOS device."""
     leaves = flatten(library, block.cell, library[block.cell][0])
+
+    # cut the channel of each gated device from its rail
+    if block.cut:
+        gate, rail, node = block.cut
+        for _, model, nodes, _ in leaves:
+            if model in MOS and nodes[1] == gate:
+                for terminal in (0, 2):
+                    if nodes[terminal] == rail:
+                        nodes[terminal] = node
+
     lines, devices = [HEADER], []
     for index, (path, model, nodes, parameters) in enumerate(leaves):
         if model in MOS and probed:
@@ -303,13 +325,75 @@ def macro(results, library):
         def top(node):
             return ports.get(node, f"{words[0]}_{node}")
 
+        # Leave out the models' internal nodes, because ngspice repeats the whole .nodeset line in its
+        # warning for each of them, which took gigabytes of log.
         for node, volts in result["values"].items():
-            if not node.startswith("i:") and not re.fullmatch(r"p\d+[dgsb]", node):
+            if re.fullmatch(r"\w+", node) and not re.fullmatch(r"p\d+[dgsb]", node):
                 nodeset[top(node)] = volts
         checks += [(top(node), low, high) for node, low, high in result["block"].checks]
     for bit in range(16):
         checks.append((f"dout{bit}", *((0.9 * VDD, VDD + 0.01) if dout >> bit & 1 else (-0.01, 0.1 * VDD))))
     return Block("macro", "whole macro", "sram5t_16x16", 1, pins, nodeset, checks)
+
+
+def floating_array(array, library, folder):
+    """The array with its precharge source cut from vdda and its bitlines left open.
+
+    pre_b stays low as in standby, so the precharge devices join the bitlines through their cut source.
+    An operating point of the open bitlines started from the precharged solution lost the cell states in
+    Newton's first steps, so their level is found first with the bitlines driven together, by regula falsi
+    (Illinois) between ground, where the cells push current out, and VDD, where they draw it. The search
+    runs on the inverse hyperbolic sine of the current, which is nearly exponential in the level. The open
+    bitlines then start from that level, and each must stay within 1 mV of it.
+    """
+    template = array["block"]
+    pins = {pin: value for pin, value in template.pins.items() if not re.fullmatch(r"bl\d+", pin)}
+    nodeset = {node: volts for node, volts in array["values"].items() if re.fullmatch(r"xrow\d+_xc\d+_[ab]", node)}
+    cut = ("pre_b", "vdda", "pre_source")
+
+    def run(level):
+        driven = dict(pins, **{f"bl{column}": (level, None) for column in range(16)})
+        block = Block("sram_array_bitline_search", "array, bitlines driven", "sram_array", 1, driven, nodeset,
+                      template.checks, cut)
+        current = sum(-value for name, value in simulate(block, library, folder, probed=False)["values"].items()
+                      if re.fullmatch(r"i:vpin_bl\d+", name))
+        print(f"    bitlines at {level * 1e3:8.3f} mV draw {current * 1e12:10.3f} pA")
+        return current, math.asinh(current / FLOAT_SCALE)
+
+    # bracket the level
+    low, high = 0.0, VDD
+    _, low_value = run(low)
+    _, high_value = run(high)
+    if not low_value < 0 < high_value:
+        sys.exit("sram_array_floating: the bitline current does not change its sign between 0 V and VDD")
+
+    # close in on zero current
+    moved, found = None, None
+    for step in range(FLOAT_STEPS):
+        level = (low * high_value - high * low_value) / (high_value - low_value)
+        current, value = run(level)
+        if abs(current) < 16 * FLOAT_RESIDUAL:
+            found = level
+            break
+        if value < 0:
+            if moved == "low":
+                high_value /= 2
+            low, low_value, moved = level, value, "low"
+        else:
+            if moved == "high":
+                low_value /= 2
+            high, high_value, moved = level, value, "high"
+    if found is None:
+        sys.exit(f"sram_array_floating: the bitlines still carry {current * 1e12:.2f} pA after "
+                 f"{FLOAT_STEPS + 2} operating points")
+
+    # open the bitlines at that level
+    start = dict(nodeset, pre_source=found, **{f"bl{column}": found for column in range(16)})
+    checks = template.checks + [(f"bl{column}", found - 0.001, found + 0.001) for column in range(16)]
+    block = Block("sram_array_floating", "array, bitlines floating", "sram_array", 1, pins, start, checks, cut)
+    result = simulate(block, library, folder, probed=False)
+    result["level"], result["steps"] = found, step + 3
+    return result
 
 
 def cell_devices(parts, row, column):
@@ -397,6 +481,23 @@ def print_whole(whole, per_bit, folder):
     print()
 
 
+def print_floating(floating, folder):
+    values = floating["values"]
+    bitlines = [values[f"bl{column}"] * 1e3 for column in range(16)]
+    vl1 = [values[f"vl1_{row}"] * 1e3 for row in range(16)]
+    per_bit = floating["vdda"] / BITS * 1e12
+    print(f"Array with its bitlines floating ({folder.name}/{floating['block'].name}): precharge source cut "
+          f"from vdda, pre_b low, checkerboard")
+    print(f"  bitlines {min(bitlines):.1f} to {max(bitlines):.1f} mV, VL1 {min(vl1):.1f} to {max(vl1):.1f} mV, "
+          f"precharge source {values['pre_source'] * 1e3:.1f} mV")
+    print(f"  level found with the bitlines driven: {floating['level'] * 1e3:.2f} mV, after {floating['steps']} "
+          f"operating points")
+    print(f"  vdda {floating['vdda'] * 1e12:.0f} pA, {per_bit:.1f} pA per bit")
+    verdict = "met" if per_bit <= SLEEP_BUDGET_PA_PER_BIT else "NOT met"
+    print(f"  sleep budget {SLEEP_BUDGET_PA_PER_BIT} pA per bit, {verdict}")
+    print()
+
+
 def print_cell(array):
     print("Cell in row 0, device by device, pA (channel from the higher end, gate + in)")
     for column in (0, 1):
@@ -465,6 +566,10 @@ def main():
     for block in (blocks(ce=0)[0], blocks(address=4)[1], blocks(din=0)[-2]):
         print(f"  running {block.name}")
         others.append(simulate(block, library, folder))
+
+    # run the array with its bitlines floating, as a sleep mode would leave them
+    print("  running sram_array_floating")
+    floating = floating_array(results[-1], library, folder)
     print()
 
     # run the whole macro as a check of the split
@@ -474,6 +579,7 @@ def main():
 
     per_bit = print_budget(results, folder)
     print_whole(whole, per_bit, folder)
+    print_floating(floating, folder)
     print_cell(results[-1])
     print_others(results, others)
     print_paths(results)

@@ -167,22 +167,19 @@ xw15_n2 w15_s1 low3 w15_s2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=
 xw15_n3 w15_s2 high3 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 
 * switch the word-line rail
-* The output stages of the word-line drivers sit on a rail that follows vwl only during an
-* access. In standby the header and the 17 pull-ups are off in
-* series, which cuts their leakage at the fast hot corner from about 180 nA to 7 nA. The rail
-* comes up with byp_en in a read and with wl_en in a write. The row and the replica charge
-* through the header together, which adds about 70 ps to the word-line rise at the slow corner.
+* The header and the 17 driver pull-ups are off in series in standby. The rail comes up with
+* byp_en in a read and with wl_en in a write. The row and the replica charge through the
+* header, which adds about 70 ps to the word-line rise at ss.
 xwr_p1 wr_mid wl_en vdd vdd sg13_lv_pmos w=1.2u l=0.26u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 xwr_p2 rail_off byp_en wr_mid vdd sg13_lv_pmos w=1.2u l=0.26u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 xwr_n1 rail_off wl_en vss vss sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xwr_n2 rail_off byp_en vss vss sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xwr_head wl_rail rail_off vwl vwl sg13_lv_pmos w=24u l=0.2u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xwr_head wl_rail rail_off vwl vwl sg13_lv_pmos w=24u l=0.2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 
 * delay the row enable
 * Two stages between wl_en and the row gates give the rail header time to turn on in a write.
-* xwg_p1 ends the access and is on in standby, so it is sized for speed at no cost in channel
-* leakage. At 0.6/0.2 um it took 0.23 ns from wl_en to row_en at ss 85 C. The rising path
-* keeps its devices, because a later word line takes bitline swing from the fixed sense delay.
+* xwg_p1 ends the access and is on in standby, so it is sized for speed at no cost in
+* channel leakage.
 xwg_p1 wl_en_n wl_en vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 xwg_n1 wl_en_n wl_en vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.48u pd=1.48u
 xwg_p2 row_en wl_en_n vdd vdd sg13_lv_pmos w=2.0u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -220,7 +217,7 @@ xwl_rep rep_sel_b wl_rep wl_rail vdd vss wl_driver
 * byp_en itself is the pull-up rail of the 16 bypass drivers, so between accesses the rail is
 * at 0 V and the wide pull-ups leak nothing. The select gates are static. A small pull-down
 * per row holds the selected byp line low while byp_en is low. Each pull-up drives about
-* 45 fF (16 bypass fingers of 1.2 um and the wire).
+* 45 fF (16 bypass fingers of 1 um and the wire).
 xbn_p byp_en_n byp_en vdd vdd sg13_lv_pmos w=1.0u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbn_n byp_en_n byp_en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 

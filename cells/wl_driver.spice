@@ -1,8 +1,8 @@
 * Word-line driver
 .subckt wl_driver sel_b wl vwl vdd vss
 * input buffer
-* The devices that are off between accesses (xpa and the xnb stack) use a 0.2 um channel or a
-* stack of two, which cut the driver's standby leakage at ff 85 C by about half.
+* xpa and the xnb stack are off between accesses, so xpa has a 0.2 um channel and xnb is a
+* stack of two.
 xpa mid sel_b vdd vdd sg13_lv_pmos w=0.6u l=0.2u as=0.20p ad=0.20p ps=1.9u pd=1.9u
 xna mid sel_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.3u pd=1.3u
 xpb drv mid vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.1u pd=3.1u

@@ -2,8 +2,7 @@
 .subckt write_driver din lat_open lat_close wr_set wr_clr bl vdd vss
 * data latch, transparent while lat_open is high
 * lat_open and lat_close come straight from the control, so the latch closes within two
-* gates of the rising clk edge. The loaded lat_en it took before closed 0.48 ns after clk at
-* ss -40 C, and din changing at the stated hold time reached the latch node.
+* gates of the rising clk edge.
 xnin q lat_open din vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpin q lat_close din vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -12,9 +11,8 @@ xpf qb q vdd vdd sg13_lv_pmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.2
 xnf qb q vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * keeper, on only while the latch is closed
-* A keeper that stays on fought the input gate, and at ss -40 C a rising din took 0.43 ns to
-* flip qb, which alone spent the whole 0.3 ns setup time. The clock devices sit at the rails
-* and are off in standby, while the latch is open, so they add no leakage path.
+* The keeper is clocked so that it does not fight the input gate. The clock devices sit at the
+* rails and are off in standby, while the latch is open, so they add no leakage path.
 xpk q qb pk vdd sg13_lv_pmos w=0.15u l=0.5u as=0.026p ad=0.051p ps=0.34u pd=0.98u
 xpkc pk lat_open vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.026p ps=0.98u pd=0.34u
 * The NMOS keeper is two minimum devices in series, because a long NMOS channel leaks

@@ -33,28 +33,25 @@ for x, d, q in [("ce", "ce", None), ("we", "we", "we_l"), ("a0", "a0", "la0"), (
         + [dev(f"{x}_gn", f"{x}_node", "lat_close", f"{x}_fb", "n", 0.3),
            dev(f"{x}_gp", f"{x}_node", "lat_open", f"{x}_fb", "p", 0.3, 0.2)]
         + (inv(f"{x}_o", q, f"{x}_b", 0.6, 0.3, 0.26) if q else []),
-        ["The start gate takes ce_node itself. Two more inverters on the way put ce 0.23 ns",
-         "behind clk at ss -40 C, so a ce that met a 0.1 ns setup started the access 0.12 ns late."]
+        ["The start gate takes ce_node itself, because two more inverters would put ce 0.23 ns",
+         "behind clk at ss -40 C."]
         if x == "ce" else None)
 block("arm the next start",
       nor("ar", "armed", ["act_late", "armed_b"], 0.6, 0.3, 0.26) + nor("ab", "armed_b", ["lat_open", "armed"], 0.6, 0.3, 0.26),
       ["armed is set while the latches are open and cleared once the access starts, so a clk",
        "that stays high after the access has ended cannot start another one."])
 block("start an access", nand("go", "go_b", ["clk", "ce_node", "armed"], 0.6, 1.5),
-      ["A stack of two clk devices here would cut 2.4 nA of standby leakage but costs 0.044 ns",
-       "of the set phase at ss 85 C, so the clk device stays single."])
+      ["The clk device is single, because a stack of two would cost 0.044 ns of set phase at",
+       "ss 85 C for 2.4 nA of leakage."])
 block("hold the access flag", nand("ac", "act", ["go_b", "act_b"], [(1.0, 0.2), HOLD], 2.0) + nand("an", "act_b", ["done_b", "act"], 1.5, 0.6, 0.13)
       + inv("as1", "act_late_b", "act", 1.0, 0.3, 0.15) + inv("as2", "act_late", "act_late_b", 0.6, 1.0, 0.26),
-      ["Devices that are off between accesses are narrow or use 0.2 to 0.26 um channels, and",
-       "those that are on are sized freely, because the fast hot corner sets the standby",
-       "leakage. act_late serves the gates that only reset or hold, which keeps act fast.",
-       "The hold pull-ups of act, clear and stop are 0.3/0.26 um (1.0 to 0.3 nA each), because",
-       "each only keeps a node that its set pull-up has already raised."])
+      ["Devices that are off between accesses are narrow NMOS or PMOS with 0.2 to 0.26 um",
+       "channels, because ff 85 C sets the standby leakage. act_late serves the gates that only",
+       "reset or hold, which keeps act fast."])
 block("copy act for the word-line and bypass enables",
       nand("af", "act_fast", ["go_b", "act_b"], [(1.5, 0.2), HOLD], 0.6),
-      ["act carried about 15 um of gates and took 0.22 ns to rise at ss 85 C. This copy",
-       "drives only wl_en_b and byp_en_b, which brings clk to word line in a write from 1.18",
-       "to 0.96 ns, so the set phase of a 4 ns clk high phase is at least 3.0 ns."])
+      ["act carries about 15 um of gates. This copy drives only wl_en_b and byp_en_b, so that",
+       "the set phase of a 4 ns clk high phase stays above 3.0 ns at ss 85 C."])
 block("flag a read", nor("rd", "rd", ["act_b", "we_l"], 0.6, 0.6, 0.26))
 block("flag a write", nand("wf", "wflag_b", ["act", "we_l"], 1.0, 0.6, 0.15) + inv("wi", "wflag", "wflag_b", 1.0, 0.3, 0.2))
 block("enter the clear phase at the falling clk edge",
@@ -63,8 +60,8 @@ block("enter the clear phase at the falling clk edge",
       + nand("cb", "clear_b", ["clear", "act_late"], 0.5, 1.2, 0.26))
 block("drive the set phase", nand("sb", "set_b", ["clear_b", "wflag"], 1.5, 0.8, 0.13) + inv("ws", "wr_set", "set_b", 2.0, 1.5, 0.2))
 block("drive the clear phase", nand("cn", "clear_nb", ["clear", "wflag"], 0.5, 2.0, 0.26) + inv("wc", "wr_clr", "clear_nb", 4.0, 2.0, 0.2),
-      ["Both pull-downs of clear_nb are off between accesses, so the 2.0 um stack that moves",
-       "wr_clr 0.03 ns earlier costs only 0.4 nA."])
+      ["The 2.0 um stack brings wr_clr 0.03 ns earlier for 0.4 nA, because both its devices are",
+       "off between accesses."])
 block("boost the word line once the replica is up",
       inv("rb", "rep_b", "wl_rep", 1.0, 0.15, 0.13)
       + nor("bo", "boost", ["clock_b", "clear", "wflag_b", "rep_b"], 1.0, [1.0, 0.3, 0.3, 0.3], 0.15),
@@ -74,8 +71,9 @@ block("enable the bypass in a read and in the clear phase",
       nand("bm", "byp_mode", ["we_l", "clear_b"], 1.2, 0.6, 0.26)
       + nand("be", "byp_en_b", ["act_fast", "byp_mode"], 1.5, 1.2, 0.13)
       + inv("bd", "byp_en", "byp_en_b", 6.0, 3.0, 0.2),
-      ["Both byp_mode pull-ups are off between accesses, so they take 1.2/0.26 um in place of",
-       "1.0/0.15 um (4.5 to 1.5 nA at ff 85 C). byp_mode only moves in the clear phase."])
+      ["The byp_mode pull-ups are off between accesses, so they are 0.26 um long. byp_mode only",
+       "moves in the clear phase. byp_en is the pull-up rail of the bypass drivers, so its driver",
+       "is wide."])
 block("enable the word line after the bypass",
       inv("bl", "byp_late_b", "byp_en", 0.6, 0.6, 0.2)
       + nand("eo", "en_ok", ["byp_late_b", "we_b"], 1.0, 0.6, 0.2)
@@ -92,8 +90,8 @@ block("stop the word line at sae or after the clear delay",
        dev("ss_n2b", "ss_e", "sae", "vss", "n", 0.6)]
       + nand("st", "stop", ["stop_set_b", "stop_b"], [(1.0, 0.2), HOLD], 1.0)
       + nand("sp", "stop_b", ["stop", "act_late"], 1.0, 1.2, 0.15),
-      ["Each pull-down of stop_set_b is a stack of two, because both are off between accesses",
-       "(2.1 to 0.5 nA). Their delay goes into the clear phase, which needs it."])
+      ["Each pull-down of stop_set_b is a stack of two, because both are off between accesses.",
+       "Their delay goes into the clear phase, which needs it."])
 lines, last = chain("cd", "clear", clear_stages, "clear_tap", pl=0.26)
 block("time the clear phase", lines, ["Stacked pull-downs and long pull-ups give slow stages that leak little. The clear",
                                       "phase is set by ss 85 C, where it must stay within 2.0 ns, and is then shortest",

@@ -1,6 +1,28 @@
 #!/usr/bin/env python3
 """Transistor-level gate helpers for the generated control netlists"""
 
+import math
+
+# widest finger, and the kit's diffusion lengths at the ends and between two gates (um)
+FINGER = 5.0
+END = 0.34
+SHARED = 0.38
+
+def diffusions(w, fingers):
+    """Source and drain areas and perimeters of a fingered device, drawn as the kit's PCell draws it.
+
+    An even count puts the drain on the shared strips inside and the source at both ends.
+    """
+    finger = w / fingers
+    if fingers % 2:
+        inner = (fingers - 1) / 2
+        area = finger * (END + inner * SHARED)
+        per = 2 * (finger * (inner + 1) + END + inner * SHARED)
+        return area, area, per, per
+    inner = (fingers - 2) / 2
+    return (finger * (2 * END + inner * SHARED), finger * SHARED * fingers / 2,
+            2 * (finger * (inner + 2) + 2 * END + inner * SHARED), (finger + SHARED) * fingers)
+
 def dev(name, d, g, s, kind, w, l=None):
     if kind == "n":
         l = l or 0.13
@@ -8,10 +30,14 @@ def dev(name, d, g, s, kind, w, l=None):
     else:
         l = l or 0.15
         b = "vdd"; model = "sg13_lv_pmos"
-    area = w * 0.34
-    per = 2 * w + 0.68
-    return (f"x{name} {d} {g} {s} {b} {model} w={w:g}u l={l:g}u as={area:.2f}p ad={area:.2f}p "
-            f"ps={per:.2f}u pd={per:.2f}u")
+
+    # split a wide device into fingers, because the kit's model of one wide finger does not scale
+    # with width
+    fingers = math.ceil(w / FINGER - 1e-9)
+    source, drain, source_per, drain_per = diffusions(w, fingers)
+    count = f" ng={fingers}" if fingers > 1 else ""
+    return (f"x{name} {d} {g} {s} {b} {model} w={w:g}u l={l:g}u{count} as={source:.2f}p ad={drain:.2f}p "
+            f"ps={source_per:.2f}u pd={drain_per:.2f}u")
 
 def inv(name, out, a, pw, nw, pl=None, nl=None, prail="vdd"):
     return [dev(name + "_p", out, a, prail, "p", pw, pl), dev(name + "_n", out, a, "vss", "n", nw, nl)]
