@@ -39,9 +39,7 @@ vbl bl 0 {vdd}
 CEILING = """vwl wl 0 {wl}
 vbyp byp 0 0
 vb b_held 0 {vdd}
-xm13 bl wl a 0 sg13_lv_nmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xm11 a b_held vl1 0 sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xp11 a b_held vdda vdda sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+{open_cell}
 xrow bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl wl byp vl1 vdda 0 sram_row
 xtrip trip trip vdda 0 cell_inverter
 .nodeset {ones}
@@ -83,6 +81,19 @@ end
 """
 
 
+def open_cell():
+    """The node-A devices of cells/sram_cell.spice, with node B held and vss at ground."""
+    lines = []
+    for line in (ROOT / "cells" / "sram_cell.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0] in ("xm13", "xm11", "xp11"):
+            nodes = [{"b": "b_held", "vss": "0"}.get(node, node) for node in words[1:5]]
+            lines.append(" ".join([words[0]] + nodes + words[5:]))
+    if len(lines) != 3:
+        sys.exit("cells/sram_cell.spice: expected xm13, xm11 and xp11")
+    return "\n".join(lines)
+
+
 def values(text, names):
     found = {name: [] for name in names}
     for line in text.splitlines():
@@ -111,7 +122,7 @@ def corner_window(name):
     ones = " ".join(f"v(xrow.xc{i}.a)={vdd} v(xrow.xc{i}.b)=0" for i in range(16))
     zeros = " ".join(f"v(xrow.xc{i}.a)=0 v(xrow.xc{i}.b)={vdd}" for i in range(16))
     ceiling = values(simulate(folder / "ceiling", header + CEILING.format(
-        wl=round(vdd * (1 + BOOST), 4), vdd=vdd, ones=ones, samples=SAMPLES)), ["v(a)", "v(trip)", "v(xrow.xc0.b)"])
+        wl=round(vdd * (1 + BOOST), 4), vdd=vdd, ones=ones, samples=SAMPLES, open_cell=open_cell())), ["v(a)", "v(trip)", "v(xrow.xc0.b)"])
     peak = values(simulate(folder / "peak", header + PEAK.format(vdd=vdd, zeros=zeros, samples=SAMPLES)),
                   ["read_peak", "b_end"])
     top, trip, peaks = (np.array(ceiling["v(a)"]), np.array(ceiling["v(trip)"]), np.array(peak["read_peak"]))

@@ -1,7 +1,8 @@
 * Cell inverter driven by node A
 .subckt cell_inverter in out vdda vss
-* weak long pull-up for a low trip point
-xp12 out in vdda vdda sg13_lv_pmos w=0.15u l=1.0u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* weak pull-up for a low trip point
+* Its gate couples node A into node B, so a longer channel made write-1 slower, not faster.
+xp12 out in vdda vdda sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * stacked pull-down
 * A stored 0 puts VL1 on both gates. Two minimum channels in series leak a fifth of one,

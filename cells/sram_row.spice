@@ -21,12 +21,13 @@ xc15 bl15 wl vl1 vdda vss sram_cell
 
 * VL1 footer
 * Small, so that VL1 rides up with the cell current in the set phase. In standby it
-* holds VL1 near 60 mV together with the off bypass fingers, where the leakage of the
+* holds VL1 near 52 mV together with the off bypass fingers, where the leakage of the
 * row is least.
 xfoot vl1 vl1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * bypass, one finger per column
-* 16 um in all keeps VL1 within about 40 mV during an all-zero read at ff.
+* 16 um in all keeps VL1 within 60 mV during an all-zero read at ff, and within 89 mV with
+* the 24 ohm vss return of the drawn array.
 xbyp0 vl1 byp vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbyp1 vl1 byp vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbyp2 vl1 byp vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -21,19 +21,17 @@ xkg_n1 kick_b boost kg_s vss sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.
 xkg_n2 kg_s armed vss vss sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * drive the bottom plate
-* slow long pull-up, so that vwl overshoots the word line by little and leaks little when off
-xkd_p plate kick_b vdd vdd sg13_lv_pmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* The kick must land early in the set phase, so the pull-up is wide. Its 0.26 um channel keeps
+* the off leakage near 2 nA at ff 85 C.
+xkd_p plate kick_b vdd vdd sg13_lv_pmos w=3u l=0.26u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * wide pull-down, so that the boost ends before wr_clr rises
 xkd_n plate kick_b vss vss sg13_lv_nmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * kick capacitor
-* A MIM capacitor keeps the kick a fixed fraction of VDD. A MOS capacitor loses its channel
-* near the end of the swing, so its kick grew by a fifth from ss at 1.14 V to ff at 1.32 V,
-* which is the whole room between +0.13 V at 1.14 V and 1.5 V at 1.32 V. The kit's cap_cmim
-* corners also move the right way, down at ff and up at ss. About 14 fF against the rail,
-* the selected and replica word lines and the drivers gives 0.144 V at sf 1.14 V and a peak
-* of 1.49 V at fs and sf at 1.32 V.
-xkick vwl plate cap_cmim w=3.08u l=3.08u
+* A MIM capacitor keeps the kick a fixed fraction of VDD, and its corners move the right way,
+* down at ff and up at ss. Its size is set by the peak of vwl at ss, 1.32 V, -40 C, where the
+* slow devices and the large capacitor corner meet. It must stay below 1.5 V there (1.497 V).
+xkick vwl plate cap_cmim w=3.00u l=3.00u
 
 * release the hold while boost or the kick is high
 xhr_p1 hr_m boost vdd vdd sg13_lv_pmos w=0.8u l=0.15u as=0.27p ad=0.27p ps=2.28u pd=2.28u
@@ -51,5 +49,5 @@ xhg_n hold_gate hold_on vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps
 
 * hold vwl at vdd
 * Every word-line charge passes through this device, so it is as wide as the rail header.
-xhold vwl hold_gate vdd vwl sg13_lv_pmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xhold vwl hold_gate vdd vwl sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 .ends wl_boost

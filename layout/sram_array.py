@@ -9,10 +9,10 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 
 # device sizes, W and L in um, as in cells/*.spice
-ACCESS = (0.4, 0.2)          # M13
-PULL_DOWN = (0.4, 0.13)      # M11
+ACCESS = (0.5, 0.2)          # M13
+PULL_DOWN = (0.3, 0.13)      # M11
 PULL_UP = (0.15, 0.5)        # P11
-INVERTER_UP = (0.15, 1.0)    # P12
+INVERTER_UP = (0.15, 0.5)    # P12
 INVERTER_DOWN = (0.2, 0.13)  # M12a and M12b in series
 BYPASS = (1.0, 0.13)         # one finger per column
 FOOTER = (1.0, 0.13)
@@ -25,10 +25,14 @@ COLUMNS = 16
 CELL_WIDTH = 3300
 CELL_HEIGHT = 3020
 LEFT_END = 1200
-TAP_WIDTH = 2000
+TAP_WIDTH = CELL_WIDTH
 RIGHT_END = 1400
 TAP_AFTER = (0, 8, 16)   # a tap column before the columns listed
+BITLINE_TRACK = (150, 350)
+VDDA_STRAP_LEFT = (700, 900)     # in the left end
+VDDA_STRAP_RIGHT = (1765, 1965)  # in the last tap column
 RAIL_HALF = 140
+NWELL_BOTTOM = 2060             # 310 nm over M13 (NW.d)
 VL1_RAIL = (1100, 1300)
 BYPASS_RAIL = (1800, 2000)
 
@@ -112,7 +116,7 @@ def make_devices(layout):
 
     devices = {
         "access": mos("nmos", ACCESS),
-        "pull_down": mos("nmos", PULL_DOWN),
+        "pull_down": without_left_terminal(layout, mos("nmos", PULL_DOWN), "pull_down"),
         "inverter_down": mos("nmos", INVERTER_DOWN),
         "bypass": mos("nmos", BYPASS),
         "footer": mos("nmos", FOOTER),
@@ -126,16 +130,33 @@ def make_devices(layout):
     return devices
 
 
+def without_left_terminal(layout, device, name):
+    # Copy a finger without the contact and Metal1 of its left terminal. M11 is narrower
+    # than M13, so its gate must stand 70 nm clear of M13's wider diffusion, which puts its
+    # own contact on top of M13's. It shares M13's drain contact instead.
+    cell = layout.create_cell(name)
+    gate_left = device.bbox_per_layer(layout.layer(*POLY)).left
+    dropped = {layout.layer(*CONT), layout.layer(*METAL1), layout.layer(*PIN[METAL1])}
+    for index in layout.layer_indexes():
+        shapes = device.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape, trans = shapes.shape(), shapes.trans()
+            if index not in dropped or shape.bbox().transformed(trans).right > gate_left:
+                cell.shapes(index).insert(shape, trans)
+            shapes.next()
+    return cell
+
+
 def check_devices(layout, devices):
     # The placement below is fitted to these outlines, so stop when a size change moves them.
     expected = {
-        "access": (0, 0, 880, 400),
-        "pull_down": (0, 0, 810, 400),
+        "access": (0, 0, 880, 500),
+        "pull_down": (0, 0, 810, 300),
         "inverter_down": (0, 0, 870, 300),
         "bypass": (0, 0, 810, 1000),
         "footer": (0, 0, 810, 1000),
         "pull_up": (0, 0, 1240, 300),
-        "inverter_up": (0, 0, 1740, 300),
+        "inverter_up": (0, 0, 1240, 300),
         "precharge": (0, 0, 810, 1500),
     }
     activ = layout.layer(*ACTIV)
@@ -152,7 +173,7 @@ def draw_cell(layout, devices):
 
     # bypass finger, turned so that its gate joins the row's poly line
     draw.place(devices["bypass"], 1500, -150, rotation=1)
-    draw.box(METAL1, 950, 405, 1260, 615)
+    draw.box(METAL1, 950, 405, 1450, 615)
     draw.vl1_landing(1095)
 
     # bypass line strapped to its Metal5 rail in every column
@@ -169,7 +190,7 @@ def draw_cell(layout, devices):
 
     # access M13 and pull-down M11 sharing node A
     draw.place(devices["access"], 100, 1250)
-    draw.place(devices["pull_down"], 680, 1250)
+    draw.place(devices["pull_down"], 710, 1350)
 
     # word line contact under M13
     draw.box(POLY, 390, 730, 690, 1100)
@@ -184,34 +205,38 @@ def draw_cell(layout, devices):
     draw.via2(250, 1495)
 
     # VL1 lead from M11 to the bypass drain
-    draw.box(METAL1, 1260, 430, 1420, 1250)
+    draw.box(METAL1, 1290, 430, 1450, 1350)
 
     # inverter pull-down stack M12b and M12a
-    draw.place(devices["inverter_down"], 1700, 1100)
-    draw.place(devices["inverter_down"], 2270, 1100)
-    draw.box(METAL1, 1770, 0, 1930, 1120)
-    draw.box(METAL1, 2290, 1060, 2550, 1440)
+    draw.place(devices["inverter_down"], 1730, 1100)
+    draw.place(devices["inverter_down"], 2300, 1100)
+    draw.box(METAL1, 1800, 0, 1960, 1120)
+    draw.box(METAL1, 2320, 1060, 2580, 1440)
 
     # pull-ups P11 and P12 sharing their vdda source
     draw.place(devices["pull_up"], 460, 2420)
     draw.place(devices["inverter_up"], 1400, 2420)
     draw.box(METAL1, 1470, 2700, 1630, CELL_HEIGHT)
     draw.box(PSD, 0, 2195, CELL_WIDTH + 20, CELL_HEIGHT)
-    draw.box(NWELL, 0, 1960, CELL_WIDTH, CELL_HEIGHT + 200)
+    draw.box(NWELL, 0, NWELL_BOTTOM, CELL_WIDTH, CELL_HEIGHT + 200)
 
     # node B: gates of M11 and P11 by poly, drains of M12a and P12 by metal
-    draw.box(POLY, 1020, 1830, 1150, 2315)
+    draw.box(POLY, 1050, 1830, 1180, 2315)
     draw.box(POLY, 1130, 1760, 1430, 2060)
     draw.contact(1280, 1910)
-    draw.box(METAL1, 1150, 1830, 3070, 1990)
-    draw.box(METAL1, 2910, 1380, 3070, 2440)
+    draw.box(METAL1, 1150, 1830, 3100, 1990)
+    draw.box(METAL1, 2940, 1380, 3100, 1990)
+    draw.box(METAL1, 2410, 1830, 2570, 2440)
 
     # node A: gates of M12a, M12b and P12 by poly, then Metal2 across to the drains
-    draw.box(POLY, 2070, 1470, 2770, 2315)
-    draw.contact(2230, 2275)
-    draw.box(METAL1, 2100, 2170, 2630, 2380)
-    draw.via1(2485, 2275)
-    draw.box(METAL2, 685, 2175, 2630, 2375)
+    # The contact sits under P12's gate between its source and drain leads, with Via1
+    # stacked on it, because both leads leave no room for the two side by side.
+    draw.box(POLY, 2100, 1470, 2800, 2315)
+    draw.box(POLY, 1935, 2125, 2235, 2315)
+    draw.contact(2085, 2275)
+    draw.box(METAL1, 1800, 2170, 2230, 2380)
+    draw.via1(2085, 2275)
+    draw.box(METAL2, 685, 2175, 2230, 2375)
     draw.box(METAL1, 750, 1650, 910, 2440)
     draw.box(METAL1, 725, 2130, 935, 2440)
     draw.via1(830, 2275)
@@ -220,6 +245,9 @@ def draw_cell(layout, devices):
 
 
 def draw_tap(layout, devices):
+    # A tap column is one cell wide and carries a vss strap in the bitline track and a copy
+    # of the cell's wiring tied to the rails, so that the bitlines beside it have the same
+    # neighbours as every other bitline.
     cell = layout.create_cell("tap_column")
     draw = Drawing(layout, cell)
 
@@ -230,11 +258,58 @@ def draw_tap(layout, devices):
     # well tie on the vdda rail
     draw.place(devices["ntap"], 500, CELL_HEIGHT - 500)
 
-    # vertical strap landings
-    for x, y in ((300, 0), (1700, CELL_HEIGHT)):
-        draw.via1(x, y)
-        draw.box(METAL2, x - 250, y - 150, x + 250, y + 150)
-        draw.via2(x, y)
+    # vss strap landing and the bitline stack
+    x = sum(BITLINE_TRACK) // 2
+    draw.via1(x, 0)
+    draw.box(METAL2, x - 250, -150, x + 250, 150)
+    draw.via2(x, 0)
+    draw.box(METAL1, 145, 1250, 355, 1700)
+    draw.via1(250, 1495)
+    draw.box(METAL2, 50, 1290, 450, 1650)
+    draw.via2(250, 1495)
+
+    # bypass landing, on vss
+    draw.box(METAL1, 2270, 0, 2780, 530)
+    draw.via1(2635, 425)
+    for metal, via in ((METAL2, VIA2), (METAL3, VIA3), (METAL4, VIA4)):
+        draw.box(metal, 2275, 325, 2995, 525)
+        draw.box(via, 2540, 330, 2730, 520)
+    draw.box(METAL5, 2275, 325, 2995, 525)
+
+    # VL1 landing without its via to the rail, on vss through the substrate tie
+    draw.box(METAL1, 950, 0, 1260, 615)
+    draw.box(METAL1, 1140, 430, 1450, 1250)
+    draw.via1(1095, 510)
+    draw.box(METAL2, 735, 410, 1455, 610)
+    draw.box(VIA2, 1000, 415, 1190, 605)
+    draw.box(METAL3, 735, 410, 1455, 610)
+    draw.box(METAL3, 995, 410, 1195, VL1_RAIL[1] + 45)
+
+    # inverter pull-down stack, on vss and vdda
+    draw.box(METAL1, 1800, 0, 1960, 1120)
+    draw.box(METAL1, 2320, 1060, 2580, 1440)
+    draw.box(METAL1, 2580, 1120, 2940, 1280)
+
+    # node B, on vdda
+    draw.box(POLY, 1050, 1830, 1180, 2315)
+    draw.box(POLY, 1130, 1760, 1430, 2060)
+    draw.contact(1280, 1910)
+    draw.box(METAL1, 1150, 1830, 3100, 1990)
+    draw.box(METAL1, 2940, 1120, 3100, 1990)
+    draw.box(METAL1, 2410, 1830, 2570, CELL_HEIGHT)
+
+    # node A, on vdda through the well tie
+    draw.box(POLY, 2100, 1470, 2800, 2315)
+    draw.box(POLY, 1935, 2125, 2235, 2425)
+    draw.contact(2085, 2275)
+    draw.box(METAL1, 1800, 2170, 2230, 2380)
+    draw.via1(2085, 2275)
+    draw.box(METAL2, 685, 2175, 2230, 2375)
+    draw.box(METAL1, 750, 1650, 910, 2440)
+    draw.box(METAL1, 725, 2130, 935, 2440)
+    draw.via1(830, 2275)
+    draw.box(METAL1, 530, 2440, 1420, 2600)
+    draw.box(METAL1, 1420, 2700, 1630, CELL_HEIGHT)
     return cell
 
 
@@ -264,7 +339,7 @@ def draw_row(layout, devices, cell, tap):
     draw.box(METAL4, 0, VL1_RAIL[0], width, VL1_RAIL[1])
     draw.box(METAL5, 0, BYPASS_RAIL[0], right, BYPASS_RAIL[1])
     draw.box(METAL2, 0, 820, right, 1020)
-    draw.box(NWELL, 0, 1960, width, CELL_HEIGHT + 200)
+    draw.box(NWELL, 0, NWELL_BOTTOM, width, CELL_HEIGHT + 200)
 
     # bypass poly line, contacted at the row start
     draw.box(POLY, 400, 190, right - 100, 320)
@@ -337,17 +412,27 @@ def draw_array(layout, devices):
     # bitlines
     for column in range(COLUMNS):
         x = column_x(column)
-        draw.box(METAL3, x + 150, 0, x + 350, top_y + 1300)
-        draw.pin(METAL3, f"bl{column}", x + 150, 0, x + 350, 400)
+        draw.box(METAL3, x + BITLINE_TRACK[0], 0, x + BITLINE_TRACK[1], top_y + 1300)
+        draw.pin(METAL3, f"bl{column}", x + BITLINE_TRACK[0], 0, x + BITLINE_TRACK[1], 400)
 
-    # vss and vdda straps in every tap column
+    # vss straps in the bitline track of every tap column
     for start in TAP_AFTER:
         x = tap_x(start)
-        draw.box(METAL3, x + 200, -300, x + 400, top_y + 300)
-        draw.box(METAL3, x + 1600, -300, x + 1800, top_y + 300)
+        draw.box(METAL3, x + BITLINE_TRACK[0], -300, x + BITLINE_TRACK[1], top_y + 300)
     x = tap_x(0)
-    draw.pin(METAL3, "vss", x + 200, -300, x + 400, 100)
-    draw.pin(METAL3, "vdda", x + 1600, -300, x + 1800, 100)
+    draw.pin(METAL3, "vss", x + BITLINE_TRACK[0], -300, x + BITLINE_TRACK[1], 100)
+
+    # vdda straps at both ends, where a vss strap stands between them and the bitlines
+    x = tap_x(COLUMNS)
+    for left, right in (VDDA_STRAP_LEFT, (x + VDDA_STRAP_RIGHT[0], x + VDDA_STRAP_RIGHT[1])):
+        draw.box(METAL3, left, -300, right, top_y + 300)
+        middle = (left + right) // 2
+        for index in range(0, ROWS + 1, 2):
+            y = index * CELL_HEIGHT
+            draw.via1(middle, y)
+            draw.box(METAL2, middle - 250, y - 150, middle + 250, y + 150)
+            draw.via2(middle, y)
+    draw.pin(METAL3, "vdda", VDDA_STRAP_LEFT[0], -300, VDDA_STRAP_LEFT[1], 100)
 
     # row pins at the left end
     for index in range(ROWS):
