@@ -6,55 +6,39 @@
 .include ../cells/wl_replica.spice
 .include ../cells/wl_boost.spice
 .include ../cells/sense_amp.spice
+.include ../cells/control.spice
+.include ../cells/sense_delay.spice
+.include stimulus/cell.spice
 
 * 15 idle cells on one bitline
-* One device as wide as the 15 access devices stands for their leakage and capacitance.
+* One device with a finger for each of the 15 access devices stands for their leakage and
+* capacitance, with the junctions of 15 separate devices.
 .subckt column_load bl vss
-xm13 bl vss vss vss sg13_lv_nmos w=6u l=0.2u as=2.04p ad=2.04p ps=22.2u pd=22.2u
+xm13 bl vss vss vss sg13_lv_nmos w=7.5u l=0.2u ng=15 as=2.55p ad=2.55p ps=25.2u pd=25.2u
 .ends column_load
 
-* supplies
+* supplies and reference
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
-vref vref_src 0 {vdd-0.15}
-rref vref_src vref 1k
-* The sense amplifier is left in reset, as an input load only.
-rsae sae 0 1k
+vreference vref_source 0 {vdd-0.15}
+rreference vref_source vref 200
+creference vref 0 1p
 
-* control inputs
-* Each enters through 1 kohm to give the edge its own rise time.
-vpre pre_src 0 pwl(0 0 0.3n 0 0.35n {vdd} 2n {vdd} 2.05n 0 2.5n 0 2.55n {vdd} 6n {vdd} 6.05n 0
-+ 6.5n 0 6.55n {vdd} 8.1n {vdd} 8.15n 0 8.6n 0 8.65n {vdd})
-ven_byp byp_src 0 pwl(0 0 0.3n 0 0.35n {vdd} 2n {vdd} 2.05n 0 4.05n 0 4.1n {vdd} 6n {vdd} 6.05n 0
-+ 6.5n 0 6.55n {vdd} 8.1n {vdd} 8.15n 0)
-ven_wl wl_src 0 pwl(0 0 0.5n 0 0.55n {vdd} 1.1n {vdd} 1.15n 0 2.55n 0 2.6n {vdd} 5n {vdd} 5.05n 0
-+ 6.7n 0 6.75n {vdd} 7.3n {vdd} 7.35n 0 8.65n 0 8.7n {vdd})
-vset set_src 0 pwl(0 0 2.55n 0 2.6n {vdd} 4.05n {vdd} 4.1n 0 8.65n 0 8.7n {vdd})
-vclr clr_src 0 pwl(0 0 4.05n 0 4.1n {vdd} 6n {vdd} 6.05n 0)
-vlat lat_src 0 pwl(0 {vdd} 2.55n {vdd} 2.6n 0 6n 0 6.05n {vdd} 8.65n {vdd} 8.7n 0)
-vlatc latc_src 0 pwl(0 0 2.55n 0 2.6n {vdd} 6n {vdd} 6.05n 0 8.65n 0 8.7n {vdd})
-vdin din_src 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 7n 0 7.05n {vdd})
-rpre pre_src pre_b 1k
-rbyp byp_src byp_en 1k
-rwl wl_src wl_en 1k
-rset set_src wr_set 1k
-rclr clr_src wr_clr 1k
-rlat lat_src lat_open 1k
-rlatc latc_src lat_close 1k
-rdin din_src din0 1k
-
-* boost of the word-line rail
-* As in the control, boost rises once the replica word line is up in a write, and falls with
-* the set phase.
-xkick_rp rep_b wl_rep vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
-xkick_rn rep_b wl_rep 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xkick_sp set_b wr_set vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
-xkick_sn set_b wr_set 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xkick_p1 bst_mid rep_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-xkick_p2 boost set_b bst_mid vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-xkick_n1 boost rep_b 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xkick_n2 boost set_b 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* control and sense timing
+* Every phase comes from the macro's own control, clocked by the stimulus at the 4 ns minimum
+* high phase. The address outputs go nowhere, because the decoder below is fixed at row 0.
+xcontrol clk ce we addr0 addr1 addr2 addr3 sae wl_rep la0 la1 la2 la3 lat_open lat_close rd
++ pre_b wl_en byp_en wr_set wr_clr boost vdd 0 control
+xsense_delay wl_rep rd sae vdd 0 sense_delay
 xboost boost vwl vdd 0 wl_boost
+
+* sae load of the other 15 sense amplifiers and the wire
+csae sae 0 350f
+cdout dout 0 20f
+
+* access flag idle at power-up
+* The macro benches clear it with two cycles of ce low. Here it starts cleared.
+.ic v(xcontrol.act)=0 v(xcontrol.act_b)={vdd} v(xcontrol.act_fast)=0
 
 * row 0 of the decoder
 * These are the devices of cells/row_decoder.spice that row 0 and the replica use, with the
@@ -65,7 +49,7 @@ xwr_p1 wr_mid wl_en vdd vdd sg13_lv_pmos w=1.2u l=0.26u as=0.41p ad=0.41p ps=3.0
 xwr_p2 rail_off byp_en wr_mid vdd sg13_lv_pmos w=1.2u l=0.26u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 xwr_n1 rail_off wl_en 0 0 sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xwr_n2 rail_off byp_en 0 0 sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xwr_head wl_rail rail_off vwl vwl sg13_lv_pmos w=24u l=0.2u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xwr_head wl_rail rail_off vwl vwl sg13_lv_pmos w=24u l=0.2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xwg_p1 wl_en_n wl_en vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 xwg_n1 wl_en_n wl_en 0 0 sg13_lv_nmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.48u pd=1.48u
 xwg_p2 row_en wl_en_n vdd vdd sg13_lv_pmos w=2.0u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -173,7 +157,10 @@ xidle14_pd 0 vdd byp_en vdd sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.6
 xidle15_pd 0 vdd byp_en vdd sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * selected row, cell under test in column 0
-xrow bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 wl byp vl1 vdda 0 sram_row
+* The row's vss returns through the 24 ohm that the RC extraction of the drawn array gives the
+* bypass fingers' current. It lifts VL1 from 60 to 89 mV in an all-zero read at ff.
+xrow bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 wl byp vl1 vdda row_vss sram_row
+rvss_return row_vss 0 24
 
 * rest of column 0
 xload0 bl0 0 column_load
@@ -221,79 +208,114 @@ xpre13 bl13 pre_b vdda vdda sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.6
 xpre14 bl14 pre_b vdda vdda sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpre15 bl15 pre_b vdda vdda sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xwrite0 din0 lat_open lat_close wr_set wr_clr bl0 vdd 0 write_driver
-xwrite1 vdd lat_open lat_close wr_set wr_clr bl1 vdd 0 write_driver
-xwrite2 vdd lat_open lat_close wr_set wr_clr bl2 vdd 0 write_driver
-xwrite3 vdd lat_open lat_close wr_set wr_clr bl3 vdd 0 write_driver
-xwrite4 vdd lat_open lat_close wr_set wr_clr bl4 vdd 0 write_driver
-xwrite5 vdd lat_open lat_close wr_set wr_clr bl5 vdd 0 write_driver
-xwrite6 vdd lat_open lat_close wr_set wr_clr bl6 vdd 0 write_driver
-xwrite7 vdd lat_open lat_close wr_set wr_clr bl7 vdd 0 write_driver
-xwrite8 vdd lat_open lat_close wr_set wr_clr bl8 vdd 0 write_driver
-xwrite9 vdd lat_open lat_close wr_set wr_clr bl9 vdd 0 write_driver
-xwrite10 vdd lat_open lat_close wr_set wr_clr bl10 vdd 0 write_driver
-xwrite11 vdd lat_open lat_close wr_set wr_clr bl11 vdd 0 write_driver
-xwrite12 vdd lat_open lat_close wr_set wr_clr bl12 vdd 0 write_driver
-xwrite13 vdd lat_open lat_close wr_set wr_clr bl13 vdd 0 write_driver
-xwrite14 vdd lat_open lat_close wr_set wr_clr bl14 vdd 0 write_driver
-xwrite15 vdd lat_open lat_close wr_set wr_clr bl15 vdd 0 write_driver
+xwrite1 din1 lat_open lat_close wr_set wr_clr bl1 vdd 0 write_driver
+xwrite2 din2 lat_open lat_close wr_set wr_clr bl2 vdd 0 write_driver
+xwrite3 din3 lat_open lat_close wr_set wr_clr bl3 vdd 0 write_driver
+xwrite4 din4 lat_open lat_close wr_set wr_clr bl4 vdd 0 write_driver
+xwrite5 din5 lat_open lat_close wr_set wr_clr bl5 vdd 0 write_driver
+xwrite6 din6 lat_open lat_close wr_set wr_clr bl6 vdd 0 write_driver
+xwrite7 din7 lat_open lat_close wr_set wr_clr bl7 vdd 0 write_driver
+xwrite8 din8 lat_open lat_close wr_set wr_clr bl8 vdd 0 write_driver
+xwrite9 din9 lat_open lat_close wr_set wr_clr bl9 vdd 0 write_driver
+xwrite10 din10 lat_open lat_close wr_set wr_clr bl10 vdd 0 write_driver
+xwrite11 din11 lat_open lat_close wr_set wr_clr bl11 vdd 0 write_driver
+xwrite12 din12 lat_open lat_close wr_set wr_clr bl12 vdd 0 write_driver
+xwrite13 din13 lat_open lat_close wr_set wr_clr bl13 vdd 0 write_driver
+xwrite14 din14 lat_open lat_close wr_set wr_clr bl14 vdd 0 write_driver
+xwrite15 din15 lat_open lat_close wr_set wr_clr bl15 vdd 0 write_driver
 
 * trip point of the node-A-driven inverter
 * Its input is tied to its output, which settles exactly where a DC sweep
 * would find the two equal, at no cost in run time.
 xtrip inverter_trip inverter_trip vdda 0 cell_inverter
 
-* all-zero row
-.ic v(xrow.xc0.a)=0 v(xrow.xc0.b)={vdd} v(xrow.xc1.a)=0 v(xrow.xc1.b)={vdd}
-.ic v(xrow.xc2.a)=0 v(xrow.xc2.b)={vdd} v(xrow.xc3.a)=0 v(xrow.xc3.b)={vdd}
-.ic v(xrow.xc4.a)=0 v(xrow.xc4.b)={vdd} v(xrow.xc5.a)=0 v(xrow.xc5.b)={vdd}
-.ic v(xrow.xc6.a)=0 v(xrow.xc6.b)={vdd} v(xrow.xc7.a)=0 v(xrow.xc7.b)={vdd}
-.ic v(xrow.xc8.a)=0 v(xrow.xc8.b)={vdd} v(xrow.xc9.a)=0 v(xrow.xc9.b)={vdd}
-.ic v(xrow.xc10.a)=0 v(xrow.xc10.b)={vdd} v(xrow.xc11.a)=0 v(xrow.xc11.b)={vdd}
-.ic v(xrow.xc12.a)=0 v(xrow.xc12.b)={vdd} v(xrow.xc13.a)=0 v(xrow.xc13.b)={vdd}
-.ic v(xrow.xc14.a)=0 v(xrow.xc14.b)={vdd} v(xrow.xc15.a)=0 v(xrow.xc15.b)={vdd}
 
 .control
-save vdd wl vwl wr_clr vl1 xrow.xc0.a xrow.xc0.b inverter_trip
+save vdd clk wl vwl vl1 wr_clr inverter_trip
+save xrow.xc0.a xrow.xc0.b xrow.xc1.a xrow.xc1.b xrow.xc2.a xrow.xc2.b xrow.xc3.a xrow.xc3.b
+save xrow.xc4.a xrow.xc4.b xrow.xc5.a xrow.xc5.b xrow.xc6.a xrow.xc6.b xrow.xc7.a xrow.xc7.b
+save xrow.xc8.a xrow.xc8.b xrow.xc9.a xrow.xc9.b xrow.xc10.a xrow.xc10.b xrow.xc11.a xrow.xc11.b
+save xrow.xc12.a xrow.xc12.b xrow.xc13.a xrow.xc13.b xrow.xc14.a xrow.xc14.b xrow.xc15.a xrow.xc15.b
 
-* integrate by the trapezoidal rule, steps of at most 30 ps
-* This keeps the times and peaks of the rows within 1% of gear at 20 ps steps, the default cap,
-* with a quarter fewer iterations. Gear at 30 ps moves the VL1 level at the set phase by 8%.
-* The direct operating point never converges here, so go straight to gmin stepping.
+* integrate by the trapezoidal rule, steps of at most 50 ps
+* Against 30 ps steps this moves the write times by under 2% and the read-0 peak by under
+* 0.1%. The direct operating point never converges here, so go straight to gmin stepping.
 option method=trap
 option noopiter
-tran 20p 12.4n 0 30p
+run
 let supply = v(vdd)[0]
 let half = 0.5 * supply
 let low = 0.1 * supply
 let high = 0.9 * supply
 
-* read-0 peak, all-zero row
-let peak = -999
-meas tran peak max v(xrow.xc0.a) from=0.3n to=2n
+* find the three rising clk edges: read, write 0xFFFE, write 0xFFFF
+let edge1 = -999
+let edge2 = -999
+let edge3 = -999
+meas tran edge1 when v(clk)=$&half rise=1
+meas tran edge2 when v(clk)=$&half rise=2
+meas tran edge3 when v(clk)=$&half rise=3
+if edge3 < 0
+  echo "cell bench: the three clk edges were not found"
+end
 
-* write-0 in the clear phase of the single-0 write
+* read-0 peak, all-zero row
+let zeros_before_read = 0
+foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let a_level = v(xrow.xc{$column}.a)[0]
+  let b_level = v(xrow.xc{$column}.b)[0]
+  if a_level < low & b_level > high
+    let zeros_before_read = zeros_before_read + 1
+  end
+end
+print zeros_before_read
+let peak = -999
+meas tran peak max v(xrow.xc0.a) from=$&edge1 to=$&edge2
+
+* write-0 in the clear phase of the single-0 write, over the 1 of the set phase
 let clear = -999
+let cut_a_before_write0 = -999
+let cut_b_before_write0 = -999
 let a_low = -999
 let b_high = -999
-meas tran clear when v(wr_clr)=$&half rise=1 from=3.9n
-meas tran a_low when v(xrow.xc0.a)=$&low fall=1 from=3.9n
-meas tran b_high when v(xrow.xc0.b)=$&high rise=1 from=3.9n
 let wl_down = -999
 let rest = -999
-meas tran wl_down when v(wl)=$&half fall=1 from=4.9n
-meas tran rest max v(xrow.xc0.a) from=$&wl_down to=6.4n
+meas tran clear when v(wr_clr)=$&half rise=1 from=$&edge2
+if clear > 0
+  meas tran cut_a_before_write0 find v(xrow.xc0.a) at=$&clear
+  meas tran cut_b_before_write0 find v(xrow.xc0.b) at=$&clear
+  meas tran a_low when v(xrow.xc0.a)=$&low fall=1 from=$&clear
+  meas tran b_high when v(xrow.xc0.b)=$&high rise=1 from=$&clear
+  meas tran wl_down when v(wl)=$&half fall=1 from=$&clear
+end
+if wl_down > 0
+  meas tran rest max v(xrow.xc0.a) from=$&wl_down to=$&edge3
+end
 
-* write-1 of the cell under test
-* The run ends before the set phase does, so the word line is high for the
-* whole 3 ns that a written 1 is given.
+* write-1 of the cell under test, right after the single-0 write
 let wl_up = -999
 let a_high = -999
-meas tran wl_up when v(wl)=$&half rise=1 from=8.4n
-meas tran a_high when v(xrow.xc0.a)=$&high rise=1 from=8.4n
-
+let set_end = -999
+meas tran wl_up when v(wl)=$&half rise=1 from=$&edge3
+meas tran set_end when v(clk)=$&half fall=1 from=$&edge3
+let neighbours_at_one = 0
+let cut_a_before_write1 = -999
+let cut_b_before_write1 = -999
 let vl1_at_start = -999
 if wl_up > 0
+  meas tran a_high when v(xrow.xc0.a)=$&high rise=1 from=$&wl_up
+  meas tran cut_a_before_write1 find v(xrow.xc0.a) at=$&wl_up
+  meas tran cut_b_before_write1 find v(xrow.xc0.b) at=$&wl_up
   meas tran vl1_at_start find v(vl1) at=$&wl_up
+  foreach column 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let a_level = -999
+    let b_level = -999
+    meas tran a_level find v(xrow.xc{$column}.a) at=$&wl_up
+    meas tran b_level find v(xrow.xc{$column}.b) at=$&wl_up
+    if a_level > high & b_level < low
+      let neighbours_at_one = neighbours_at_one + 1
+    end
+  end
 end
 
 * highest level on the boosted rail or the word line
@@ -305,6 +327,19 @@ if rail_top > wl_top
   let wl_top = rail_top
 end
 
+* report the states that the measurements assume
+print neighbours_at_one
+let cut_high_before_write0 = 0
+if cut_a_before_write0 > high & cut_b_before_write0 > -999 & cut_b_before_write0 < low
+  let cut_high_before_write0 = 1
+end
+print cut_high_before_write0
+let cut_low_before_write1 = 0
+if cut_a_before_write1 > -999 & cut_a_before_write1 < low & cut_b_before_write1 > high
+  let cut_low_before_write1 = 1
+end
+print cut_low_before_write1
+
 * report the figures whose events were found
 if peak > -999
   let read0_peak_v = peak
@@ -312,14 +347,24 @@ if peak > -999
 end
 if clear > 0 & a_low > clear & b_high > clear
   let t_write0_ns = (a_low - clear) * 1e9
+  let write0_done = a_low
   if b_high > a_low
     let t_write0_ns = (b_high - clear) * 1e9
+    let write0_done = b_high
   end
   print t_write0_ns
+  if wl_down > 0
+    let write0_in_window_ns = (wl_down - write0_done) * 1e9
+    print write0_in_window_ns
+  end
 end
 if wl_down > 0 & rest > -999
   let write0_rest_v = rest
   print write0_rest_v
+end
+if wl_up > 0 & set_end > wl_up
+  let set_phase_ns = (set_end - wl_up) * 1e9
+  print set_phase_ns
 end
 if wl_up > 0 & a_high > wl_up & a_high < wl_up + 3e-9
   let t_write1_ns = (a_high - wl_up) * 1e9
@@ -335,7 +380,7 @@ if wl_top > -999
 end
 
 let trip = -999
-meas tran trip find v(inverter_trip) at=0.4n
+meas tran trip find v(inverter_trip) at=$&edge1
 if trip > -999
   let trip_v = trip
   print trip_v

@@ -105,7 +105,21 @@ PRESETS = {"model_read": {15: 0xFFFF, 0: 0x0000},
 
 # Time after the last cycle of a pattern that ends on a read, so that the read's whole cycle,
 # which its energy and margins take, lies inside the waveform.
-TAIL_NS = {"model_read": 1.0}
+TAIL_NS = {"model_read": 1.0, "cell": 0.1}
+
+# The cell bench reads an all-zero row, writes a single 0 over 1s and writes the cell under test
+# back to 1, through the control and row 0 of the decoder. Every clk high phase is the 4 ns
+# minimum, which gives the shortest set phase, and the run ends with the set phase of the last
+# write. A read of the row between the two writes moved the write-1 time by 0.2 ps and VL1
+# at its start by 0.2 mV at ss, so the bench leaves it out.
+PATTERNS["cell"] = [("read", 0), ("write", 0, 0xFFFE), ("write", 0, 0xFFFF)]
+PRESETS["cell"] = {0: 0x0000}
+HIGH_PHASES_NS_OF = {"cell": (4.0,)}
+FIRST_EDGE_NS_OF = {"cell": 1.0}
+END_IN_LAST_HIGH_PHASE = ("cell",)
+
+# The cell bench names its cells as the schematic row does.
+CELL_NAMES = {"cell": "xrow.xc{column}."}
 
 # Let a pattern with a standby take longer steps. ngspice caps the step at the print step unless
 # told otherwise, and a standby at 100 ps steps costs more than all the active cycles. The standby
@@ -113,12 +127,13 @@ TAIL_NS = {"model_read": 1.0}
 # patterns keep 0.25 ns: with 1 ns steps ngspice stopped at ss -40 C with a timestep too small late
 # in the set phase of a write, and with 0.5 ns the read run at ss -40 C stopped on vref at 735 ns
 # and the other runs took longer.
-MAX_STEP_NS = {"standby": 10.0, "macro": 0.25, "read": 0.25, "model_read": 0.25}
+MAX_STEP_NS = {"standby": 10.0, "macro": 0.25, "read": 0.25, "model_read": 0.25, "cell": 0.05}
+PRINT_STEP_PS = {"cell": 20}
 
 
-def edges(steps):
+def edges(steps, first=FIRST_EDGE_NS):
     """Rising-edge times; a standby step is one long cycle with ce low."""
-    times, now = [], FIRST_EDGE_NS
+    times, now = [], first
     for step in steps:
         times.append(now)
         now += step[1] if step[0] == "standby" else PERIOD_NS
@@ -150,7 +165,10 @@ def check_reads(name, expected):
 def build(name, steps, folder=STIMULUS):
     window = WINDOWS.get(name, RELAXED)
     edge = window["edge_ns"]
-    times, stop = edges(steps)
+    high_phases = HIGH_PHASES_NS_OF.get(name, HIGH_PHASES_NS)
+    times, stop = edges(steps, FIRST_EDGE_NS_OF.get(name, FIRST_EDGE_NS))
+    if name in END_IN_LAST_HIGH_PHASE:
+        stop = times[-1] + high_phases[(len(times) - 1) % len(high_phases)]
     stop += TAIL_NS.get(name, 0.0)
     presets = PRESETS.get(name, {})
     written, expected, accesses, inputs = dict(presets), [], [], {}
@@ -201,7 +219,7 @@ def build(name, steps, folder=STIMULUS):
     # clk crosses 50% at each edge time and stays low through a standby
     clock = [(0.0, "0")]
     for index, time in enumerate(times):
-        high = HIGH_PHASES_NS[index % 2]
+        high = high_phases[index % len(high_phases)]
         clock += [(time - edge / 2, "{vdd}"), (time + high - edge / 2, "0")]
     inputs["clk"] = clock
 
@@ -210,9 +228,9 @@ def build(name, steps, folder=STIMULUS):
         lines.append(f"v{signal} {signal}_source 0 pwl({pwl(changes, edge)})")
         lines.append(f"r{signal} {signal}_source {signal} {SOURCE_OHMS}")
     for row, word in presets.items():
-        lines += [cell_state(row, column, word >> column & 1) for column in range(16)]
+        lines += [cell_state(row, column, word >> column & 1, names=CELL_NAMES.get(name)) for column in range(16)]
     step = MAX_STEP_NS.get(name)
-    lines.append(f".tran 100p {stop:.1f}n" + (f" 0 {step}n" if step else ""))
+    lines.append(f".tran {PRINT_STEP_PS.get(name, 100)}p {stop:.1f}n" + (f" 0 {step}n" if step else ""))
     schedule = {"generated_by": "benches/stimulus.py", "period_ns": PERIOD_NS, **window,
                 "edges_ns": times, "stop_ns": stop,
                 "standby_edges_ns": [time for time, step in zip(times, steps) if step[0] == "standby"],
@@ -223,10 +241,10 @@ def build(name, steps, folder=STIMULUS):
     print(f"{name}: {len(steps)} cycles, {len(expected)} reads, {stop:.0f} ns")
 
 
-def cell_state(row, column, one, schematic=False):
+def cell_state(row, column, one, schematic=False, names=None):
     """The .ic line that starts one cell holding a bit: node A high for a 1."""
     joint = "." if schematic else "_"
-    cell = f"xdut.xarray.xrow{row}{joint}xc{column}{joint}"
+    cell = names.format(column=column) if names else f"xdut.xarray.xrow{row}{joint}xc{column}{joint}"
     return f".ic v({cell}a)={'{vdd}' if one else '0'} v({cell}b)={'0' if one else '{vdd}'}"
 
 

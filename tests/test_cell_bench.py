@@ -8,15 +8,13 @@ DECODER_PREFIXES = ("xwr_", "xwg_", "xw0_", "xrep_", "xbn_", "xb0_")
 
 
 def sizes(text):
-    """Device name to its W/L and multiplier, for every sg13_lv device line."""
+    """Device name to its size parameters (w, l, ng and the junctions), for every sg13_lv device line."""
     found = {}
     for line in text.splitlines():
         if "sg13_lv_" not in line:
             continue
         name = line.split()[0]
-        width = re.search(r"\bw=(\S+)", line).group(1)
-        length = re.search(r"\bl=(\S+)", line).group(1)
-        found[name] = (width, length)
+        found[name] = tuple(re.findall(r"\b(?:w|l|ng|as|ad|ps|pd)=\S+", line))
     return found
 
 

@@ -180,3 +180,32 @@ def test_words_reads_a_distinct_word_from_every_row_after_writing_each_address_b
     held = states[first_read]
     assert sorted(held) == list(range(16)) and len(set(held.values())) == 16
     assert sorted(step[1] for step in steps[first_read:] if step[0] == "read") == list(range(16))
+
+
+def test_cell_bench_clock_has_the_minimum_high_phase(stimulus):
+    """Every clk high phase of the cell bench is the 4 ns minimum, so its set phases are the macro's shortest."""
+    cycles = len(stimulus.PATTERNS["cell"])
+    clock = breakpoints("cell", "clk")
+    rises = [time for (time, level), (_, before) in zip(clock[1:], clock) if level != "0" and before == "0"]
+    falls = [time for (time, level), (_, before) in zip(clock[1:], clock) if level == "0" and before != "0"]
+    print(f"cell clk rises at {rises} ns and falls at {falls} ns")
+    assert len(rises) == cycles and len(falls) == cycles
+    for rise, fall in zip(rises, falls):
+        assert fall - rise == pytest.approx(4.0)
+
+
+def test_cell_bench_ends_with_the_set_phase_of_its_last_write():
+    schedule = json.loads((BENCHES / "stimulus" / "cell.json").read_text())
+    kinds = [access["kind"] for access in schedule["accesses"]]
+    assert kinds == ["read", "write", "write"]
+    last_edge = schedule["edges_ns"][-1]
+    assert last_edge + 4.0 < schedule["stop_ns"] < last_edge + 4.5
+
+
+def test_cell_bench_takes_its_phases_from_the_control():
+    """No internal enable of the cell bench is a hand-typed source: they all come from the control block."""
+    deck = (BENCHES / "cell.sp").read_text()
+    assert ".include ../cells/control.spice" in deck
+    for enable in ("pre_b", "wl_en", "byp_en", "wr_set", "wr_clr", "lat_open", "lat_close", "boost", "sae"):
+        sources = re.findall(rf"^[vr]\S* {enable} ", deck, re.MULTILINE | re.IGNORECASE)
+        assert not sources, f"{enable} is driven by {sources}"
