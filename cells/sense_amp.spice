@@ -18,9 +18,10 @@ xcl_ref gate_ref vss cap_cmim w=1.63u l=1.63u
 * clocked tail
 * Two devices in series hold the standby leakage of the tail path near 3.5 nA at ff 85 C. The
 * wider input pair lifts the tail node in standby, so the tail is 5.8 um rather than 6 um to
-* keep that leakage below what it was under the 3 um pair.
-xtail1 tail sae tail_stack vss sg13_lv_nmos w=5.8u l=0.13u as=1.97p ad=1.97p ps=12.28u pd=12.28u
-xtail2 tail_stack sae vss vss sg13_lv_nmos w=5.8u l=0.13u as=1.97p ad=1.97p ps=12.28u pd=12.28u
+* keep that leakage below what it was under the 3 um pair. Each device is two 2.9 um fingers
+* on either side of a shared drain.
+xtail1 tail sae tail_stack vss sg13_lv_nmos w=5.8u l=0.13u ng=2 as=1.97p ad=1.10p ps=12.96u pd=6.56u
+xtail2 tail_stack sae vss vss sg13_lv_nmos w=5.8u l=0.13u ng=2 as=1.97p ad=1.10p ps=12.96u pd=6.56u
 
 * input pair
 * 1.04 um2 each, 5.4 mV of threshold sigma for the pair. The width above 3 um also speeds the
