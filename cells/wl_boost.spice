@@ -3,16 +3,13 @@
 
 * delay the kick
 * The hold device must be fully off before the plate moves, or part of the kick leaks back
-* to vdd and vwl undershoots when the kick ends. The 0.26 um pull-ups set the delay of the
-* rising edge, and the pull-downs stay at minimum length, which leaks least in this kit.
+* to vdd and vwl undershoots when the kick ends. Two stages are enough after the fast hold
+* release below. The 0.26 um pull-ups set the delay of the rising edge, and the pull-downs
+* stay at minimum length, which leaks least in this kit.
 xda_p arm1 boost vdd vdd sg13_lv_pmos w=0.4u l=0.26u as=0.14p ad=0.14p ps=1.48u pd=1.48u
 xda_n arm1 boost vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdb_p arm2 arm1 vdd vdd sg13_lv_pmos w=0.4u l=0.26u as=0.14p ad=0.14p ps=1.48u pd=1.48u
-xdb_n arm2 arm1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdc_p arm3 arm2 vdd vdd sg13_lv_pmos w=0.4u l=0.26u as=0.14p ad=0.14p ps=1.48u pd=1.48u
-xdc_n arm3 arm2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdd_p armed arm3 vdd vdd sg13_lv_pmos w=0.4u l=0.26u as=0.14p ad=0.14p ps=1.48u pd=1.48u
-xdd_n armed arm3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xdb_p armed arm1 vdd vdd sg13_lv_pmos w=0.4u l=0.26u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xdb_n armed arm1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * gate the kick, which ends as soon as boost falls
 xkg_p1 kick_b boost vdd vdd sg13_lv_pmos w=1.5u l=0.15u as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -31,20 +28,21 @@ xkd_n plate kick_b vss vss sg13_lv_nmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68
 * A MIM capacitor keeps the kick a fixed fraction of VDD, and its corners move the right way,
 * down at ff and up at ss. Its size is set by the peak of vwl at ss, 1.32 V, -40 C, where the
 * slow devices and the large capacitor corner meet. It must stay below 1.5 V there (1.497 V).
-xkick vwl plate cap_cmim w=3.00u l=3.00u
+xkick vwl plate cap_cmim w=3.10u l=3.10u
 
 * release the hold while boost or the kick is high
 xhr_p1 hr_m boost vdd vdd sg13_lv_pmos w=0.8u l=0.15u as=0.27p ad=0.27p ps=2.28u pd=2.28u
 xhr_p2 hold_on plate hr_m vdd sg13_lv_pmos w=0.8u l=0.15u as=0.27p ad=0.27p ps=2.28u pd=2.28u
-xhr_n1 hold_on boost vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xhr_n1 hold_on boost vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 xhr_n2 hold_on plate vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.48u pd=1.48u
 
 * drive the hold gate
 * The gate is charged from vdd, not from vwl, because its 50 fF taken from vwl cost 70 mV
 * of the boost. With its gate at vdd the hold device is only a subthreshold path back to vdd
 * while vwl is boosted.
-* The pull-up is off in standby, so it takes a 0.26 um channel rather than a minimum one.
-xhg_p hold_gate hold_on vdd vdd sg13_lv_pmos w=4.0u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The pull-up is off in standby, so it takes a 0.26 um channel rather than a minimum one. It
+* is wide, with a wide pull-down on hold_on, so that the hold is off soon after boost rises.
+xhg_p hold_gate hold_on vdd vdd sg13_lv_pmos w=8.0u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xhg_n hold_gate hold_on vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * hold vwl at vdd

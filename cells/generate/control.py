@@ -64,9 +64,11 @@ block("drive the clear phase", nand("cn", "clear_nb", ["clear", "wflag"], 0.5, 2
        "off between accesses."])
 block("boost the word line once the replica is up",
       inv("rb", "rep_b", "wl_rep", 1.0, 0.15, 0.13)
-      + nor("bo", "boost", ["clock_b", "clear", "wflag_b", "rep_b"], 1.0, [1.0, 0.3, 0.3, 0.3], 0.15),
+      + nor("bo", "boost", ["clock_b", "clear", "wflag_b", "rep_b"], 3.0, [1.0, 0.3, 0.3, 0.3], 0.15),
       ["rep_b trips well above half the supply, so the row is nearly up before the kick.",
-       "clock_b ends the boost one gate after the falling clk edge, ahead of wr_clr."])
+       "The four series pull-ups are 3 um wide, because every 0.1 ns that boost takes to rise",
+       "comes off the write-1 window at ss. clock_b ends the boost one gate after the falling",
+       "clk edge, ahead of wr_clr."])
 block("enable the bypass in a read and in the clear phase",
       nand("bm", "byp_mode", ["we_l", "clear_b"], 1.2, 0.6, 0.26)
       + nand("be", "byp_en_b", ["act_fast", "byp_mode"], 1.5, 1.2, 0.13)
