@@ -12,6 +12,7 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 HEADER = re.compile(r"^\* run at (\w+), ([0-9.]+) V, (-?[0-9.]+) C\b")
 SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
+STOPPED = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 
 
 class RecordError(ValueError):
@@ -144,6 +145,54 @@ def model_runs(folders):
     return rows
 
 
+def crossing_runs(folders):
+    """Result of each whole-macro run at a crossing, with a run that ngspice stopped as a failed case."""
+    rows = []
+    for folder in folders:
+        runs = [deck.parent for deck in sorted(Path(folder).rglob("run.sp"))]
+        if not runs:
+            raise RecordError(f"{folder}: no macro run")
+        for run in runs:
+            corner, vdd, temp = conditions(run / "run.sp")
+            log = run / "run.log"
+            stopped = STOPPED.search(log.read_text(errors="replace")) if log.is_file() else None
+
+            # A run without figures is a failed case, and the record says why.
+            if stopped:
+                result, errors, note = "failed", "", f"ngspice stopped at {float(stopped.group(1)) * 1e9:.3f} ns"
+            elif not (run / "post.log").is_file():
+                result, errors, note = "failed", "", "no figures, see run.log"
+            else:
+                wrong = figure(run / "post.log", "errors")
+                result, errors, note = ("passed" if wrong == 0 else "failed"), f"{wrong:g}", ""
+            print(f"  {corner}, {vdd:g} V, {temp:g} C: {result}{', ' + note if note else ''}"
+                  f"{', ' + errors + ' bits wrong' if errors else ''}")
+            rows.append((corner, f"{vdd:g}", f"{temp:g}", result, errors, note))
+
+    refuse_repeats(rows)
+    rows.sort(key=lambda row: (corner_rank(row[0]), float(row[1]), float(row[2])))
+    return rows
+
+
+def write_sigma(log):
+    """Write-1 level of each mismatch sample, and the sampled and the model's sigma, from a write-sigma log."""
+    samples = {}
+    for line in log.read_text(errors="replace").splitlines():
+        found = FIGURE.match(line)
+        number = re.fullmatch(r"sample_(\d+)_level_v", found.group(1)) if found else None
+        if number:
+            samples[int(number.group(1))] = float(found.group(2))
+    numbers = sorted(samples)
+    if not numbers or numbers != list(range(1, len(numbers) + 1)):
+        raise RecordError(f"{log}: samples are not numbered 1 to N")
+    sampled, model = figure(log, "sampled_sigma_write_mv"), figure(log, "model_sigma_write_mv")
+    print(f"  {len(numbers)} samples, sigma {sampled:.2f} mV sampled against {model:.2f} mV from one-sigma shifts")
+    rows = [("sample", number, f"{samples[number]:.6g}") for number in numbers]
+    rows += [("nominal", "", f"{figure(log, 'nominal_level_v'):.6g}"),
+             ("sampled_sigma_mv", "", f"{sampled:.4g}"), ("model_sigma_mv", "", f"{model:.4g}")]
+    return rows
+
+
 def write(path, command, run, columns, rows):
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
@@ -156,10 +205,11 @@ def write(path, command, run, columns, rows):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=("write1", "standby", "model"))
+    parser.add_argument("record", choices=("write1", "standby", "model", "crossings", "write_sigma"))
     parser.add_argument("folders", nargs="+", type=Path,
                         help="the cell bench folder of a sign-off run (write1), "
-                             "or standby or model runs or their sim folder (standby, model)")
+                             "or standby, model or macro runs or their sim folder (standby, model, crossings), "
+                             "or the log of model/write_sigma.py (write_sigma)")
     parser.add_argument("--run", required=True, help="the run that made the folders, as the record names it")
     parser.add_argument("--out", type=Path, default=Path(__file__).resolve().parent / "records")
     args = parser.parse_args()
@@ -177,6 +227,20 @@ def main():
             rows = model_runs(args.folders)
             columns = ("corner", "temp_c", "vdd_v") + tuple(MODEL_FIGURES)
             write(args.out / "model_supply.csv", command, args.run, columns, rows)
+        elif args.record == "write_sigma":
+            if len(args.folders) != 1:
+                parser.error("write_sigma takes one log")
+            print(f"reading {args.folders[0]}")
+            rows = write_sigma(args.folders[0])
+            write(args.out / "write_sigma.csv", command, args.run, ("kind", "sample", "level_v"), rows)
+        elif args.record == "crossings":
+            print(f"reading macro runs under {len(args.folders)} folders")
+            rows = crossing_runs(args.folders)
+            columns = ("corner", "vdd_v", "temp_c", "result", "errors", "note")
+            write(args.out / "macro_crossings.csv", command, args.run, columns, rows)
+            failed = [row for row in rows if row[3] != "passed"]
+            if failed:
+                sys.exit(f"records: {len(failed)} of {len(rows)} crossings failed")
         else:
             print(f"reading standby runs under {len(args.folders)} folders")
             rows = standby_runs(args.folders)
