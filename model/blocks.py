@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from model.devices import Device, device
+from model.equations import WRITE_LIMIT_NS
 from model.spice import ROOT, SimulationError
 from sram5t import figures
 
@@ -22,6 +23,10 @@ LEVEL_WIDTH = 2e-3
 # capacitance: a 10 mV step, its charge counted over 0.5 ns
 CHARGE_STEP = 0.01
 CHARGE_WINDOW_NS = 0.5
+# replayed control lines start this long before their edge
+LINE_LEAD_NS = 0.4
+# replayed lines are resampled on this grid
+LINE_STEP_NS = 0.01
 
 
 @dataclass
@@ -144,7 +149,7 @@ def cell_row_text(sim):
     """The row's netlist and a copy of it, model_row, that keeps its footer and bypass but only cell 15.
 
     A write deck of one cell then runs about five times faster, and the wires and the other
-    cells come back as the extracted loads of the word line and VL1.
+    cells come back as the extracted load of VL1.
     """
     text = row_text(sim)
     found = re.search(r"^\.subckt sram_row .*?^\.ends\b.*?$", text, re.M | re.S | re.I)
@@ -158,11 +163,24 @@ def cell_row_text(sim):
 
 # timing chain
 
+def traces(path):
+    """Columns of an ngspice wrdata file: the time, then each vector's values."""
+    rows = [[float(word) for word in line.split()] for line in Path(path).read_text().splitlines() if line.strip()]
+    if not rows:
+        raise SimulationError(f"{path} holds no samples")
+    return [row[0] for row in rows], [[row[column] for row in rows] for column in range(1, len(rows[0]), 2)]
+
+
 def timing(sim):
-    """Control, sense and word-line delays of a read, and the boost of a write, from the control bench circuit."""
+    """Control, sense and word-line delays of a read, and the word line and bypass line of a write after a read,
+    from the control bench circuit.
+
+    The write's word line (row 10) is kept from its rise until the boost has settled, and the read's bypass line
+    (row 5) around its fall, both on times measured from the word line's rise at half the supply.
+    """
     body = sim.circuit("benches/control.sp")
     control = """
-save clk vdd wl5 wl10 wl_en sae vwl
+save clk vdd wl5 wl10 wl_en sae vwl byp5 boost wr_clr
 tran 5p 40n 0 20p
 let supply = v(vdd)[0]
 let half = supply/2
@@ -177,25 +195,51 @@ meas tran sae_low when v(sae)=$&low10 rise=1
 meas tran sae_high when v(sae)=$&high90 rise=1
 meas tran wl_write when v(wl10)=$&half rise=1
 meas tran boost_up when v(vwl)=$&boost_mark rise=1
+meas tran kick when v(boost)=$&half rise=1
+meas tran read_end when v(byp5)=$&half fall=1
+meas tran clear when v(wr_clr)=$&half rise=1
+meas tran clear_end when v(wl10)=$&half fall=1
+meas tran clk_next when v(clk)=$&half rise=4
 let boost_settled = boost_up + 1n
-meas tran v_boost find v(vwl) at=$&boost_settled
+meas tran v_boost find v(wl10) at=$&boost_settled
 let t_control_ns = (en_read - clk_read) * 1e9
 let t_sense_ns = (sae_read - en_read) * 1e9
 let t_wl_ns = (wl_read - en_read) * 1e9
 let t_sae_rise_ns = (sae_high - sae_low) * 1e9
 let t_kick_ns = (boost_up - wl_write) * 1e9
-print t_control_ns t_sense_ns t_wl_ns t_sae_rise_ns t_kick_ns v_boost
+let t_boost_ns = (kick - wl_write) * 1e9
+let t_settled_ns = (boost_settled - wl_write) * 1e9
+let t_read_end_ns = (read_end - wl_write) * 1e9
+let t_clear_ns = (clear - wl_write) * 1e9
+let t_clear_end_ns = (clear_end - wl_write) * 1e9
+let period_ns = (clk_next - clk_read) * 1e9
+print t_control_ns t_sense_ns t_wl_ns t_sae_rise_ns t_kick_ns t_boost_ns t_settled_ns t_read_end_ns v_boost
+print t_clear_ns t_clear_end_ns period_ns
+wrdata control_lines.dat v(wl10) v(byp5)
+let wl_write_ns = wl_write * 1e9
+print wl_write_ns
 """
-    names = ("t_control_ns", "t_sense_ns", "t_wl_ns", "t_sae_rise_ns", "t_kick_ns", "v_boost")
-    found = sim.run("timing", "control, decoder and sense delay of a read", body, control, names)
-    return {name: found[name] for name in names}
+    names = ("t_control_ns", "t_sense_ns", "t_wl_ns", "t_sae_rise_ns", "t_kick_ns", "t_boost_ns", "t_settled_ns",
+             "t_read_end_ns", "v_boost", "t_clear_ns", "t_clear_end_ns", "period_ns", "wl_write_ns")
+    found = sim.run("timing", "control, decoder and sense delay of a read, word line of a write", body, control, names)
+    found = {name: found[name] for name in names}
+
+    # keep the lines on times from the write's word line at half the supply
+    times, (word_line, bypass) = traces(Path(sim.folder) / "control_lines.dat")
+    times = [time * 1e9 - found["wl_write_ns"] for time in times]
+    found["word_line"] = [(time, level) for time, level in zip(times, word_line)
+                          if -LINE_LEAD_NS <= time <= found["t_settled_ns"]]
+    read_end = found["t_read_end_ns"]
+    found["bypass"] = [(time, level) for time, level in zip(times, bypass)
+                       if read_end - LINE_LEAD_NS <= time <= read_end + LINE_LEAD_NS]
+    return found
 
 
 # wire and device loads
 
 def capacitances(sim):
     """Bitline, neighbour, VL1 and word-line capacitance of the extracted array with its column periphery,
-    and of one schematic row and one schematic cell.
+    and of one schematic row and one schematic cell, and the coupling of the word line into VL1.
 
     Each capacitance is the charge that a source gives its node for a small step, less the
     current it drew before the step. Every cell starts holding a 1 from .ic, as in the write-1
@@ -238,7 +282,8 @@ def capacitances(sim):
     # each capacitance is read at its source over the window after its node's step
     reads = {"c_bl": ("vbl15", "bl"), "c_couple": ("vbl14", "bl"), "c_bl_row": ("vrbl15", "bl"),
              "c_vl1": ("vvl1", "vl1"), "c_vl1_row": ("vrvl1", "vl1"), "c_vl1_cell": ("vcvl1", "vl1"),
-             "c_wl": ("vwl15", "wl"), "c_wl_cell": ("vcwl", "wl")}
+             "c_wl": ("vwl15", "wl"), "c_wl_cell": ("vcwl", "wl"),
+             "c_wl_vl1": ("vvl1", "wl"), "c_wl_vl1_cell": ("vcvl1", "wl")}
     control = [f"tran 2p {stop:.4g}n 0 20p"]
     for name, (source, kind) in reads.items():
         start, end = steps[kind], steps[kind] + CHARGE_WINDOW_NS
@@ -390,71 +435,182 @@ def sense_resolution(sim, vdd, c_bl, rise_ns, slope, window_ns, tail_scales=()):
 
 # write-1
 
+def vss_return():
+    """Resistance of the row's vss return, as the cell bench carries it from the RC extraction."""
+    found = re.search(r"^rvss_return\s+\S+\s+\S+\s+([0-9.]+)\s*$", (ROOT / "benches" / "cell.sp").read_text(),
+                      re.M | re.I)
+    if not found:
+        raise SimulationError("benches/cell.sp no longer gives rvss_return")
+    return float(found.group(1))
+
+
+def resample(points, start, stop):
+    """A line's (time, level) points on the LINE_STEP_NS grid from start to stop."""
+    times, levels = [time for time, _ in points], [level for _, level in points]
+    grid = [start + LINE_STEP_NS * index for index in range(int(round((stop - start) / LINE_STEP_NS)) + 1)]
+    found = []
+    for time in grid:
+        index = min(max(next((i for i, t in enumerate(times) if t >= time), len(times) - 1), 1), len(times) - 1)
+        (t1, v1), (t2, v2) = (times[index - 1], levels[index - 1]), (times[index], levels[index])
+        found.append((time, v1 + (v2 - v1) * (time - t1) / (t2 - t1) if t2 != t1 else v2))
+    return found
+
+
+def pwl(points, offset):
+    pairs = [f"{time + offset:.4f}n {level:.6g}" for time, level in points]
+    rows = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
+
+
+def word_line(timing_found, vdd, level):
+    """The write's word line from the control bench, scaled to settle at level.
+
+    Times run from the rise at half the supply. Above vdd only the kick scales, from the rise of
+    the boost signal on, and the row charges as in the macro. Below vdd there is no kick and the
+    whole rise scales, so that the line never passes level.
+    """
+    settled = timing_found["t_settled_ns"]
+    points = resample(timing_found["word_line"], -LINE_LEAD_NS, settled)
+    if level < vdd:
+        return [(time, min(value, vdd) * level / vdd) for time, value in points]
+    scale = (level - vdd) / (timing_found["v_boost"] - vdd)
+    return [(time, vdd + (value - vdd) * scale if time >= timing_found["t_boost_ns"] else value)
+            for time, value in points]
+
+
+def row_state(sim, vdd, timing_found, loads):
+    """Row 15 from the clear phase that writes its cell 15 to 0 up to the rise of the write-1's word line.
+
+    The macro writes the cell 0, reads the row and then writes it 1, one clock period apart, as
+    the cell bench does. The cell's fall from 1 leaves the node between the two M12 devices
+    below ground (about -0.38 V at ss, -40 C), which speeds the next write-1 by about 5%, and the
+    bypass fall at the end of the read pulls VL1 below ground (about -0.13 V). Both states are
+    carried over. The read itself is left out, since it moves them by under 0.03 V.
+    Neighbours hold 1 throughout.
+    """
+    columns = range(16)
+    before = 2 * timing_found["period_ns"]
+    clear, clear_end = timing_found["t_clear_ns"] - before, timing_found["t_clear_end_ns"] - before
+    read_end = timing_found["t_read_end_ns"]
+    origin = clear - LINE_LEAD_NS
+    stop = -LINE_LEAD_NS - origin
+    c_vl1 = max(loads["c_vl1"] - loads["c_vl1_row"], 0)
+    bypass = resample(timing_found["bypass"], read_end - LINE_LEAD_NS, read_end + LINE_LEAD_NS)
+
+    # The clear phase is drawn with ideal 0.1 ns edges, because only the cell's fall from 1
+    # matters here, not how fast the driver and the word line get there.
+    edge = 0.1
+    word_line = f"pwl(0 {{vdd}} {clear_end - origin:.4f}n {{vdd}} {clear_end - origin + edge:.4f}n 0)"
+    bitline = (f"pwl(0 {{vdd}} {clear - origin:.4f}n {{vdd}} {clear - origin + edge:.4f}n 0 "
+               f"{clear_end - origin + edge:.4f}n 0 {clear_end - origin + 2 * edge:.4f}n {{vdd}})")
+    lines = [row_text(sim), "vsupply vdd 0 {vdd}",
+             f"vbyp byp 0 {pwl([(origin, vdd)] + bypass, -origin)}",
+             f"vwl wl 0 {word_line}", f"vbl15 bl15 0 {bitline}",
+             "xrow " + " ".join(f"bl{c}" for c in columns) + " wl byp vl1 vdd row_vss sram_row",
+             f"rvss_return row_vss 0 {vss_return():g}",
+             f"cvl1 vl1 0 {c_vl1:.4g}", ".ic v(vl1)=0"]
+    for c in columns:
+        lines.append(f".ic v(xrow.xc{c}.a)={{vdd}} v(xrow.xc{c}.b)=0")
+        if c != 15:
+            lines.append(f"vbl{c} bl{c} 0 {{vdd}}")
+
+    def settled(vector):
+        return f"{vector}[length(time)-1]"
+
+    control = [f"tran 20p {stop:.4f}n", f"let vl1_start = {settled('v(vl1)')}",
+               f"let a_start = {settled('v(xrow.xc15.a)')}", f"let b_start = {settled('v(xrow.xc15.b)')}",
+               f"let mid_start = {settled('v(xrow.xc15.xinv.mid)')}", "let neighbours_at_one = 0"]
+    for c in range(15):
+        control.append(f"let neighbours_at_one = neighbours_at_one + ({settled(f'v(xrow.xc{c}.a)')} gt {0.9 * vdd:.6g})"
+                       f" * ({settled(f'v(xrow.xc{c}.b)')} lt {0.1 * vdd:.6g})")
+    control.append("print vl1_start a_start b_start mid_start neighbours_at_one")
+    names = ("vl1_start", "a_start", "b_start", "mid_start", "neighbours_at_one")
+    found = sim.run("row_state", "row from a write-0 through a read, up to the write-1's word line", "\n".join(lines),
+                    "\n".join(control), names)
+    if found["neighbours_at_one"] != 15 or found["a_start"] > 0.1 * vdd or found["b_start"] < 0.9 * vdd:
+        raise SimulationError(f"the row is not in its write-1 state after the read: {found}")
+    return {name: found[name] for name in names}
+
+
+def write_times(sim, vdd, timing_found, loads, state, levels, alters=(), name="write", header=None):
+    """Write-1 time of the 0-cell of a one-cell row at each boosted word-line level, NEVER_WRITTEN where it stays.
+
+    alters hold the control lines that shift devices of the copies, and header a sampled corner
+    header that takes the place of the sign-off one.
+    """
+    c_bl = max(loads["c_bl"] - loads["c_bl_row"], 0)
+    c_couple = max(loads["c_wl_vl1"] - loads["c_wl_vl1_cell"], 0)
+    c_vl1 = max(loads["c_vl1"] - loads["c_vl1_cell"] - c_couple, 0)
+    stop = LINE_LEAD_NS + WRITE_LIMIT_NS + 0.3
+    lines = [cell_row_text(sim), "vsupply vdd 0 {vdd}"]
+    for index, level in enumerate(levels):
+        bitlines = " ".join("vdd" for _ in range(15))
+        lines += [f"xrow{index} {bitlines} bl{index} wl{index} 0 vl1_{index} vdd row_vss{index} model_row",
+                  f"rvss_return{index} row_vss{index} 0 {vss_return():g}",
+                  f"cvl1_{index} vl1_{index} 0 {c_vl1:.4g}",
+                  f"cwl_vl1_{index} wl{index} vl1_{index} {c_couple:.4g}",
+                  f"cbl{index} bl{index} 0 {c_bl:.4g}",
+                  f"xwrite{index} vdd vdd 0 vdd 0 bl{index} vdd 0 write_driver",
+                  f"vwl{index} wl{index} 0 {pwl(word_line(timing_found, vdd, level), LINE_LEAD_NS)}",
+                  f".ic v(xrow{index}.xc15.a)={state['a_start']:.6g} v(xrow{index}.xc15.b)={state['b_start']:.6g} "
+                  f"v(vl1_{index})={state['vl1_start']:.6g} v(xrow{index}.xc15.xinv.mid)={state['mid_start']:.6g}"]
+    control = list(alters) + [f"tran 20p {stop:.4g}n", f"let half = {vdd / 2}", f"let high = {0.9 * vdd}"]
+    for index in range(len(levels)):
+        control += [f"let a{index} = -1",
+                    f"meas tran w{index} when v(wl{index})=$&half rise=1",
+                    f"meas tran a{index} when v(xrow{index}.xc15.a)=$&high rise=1",
+                    f"if (a{index} > 0)",
+                    f"let t{index} = (a{index} - w{index}) * 1e9",
+                    "else",
+                    f"let t{index} = {NEVER_WRITTEN}",
+                    "end",
+                    f"print t{index}"]
+    found = sim.run(name, "write-1 of a 0-cell", "\n".join(lines), "\n".join(control),
+                    [f"t{index}" for index in range(len(levels))],
+                    may_fail=[f"a{index}" for index in range(len(levels))], header=header)
+    return [found[f"t{index}"] for index in range(len(levels))]
+
+
+def level_search(times, vdd, boost, count):
+    """Lowest boosted level of each of count copies at which its cell writes within WRITE_LIMIT_NS.
+
+    times maps a list of levels, one a copy, to their write times.
+    """
+    # search on 1/t, which is smooth in the level
+    def margins(levels):
+        return [1 / time - 1 / WRITE_LIMIT_NS if time < NEVER_WRITTEN else None for time in times(levels)]
+
+    nominal_times = times([boost] * count)
+    known = [1 / time - 1 / WRITE_LIMIT_NS if time <= WRITE_LIMIT_NS else None for time in nominal_times]
+    highs = [boost if value is not None else boost + 0.3 for value in known]
+    # Secant and halving steps alternate at worst, so 20 steps bring a bracket of up to 1.2 V under
+    # LEVEL_WIDTH. The search ends as soon as every case has settled.
+    levels = secant_search(margins, [vdd / 2] * count, highs, known, WRITE_TOLERANCE, LEVEL_WIDTH, WRITE_STEPS)
+    if min(levels) < vdd / 2 + 0.01:
+        raise SimulationError("a write-1 level search ended at the foot of its range")
+    return nominal_times, levels
+
+
 def write_margin(sim, table, vdd, timing_found, loads):
-    """Lowest boosted word-line level at which a 0-cell is written to 1 within 3 ns, nominal and shifted."""
+    """Lowest boosted word-line level at which a 0-cell is written to 1 within 3 ns, nominal and shifted.
+
+    The cell starts from the row's state after a read, and its word line is the control bench's.
+    """
     devices = cell_devices(sim, "xrow@.xc15")
     devices["xfoot"] = device(ROOT / "cells" / "sram_row.spice", "sram_row", "xfoot", "xrow@.xfoot")
     cases = [None] + shifts({name: devices[name] for name in ("xm13", "xm11")}, "xm13")
     cases += [Shift(f"{name}_delvto", devices[name], "delvto", 1.0) for name in ("xp11", "xp12", "xm12a", "xm12b", "xfoot")]
-    start, width = 0.5, 3.0
-    kick = start + timing_found["t_kick_ns"]
-    c_bl = max(loads["c_bl"] - loads["c_bl_row"], 0)
-    c_vl1 = max(loads["c_vl1"] - loads["c_vl1_cell"], 0)
-    c_wl = max(loads["c_wl"] - loads["c_wl_cell"], 0)
-
-    def deck(levels):
-        lines = [cell_row_text(sim), "vsupply vdd 0 {vdd}",
-                 f"vsel sel_source 0 pwl(0 {{vdd}} {start}n {{vdd}} {start + 0.05}n 0 {start + width}n 0 "
-                 f"{start + width + 0.05}n {{vdd}})", "rsel sel_source sel 100"]
-        control = []
-        for index, level in enumerate(levels):
-            bitlines = " ".join("vdd" for _ in range(15))
-            lines += [f"xrow{index} {bitlines} bl{index} wl{index} 0 vl1_{index} vdd 0 model_row",
-                      f"cvl1_{index} vl1_{index} 0 {c_vl1:.4g}",
-                      f"cwl{index} wl{index} 0 {c_wl:.4g}",
-                      f"cbl{index} bl{index} 0 {c_bl:.4g}",
-                      f"xwrite{index} vdd vdd 0 vdd 0 bl{index} vdd 0 write_driver",
-                      f"xwl{index} sel wl{index} vwl{index} vdd 0 wl_driver",
-                      f"vvwl{index} vwl{index} 0 pwl(0 {{vdd}} {kick}n {{vdd}} {kick + 0.1}n {level:.6g})",
-                      f".ic v(xrow{index}.xc15.a)=0 v(xrow{index}.xc15.b)={{vdd}} v(vl1_{index})=0"]
-            if cases[index] is not None:
-                control.append(cases[index].placed(index).alter(table))
-        control += ["tran 20p {}n".format(start + width + 0.3), f"let half = {vdd / 2}", f"let high = {0.9 * vdd}"]
-        for index in range(len(levels)):
-            control += [f"let a{index} = -1",
-                        f"meas tran w{index} when v(wl{index})=$&half rise=1",
-                        f"meas tran a{index} when v(xrow{index}.xc15.a)=$&high rise=1",
-                        f"if (a{index} > 0)",
-                        f"let t{index} = (a{index} - w{index}) * 1e9",
-                        "else",
-                        f"let t{index} = {NEVER_WRITTEN}",
-                        "end",
-                        f"print t{index}"]
-        return "\n".join(lines), "\n".join(control)
-
+    alters = [case.placed(index).alter(table) for index, case in enumerate(cases) if case is not None]
+    state = row_state(sim, vdd, timing_found, loads)
     counter = [0]
 
     def times(levels):
         counter[0] += 1
-        body, control = deck(levels)
-        found = sim.run(f"write_{counter[0]}", "write-1 of a 0-cell", body, control,
-                        [f"t{index}" for index in range(len(levels))], may_fail=[f"a{index}" for index in range(len(levels))])
-        return [found[f"t{index}"] for index in range(len(levels))]
-
-    # search on 1/t, which is smooth in the level
-    def margins(levels):
-        return [1 / time - 1 / width if time < NEVER_WRITTEN else None for time in times(levels)]
+        return write_times(sim, vdd, timing_found, loads, state, levels, alters, f"write_{counter[0]}")
 
     boost = timing_found["v_boost"]
-    nominal_times = times([boost] * len(cases))
-    known = [1 / time - 1 / width if time <= width else None for time in nominal_times]
-    highs = [boost if value is not None else boost + 0.3 for value in known]
-    # Secant and halving steps alternate at worst, so 20 steps bring a bracket of up to 1.2 V under
-    # LEVEL_WIDTH. The search ends as soon as every case has settled.
-    levels = secant_search(margins, [vdd / 2] * len(cases), highs, known, WRITE_TOLERANCE, LEVEL_WIDTH, WRITE_STEPS)
-    if min(levels) < vdd / 2 + 0.01:
-        raise SimulationError("a write-1 level search ended at the foot of its range")
-    return {"v_boost": boost, "t_write1_ns": nominal_times[0], "level": levels[0],
+    nominal_times, levels = level_search(times, vdd, boost, len(cases))
+    return {"v_boost": boost, "t_write1_ns": nominal_times[0], "level": levels[0], "state": state,
             "cases": [(case, level, time) for case, level, time in zip(cases[1:], levels[1:], nominal_times[1:])]}
 
 

@@ -79,16 +79,17 @@ class Simulator:
         text = self.levels(ROOT / deck)
         return text.split("\n.control", 1)[0]
 
-    def run(self, name, title, body, control, expect=(), may_fail=()):
+    def run(self, name, title, body, control, expect=(), may_fail=(), header=None):
         """Run one deck and return the figures that it printed as name = number.
 
         may_fail names the measures that a search expects to miss; the deck gives them a mark first.
+        header, where given, takes the place of the corner's header.
         """
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         # Every operating point here falls back to gmin stepping, so the direct attempt is skipped;
         # the transistor read and the load deck then take about 10 s less each, with the same figures.
-        deck.write_text(f"* {title}\n.include {self.header}\n.include {self.netlist}\n.option noopiter\n{body}\n"
+        deck.write_text(f"* {title}\n.include {header or self.header}\n.include {self.netlist}\n.option noopiter\n{body}\n"
                         f".control\n{control}\n.endc\n.end\n")
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.environment,
                                 capture_output=True, text=True)

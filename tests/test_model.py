@@ -126,3 +126,21 @@ def test_a_shift_alters_its_device_in_each_copy():
     assert placed.device.path == "xrow3.xc15.xm13"
     assert placed.value(table) == pytest.approx(2 * 3.9e-3 / math.sqrt(0.4 * 0.2))
     assert placed.alter(table).startswith("alter @n.xrow3.xc15.xm13.nsg13_lv_nmos[delvto]")
+
+
+def test_the_replayed_word_line_scales_its_kick_or_its_rise():
+    # a rise to vdd, then a kick that settles 0.13 V higher
+    vdd = 1.14
+    trace = [(-0.4, 0.0), (0.0, 0.57), (0.3, vdd), (0.6, vdd), (1.0, 1.25), (1.5, 1.27)]
+    found = {"word_line": trace, "t_boost_ns": 0.5, "t_settled_ns": 1.5, "v_boost": 1.27}
+    line = blocks.word_line(found, vdd, 1.20)
+    assert line[0] == (pytest.approx(-0.4), pytest.approx(0.0))
+    assert line[-1] == (pytest.approx(1.5), pytest.approx(1.20))
+    middle = dict((round(time, 3), level) for time, level in line)
+    assert middle[0.0] == pytest.approx(0.57)
+    assert middle[1.0] == pytest.approx(vdd + (1.25 - vdd) * (1.20 - vdd) / (1.27 - vdd))
+    low = blocks.word_line(found, vdd, 0.9)
+    assert max(level for _, level in low) == pytest.approx(0.9)
+    assert dict((round(time, 3), level) for time, level in low)[0.0] == pytest.approx(0.57 * 0.9 / vdd)
+    unscaled = [level for _, level in blocks.word_line(found, vdd, 1.27)]
+    assert unscaled == pytest.approx([level for _, level in blocks.resample(trace, -0.4, 1.5)])
