@@ -28,7 +28,7 @@ class Simulator:
     """Runs decks on the corner's header and the sign-off netlist, in one folder."""
 
     def __init__(self, folder, header, netlist):
-        self.folder = Path(folder)
+        self.folder = Path(folder).resolve()
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
         self.leaves = subcircuits(self.netlist)
