@@ -14,12 +14,6 @@ rreference vref_source vref 200
 * decouple the reference
 creference vref 0 1p
 
-* solve with Sparse
-* KLU refactors with the pivot order of its last full factorization. Where the 16 sense tails
-* switch on at the rise of sae it returned NaN solutions, and runs stopped with a timestep too
-* small on vref, the first node that no source sets. Sparse pivots afresh and passes the same
-* points. It needs noopiter to reach the operating point.
-.option sparse noopiter
 
 xdut clk ce we addr0 addr1 addr2 addr3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15

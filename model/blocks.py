@@ -179,6 +179,19 @@ def timing(sim):
     (row 5) around its fall, both on times measured from the word line's rise at half the supply.
     """
     body = sim.circuit("benches/control.sp")
+
+    # load the written word line with a row of cells and its wire
+    # The control bench hangs a replica on every word line. It is heavier than a row of cells, and the
+    # boost settled on it about 18 mV lower at ss than on the cell bench's row.
+    replica_load = re.compile(r"^xload10 wl10 0 wl_replica$", re.M | re.I)
+    if not replica_load.search(body):
+        raise SimulationError("benches/control.sp no longer loads wl10 with a replica")
+    idle = " ".join("0" for _ in range(15))
+    row = ["xrow10 " + " ".join("vdd" for _ in range(16)) + " wl10 byp10 vl1_10 vdd 0 sram_row",
+           "xwires10 " + " ".join("vdd" for _ in range(16)) + f" wl10 {idle} byp10 {idle} vl1_10 {idle} 0 array_wires"]
+    row += [f".ic v(xrow10.xc{column}.a)=0 v(xrow10.xc{column}.b)={{vdd}}" for column in range(16)]
+    body = "\n".join([replica_load.sub("\n".join(row), body), row_text(sim),
+                      sim.levels(ROOT / "cells" / "array_wires.spice")])
     control = """
 save clk vdd wl5 wl10 wl_en sae vwl byp5 boost wr_clr
 tran 5p 40n 0 20p
