@@ -433,9 +433,9 @@ Layout
 
 .. figure:: layout.png
 
-   The drawn array, 16 rows of 16 cells with a VL1 rail, footer and bypass for each row, the precharge devices along the top edge and three columns of substrate ties. It is 61.40 um by 51.51 um.
+   The drawn array, 16 rows of 16 cells with a VL1 rail, footer and bypass for each row, the precharge devices along the top edge and three columns of substrate ties. It is 65.30 um by 51.51 um.
 
-The array is drawn by ``layout/sram_array.py`` (``make layout`` writes ``build/gds/sram_array.gds``). It passes the kit's DRC deck and LVS with 1824 devices in ``make test``, and its largest distance to a substrate tie is 13.71 um against the 20 um of LU.b.
+The array is drawn by ``layout/sram_array.py`` (``make layout`` writes ``build/gds/sram_array.gds``). It passes the kit's DRC deck and LVS with 1824 devices in ``make test``, and its largest distance to a substrate tie is 14.44 um against the 20 um of LU.b. The tie columns repeat the cell's wiring, so the 16 bitlines carry the same capacitance within 0.4% (extracted array, bitline bench in ``make test``).
 
 Views
 -----

@@ -6,7 +6,7 @@ These notes record how the macro was sized and what went wrong on the way. Every
 Cell and row sizes
 ------------------
 
-The cell was resized for standby leakage (attempt 6 below). Every NMOS that leaks in standby has a short channel or is stacked, because the kit's NMOS threshold falls with channel length up to about 0.5 um, and every PMOS that is off in a stored state is long and narrow. The trip point that the old long M12 gave is now bought back by a word-line boost in the set phase.
+The cell was resized for standby leakage in the second pass (attempt 6 below) and for the write-1 time at ss in the fourth (attempt 7). Every NMOS that leaks in standby has a short channel or is stacked, because the kit's NMOS threshold falls with channel length up to about 0.5 um, and every PMOS that is off in a stored state is long and narrow. A word-line boost in the set phase buys back the trip point that the old long M12 gave.
 
 .. list-table::
    :header-rows: 1
@@ -15,26 +15,26 @@ The cell was resized for standby leakage (attempt 6 below). Every NMOS that leak
      - W/L (um)
      - Reason
    * - M13, access
-     - 0.4/0.2
-     - Lower threshold than a minimum channel, so a written 1 climbs about 50 mV higher. It leaks 492 pA from a precharged bitline into a stored 0, the largest single path of the cell.
+     - 0.5/0.2
+     - L 0.2 um has a lower threshold than the minimum, so a written 1 climbs higher. The width sets how far node A climbs above the trip point at ss, -40 C, where write-1 is slowest.
    * - M11, node-A pull-down on VL1
-     - 0.4/0.13
-     - Highest threshold, so it weakens most when VL1 is lifted.
+     - 0.3/0.13
+     - Highest threshold, so it weakens most when VL1 is lifted. The narrow device fights the written 1 less and leaks less in a stored 1.
    * - P11, node-A pull-up
      - 0.15/0.5
      - Leaks a fifth of a minimum channel while a 0 is stored.
    * - P12, node-B pull-up
-     - 0.15/1.0
-     - Weak and long, for a low trip point and 56 pA in a stored 1.
+     - 0.15/0.5
+     - Weak, for a low trip point. Its gate couples node A into node B, so the 1.0 um channel of attempt 6 made write-1 slower (see the design failures).
    * - M12, node-B pull-down
      - two of 0.2/0.13 in series
-     - A stored 0 puts VL1 on both gates. The stack leaks 370 pA, against about 6.5 nA for the old 0.5/0.5 device.
+     - A stored 0 puts VL1 on both gates. The stack leaks about 360 pA, against about 6.5 nA for the old 0.5/0.5 device.
    * - Footer
      - 1/0.13, one finger
-     - VL1 rides up with the cell current in the set phase (0.46 V at ss), and sits near 51 mV in standby.
+     - VL1 rides up with the cell current in the set phase (0.41 V at ss), and sits near 52 mV in standby.
    * - Bypass
      - 16 fingers of 1/0.13
-     - VL1 stays within about 40 mV during an all-zero read at ff.
+     - VL1 stays within 89 mV during an all-zero read at ff with the vss return of the drawn array (cell bench).
    * - Precharge
      - 1.5/0.13 PMOS
      - Restores a bitline from 0 in about 0.3 ns at ss.
@@ -48,9 +48,9 @@ The cell was sized from DC runs before any transient (``benches/window.py``, sch
 * The trip point of the inverter driven by node A, from that inverter with its input tied to its output.
 * The read-0 peak. Node A of a 0 cell with its bitline and word line at VDD, all 16 cells of the row at 0 and the bypass on.
 
-A margin is the difference of two means less four times the root-sum-square of their sigmas. No sample flipped in the read-0 runs. The boost of 0.12 VDD is less than the 0.14 VDD that the macro's boost gives at ss (cell bench below), so the table is on the safe side.
+A margin is the difference of two means less four times the root-sum-square of their sigmas. No sample flipped in the read-0 runs. The boost of 0.12 VDD is less than the 0.13 VDD that the word line reaches at ss in the cell bench below, so the table is on the safe side.
 
-.. list-table:: Window table, ``benches/window.py``, schematic, DC, 200 samples a corner (mean, sigma in mV)
+.. list-table:: Window table, ``JOBS=3 python3 benches/window.py``, schematic, DC, 200 samples a corner (mean, sigma in mV)
    :header-rows: 1
 
    * - Corner
@@ -60,66 +60,66 @@ A margin is the difference of two means less four times the root-sum-square of t
      - Write margin (V)
      - Read margin (V)
    * - sf, 1.14 V, -40 C
-     - 0.703 (15.7)
-     - 0.589 (11.9)
-     - 0.209 (9.6)
-     - +0.036
-     - +0.318
+     - 0.722 (14.5)
+     - 0.605 (11.2)
+     - 0.272 (11.7)
+     - +0.043
+     - +0.268
    * - ss, 1.14 V, -40 C
-     - 0.704 (15.7)
-     - 0.576 (11.6)
-     - 0.198 (9.7)
-     - +0.050
-     - +0.318
+     - 0.721 (14.6)
+     - 0.586 (11.0)
+     - 0.261 (11.9)
+     - +0.062
+     - +0.260
    * - tt, 1.20 V, 27 C
-     - 0.726 (15.6)
-     - 0.543 (12.4)
-     - 0.240 (8.9)
-     - +0.103
-     - +0.241
+     - 0.755 (14.6)
+     - 0.570 (11.6)
+     - 0.312 (11.0)
+     - +0.111
+     - +0.194
    * - fs, 1.32 V, 85 C
-     - 0.769 (15.0)
-     - 0.513 (12.9)
-     - 0.291 (8.8)
-     - +0.177
-     - +0.160
+     - 0.814 (14.3)
+     - 0.553 (12.1)
+     - 0.378 (11.9)
+     - +0.186
+     - +0.107
    * - ff, 1.32 V, 85 C
-     - 0.765 (14.7)
-     - 0.515 (13.1)
-     - 0.307 (9.1)
-     - +0.171
-     - +0.145
+     - 0.812 (14.1)
+     - 0.564 (12.2)
+     - 0.396 (13.2)
+     - +0.174
+     - +0.096
    * - ss, 1.14 V, 85 C
-     - 0.693 (15.8)
-     - 0.534 (12.3)
-     - 0.210 (9.0)
-     - +0.079
-     - +0.263
+     - 0.721 (14.7)
+     - 0.557 (11.7)
+     - 0.279 (11.4)
+     - +0.090
+     - +0.213
    * - ff, 1.14 V, 85 C
-     - 0.677 (15.0)
-     - 0.469 (12.7)
-     - 0.256 (8.8)
-     - +0.129
-     - +0.152
+     - 0.713 (14.2)
+     - 0.507 (11.9)
+     - 0.325 (11.3)
+     - +0.131
+     - +0.116
    * - fs, 1.14 V, 85 C
-     - 0.681 (15.3)
-     - 0.463 (12.5)
-     - 0.243 (8.7)
-     - +0.139
-     - +0.159
+     - 0.715 (14.4)
+     - 0.494 (11.8)
+     - 0.312 (11.0)
+     - +0.147
+     - +0.117
    * - sf, 1.32 V, -40 C
-     - 0.799 (15.9)
-     - 0.645 (12.3)
-     - 0.249 (9.1)
-     - +0.073
-     - +0.335
+     - 0.828 (14.7)
+     - 0.672 (11.5)
+     - 0.331 (11.6)
+     - +0.081
+     - +0.276
 
-Without the boost the same cell has no write window at sf (-0.074 V), ss (-0.062 V) or tt (-0.003 V), so the boost is needed. The smallest write margin with it is +36 mV at sf, and the smallest read margin +145 mV at ff.
+The table is for the cell of attempt 7. The wider access device lifts the ceiling and the read-0 peak alike, so the write margins grew and the read margins shrank against attempt 6. The smallest write margin is +43 mV at sf and the smallest read margin +96 mV at ff, and no sample flipped in a read. Attempt 6 had no write window without the boost at sf, ss or tt, so the boost stays.
 
 Layout
 ------
 
-``layout/sram_array.py`` draws sram_array in KLayout Python from the kit's PCells under the ordinary logic rules (``make layout`` writes ``build/gds/sram_array.gds``, which is never committed). It places 16 rows of 16 cells, each row with its own VL1 rail, footer and 16 bypass fingers, mirrors alternate rows so that neighbours share only vss, puts the 16 precharge devices along the top edge, and adds three columns of substrate ties (before columns 0 and 8 and after column 15) for LU.b. Every port is labelled on metal with the schematic's name. ``doc/layout.png`` is a picture of it (``make layout-picture``).
+``layout/sram_array.py`` draws sram_array in KLayout Python from the kit's PCells under the ordinary logic rules (``make layout`` writes ``build/gds/sram_array.gds``, which is never committed). It places 16 rows of 16 cells, each row with its own VL1 rail, footer and 16 bypass fingers, mirrors alternate rows so that neighbours share only vss, and puts the 16 precharge devices along the top edge. Three columns of substrate ties (before columns 0 and 8 and after column 15) serve LU.b. Each is one cell pitch wide and repeats the cell's wiring, and the vdda straps run at the two ends of the array, so every bitline has the same neighbours. Every port is labelled on metal with the schematic's name. ``doc/layout.png`` is a picture of it (``make layout-picture``).
 
 .. list-table::
    :header-rows: 1
@@ -131,86 +131,150 @@ Layout
      - 3.30 um by 3.02 um (9.97 um2)
      - 2.8 um by 2.4 um (6.72 um2)
    * - Array with footers, bypass, precharge and ties
-     - 61.40 um by 51.51 um (3163 um2)
+     - 65.30 um by 51.51 um (3364 um2)
      -
    * - Largest distance to a substrate tie (LU.b, at most 20 um)
-     - 13.71 um
+     - 14.44 um
      -
    * - Wide-metal spacing violations
      - 0
      -
 
-The cell is 48% larger than the estimate, because the long P12 (1.0 um) and P11 (0.5 um) and the stacked M12 do not fit the 2.4 um height, and because VL1 runs on Metal4 above the cell (see the design failures). ``signoff run signoff/array.toml`` passes DRC in the kit's KLayout deck and LVS (1824 devices, 67 ports) and runs a short read of the farthest row and column (row 15, column 15, through ``benches/array_read.sp``) on the extracted array at tt, ss and ff with 0 errors. ``layout/rules.py`` measures LU.b and the wide-metal rule on the GDS. The planted layout fault ``tests/faults/joined_vl1_rails.patch`` joins the VL1 rails of two mirrored rows, and LVS catches it.
+The cell is 48% larger than the estimate, because the long P11 (0.5 um) and the stacked M12 do not fit the 2.4 um height, and because VL1 runs on Metal4 above the cell (see the design failures). The resized cell of attempt 7 kept the pitch. M11 shares the node-A contact of the wider M13, and the n-well edge sits 100 nm higher to clear M13's diffusion. ``signoff run signoff/array.toml`` passes DRC in the kit's KLayout deck and LVS (1824 devices, 67 ports), runs a short read of the farthest row and column (row 15, column 15, through ``benches/array_read.sp``) on the extracted array at tt, ss and ff with 0 errors, and measures the bitline spread. ``layout/rules.py`` measures LU.b and the wide-metal rule on the GDS. The planted layout fault ``tests/faults/joined_vl1_rails.patch`` joins the VL1 rails of two mirrored rows, and LVS catches it.
+
+Bitlines
+~~~~~~~~
+
+``benches/array_bitline.sp`` discharges every bitline of the extracted array with a known current while its neighbours are held, every word line is low and the precharge is off, and takes each capacitance from the slope. It includes the access devices on the line. The row bitline_spread of ``signoff/array.toml`` judges the largest less the smallest over their mean.
+
+.. list-table:: Bitline capacitance, extracted array, ``signoff run signoff/array.toml``
+   :header-rows: 1
+
+   * - Corner
+     - Smallest (fF)
+     - Largest (fF)
+     - Spread
+   * - tt
+     - 16.290 (column 0)
+     - 16.350 (column 14)
+     - 0.365%
+   * - ss
+     - 16.482 (column 0)
+     - 16.542 (column 14)
+     - 0.365%
+   * - ff
+     - 16.033 (column 0)
+     - 16.094 (column 14)
+     - 0.383%
+
+Columns 0 and 8, beside a tie column, are the lightest by about 0.06 fF. Before the tie columns repeated the cell's wiring, a vdda strap beside columns 0 and 8 gave them 12.90 fF of wire against 9.14 fF, a spread of 24.5%.
 
 Extracted wire loads
 --------------------
 
-The whole-macro benches simulate the extracted array (capacitance only), which signoff substitutes for cells/sram_array.spice. Row 15 and column 15 are the far corner.
+The whole-macro benches simulate the extracted array (capacitance only), which signoff substitutes for cells/sram_array.spice. Row 15 and column 15 are the far corner. Every capacitor on a net is summed, and the coupling of the word line to its VL1 is kept apart.
 
-.. list-table:: Extracted capacitance, ``signoff extract signoff/array.toml``
+.. list-table:: Extracted wire capacitance, ``signoff extract signoff/array.toml``
    :header-rows: 1
 
    * - Net
      - Extracted (fF)
      - Estimate (fF)
-   * - Bitline, column 15 (column 0)
-     - 9.16 (12.9)
+   * - Bitline, column 15 (columns 0 and 8)
+     - 9.33 (9.25)
      - 9.2
    * - Word line, row 15
-     - 15.5, of which 4.5 to its VL1
+     - 16.8, of which 4.5 to its VL1
      - 10.2
    * - VL1, row 15
-     - 21.8, of which 4.5 to its word line
+     - 22.2, of which 4.5 to its word line
      - 7.6
    * - Bypass gate line, row 15
-     - 22.4
+     - 23.3
      - 10.2
-   * - pre_b
-     - 7.2
-     -
 
-The cell bench keeps ``cells/array_wires.spice`` for its one row and one column, now filled with these extracted values, and the replica word line carries 15.5 fF.
+The cell bench takes these values from ``cells/array_wires.spice`` for its one row and its bitlines, and the replica word line carries the word line's 16.8 fF on 16 gates of the access device's size.
+
+VL1 resistance
+~~~~~~~~~~~~~~
+
+An RC extraction of the array (outside CI) showed VL1 rising to 89 mV at ff in an all-zero read, against 65 mV with capacitance only. The extra rise comes from the return of the 16 bypass fingers to vss, about 19.6 ohm seen from the row, and not from the VL1 rail itself. The footer reaches the far cell through about 46 ohm (104 ohm to column 0). The cell bench carries the return as 24 ohm between the row's vss and ground (``rvss_return``). In an all-zero read at ff it lifts VL1 from 60 to 89 mV and the read-0 peak from 0.326 to 0.347 V (cell bench, nominal, schematic cells with the extracted wire loads, one hand run with and one without the resistor).
 
 Cell bench
 ----------
 
-The cell bench (``benches/cell.sp``) reads an all-zero row, writes a single 0 over 1s, reads that row and then writes the cell under test to 1. The word line, the bypass and the boost come from the devices of row 0 of the decoder and from ``wl_boost``, with boost raised once the replica word line is up, as the control raises it. The 15 idle rows of the decoder are kept only as the devices that load row_en, byp_en and the word-line rail, and the idle cells of each column are one wide access device, which brings a sample to about 5.5 s of CPU. ``tests/test_cell_bench.py`` checks that the copied decoder devices keep the decoder's sizes. Write-1 starts from the VL1 level that the read of the same row leaves, about -0.07 V at ss (``vl1_start_v``).
+The cell bench (``benches/cell.sp``) reads an all-zero row, writes 0xFFFE to it and then writes 0xFFFF, so that the cell under test in column 0 is read as a 0, written to 1 in the set phase and back to 0 in the clear phase of the first write, and written to 1 with its 15 neighbours at 1 in the second. Every phase comes from the macro's own blocks: ``control`` clocked at the 4 ns minimum high phase, ``sense_delay``, ``wl_boost`` and the devices of row 0 of the decoder. The 15 idle rows of the decoder are kept only as the devices that load row_en, byp_en and the word-line rail, the idle cells of each column are one access device with 15 fingers, and the 16 write drivers take din from the stimulus. ``tests/test_cell_bench.py`` checks that the copied decoder devices keep the decoder's sizes, and ``tests/test_stimulus.py`` that the clock has the minimum high phase and that no internal enable of the bench is a hand-typed source.
 
-.. list-table:: Cell bench, schematic, mismatch samples with every device drawn on its own
+The bitlines carry the extracted wire of the worst column and the row's vss returns through 24 ohm, as the VL1 resistance section above gives. Write-1 starts from the VL1 level that the first write leaves, -66 mV at ss (``vl1_start_v``). A read of the row between the two writes moved the write-1 time by 0.2 ps at ss, so the bench leaves it out.
+
+Each sample prints the states that its measurements assume, and a row of the project's own fails it when one is wrong:
+
+.. list-table::
    :header-rows: 1
 
-   * - Corner, run
-     - Write-1 mean / sigma (ns)
-     - Read-0 peak mean / sigma (V)
-     - Slowest write-0 (ns)
-     - Word-line peak (V)
-   * - ss, 40 samples, ``signoff sim ... cell --corner ss --samples 40``
-     - 1.793 / 0.133
-     - 0.168 / 0.006
-     - 0.506
-     - 1.30
-   * - sf, 40 samples
-     - 1.745 / 0.122
-     - 0.179 / 0.006
-     - 0.718
-     - 1.297
-   * - fs, 40 samples
-     - 0.802 / 0.028
-     - 0.231 / 0.005
-     - 0.839
-     - 1.493
-   * - ff, nominal only
-     - 0.693
-     - 0.248
-     - 0.728
-     - 1.468
+   * - Figure
+     - State
+     - Row
+   * - zeros_before_read
+     - all 16 cells of the row hold 0 before the read
+     - at least 16
+   * - cut_high_before_write0
+     - the cell under test holds 1 when wr_clr rises
+     - 1
+   * - cut_low_before_write1
+     - the cell under test holds 0 when the word line of the second write rises
+     - 1
+   * - neighbours_at_one
+     - cells 1 to 15 hold 1 at that moment
+     - at least 15
+   * - write0_in_window_ns
+     - write-0 ends before the word line falls at the end of the clear window
+     - at least 0 ns
 
-The 100-sample figures at all five corners come from ``make test``, where the worst write-1 mean plus four sigma is 2.38 ns against 3 ns and the read-0 disturb margin is 0.232 V.
+A sample takes about 9 s of CPU at ss (``signoff sim``, one thread). The bench integrates by the trapezoidal rule with steps of at most 50 ps. Against 30 ps this moves the write times by under 2% and the read-0 peak by under 0.1%, while steps of 100 ps moved VL1 at the start of write-1 from -66 to -54 mV at ss, so the cap stays at 50 ps.
+
+.. list-table:: Cell bench at ss, schematic, ``signoff sim signoff/sram.toml cell --corner ss`` on commit 201ac75, 100 samples
+   :header-rows: 1
+
+   * - Figure
+     - Nominal
+     - Samples, mean / sigma
+     - Worst sample
+   * - Write-1 time (ns)
+     - 1.862
+     - 1.947 / 0.220
+     - 2.966, mean + 4 sigma 2.826
+   * - Read-0 peak (V)
+     - 0.242
+     - 0.242 / 0.011
+     - 0.272
+   * - Write-0 time (ns)
+     - 0.534
+     - 0.535 / 0.012
+     - 0.560
+   * - Write-0 to the end of the clear window (ns)
+     - 0.858
+     - 0.847 / 0.021
+     - 0.789
+   * - Set phase (ns)
+     - 3.108
+     - 3.107 / 0.008
+     - 3.083
+   * - VL1 at the start of write-1 (mV)
+     - -66.0
+     - -65.6 / 1.2
+     - -68.9 to -62.8
+   * - Word-line peak (V)
+     - 1.303
+     - 1.299 / 0.003
+     - 1.305
+
+The sampled mean of the write-1 time now lies 4.6% above the nominal run, where the first bench put it 21% below. The distribution has a long upper tail, because the write-1 time grows without bound as a sample's margin falls to zero: the slowest sample took 2.966 ns, 4.6 sigma above the mean. The run before, with a 3.00 um kick capacitor and a different draw (the boost's device list had changed), had one sample of 100 that took 3.06 ns, so the row is met at ss with little to spare. Every sample at every corner had its 15 neighbours at 1 and the cell under test in the assumed state. The figures of all five corners come from ``make test`` (CI).
 
 Crossings
 ---------
 
-The cell bench was run at the four crossings with the nominal sample and 20 mismatch samples (``signoff sim signoff/sram.toml cell --corner X --at vdd=V --at temp=T --samples 20 --schematic``).
+The cell bench was run at the four crossings with the nominal sample and 20 mismatch samples (``signoff sim signoff/sram.toml cell --corner X --at vdd=V --at temp=T --samples 20``, schematic, the netlists of commit 7c5ccf0).
 
 .. list-table:: Cell bench at the crossings, schematic, 20 samples
    :header-rows: 1
@@ -219,31 +283,36 @@ The cell bench was run at the four crossings with the nominal sample and 20 mism
      - Write-1 mean / sigma (ns)
      - Read-0 peak mean / sigma (V)
      - Slowest write-0 (ns)
+     - Least time left in the clear window (ns)
      - Word-line peak (V)
    * - ss, 1.14 V, 85 C
-     - 1.832 / 0.101
-     - 0.175 / 0.006
-     - 1.013 (1 of 20 over 1.0)
-     - 1.295
+     - 1.655 / 0.092
+     - 0.251 / 0.010
+     - 0.692
+     - 0.742
+     - 1.285
    * - ff, 1.14 V, 85 C
-     - 0.933 / 0.041
-     - 0.209 / 0.005
-     - 0.908
-     - 1.275
+     - 0.802 / 0.049
+     - 0.290 / 0.008
+     - 0.519
+     - 0.491
+     - 1.250
    * - fs, 1.14 V, 85 C
-     - 1.120 / 0.049
-     - 0.195 / 0.005
-     - 1.052 (11 of 20 over 1.0)
-     - 1.292
+     - 0.988 / 0.061
+     - 0.271 / 0.008
+     - 0.603
+     - 0.606
+     - 1.265
    * - sf, 1.32 V, -40 C
-     - 1.008 / 0.049
-     - 0.213 / 0.006
-     - 0.592
-     - 1.503 (over 1.5)
+     - 0.935 / 0.048
+     - 0.312 / 0.011
+     - 0.375
+     - 0.484
+     - 1.480
 
-Two misses are listed in signoff/pending. Write-0 takes up to 1.05 ns at 1.14 V and 85 C, because node B rises through the long P12 (0.15/1.0 um), which is slowest hot and at low supply. The three cell designs allowed for this pass are used up, so the cell is not changed again here. The boosted word line peaks at 1.503 V at sf, 1.32 V, -40 C, 3 mV over the drain limit, because the MIM kick is sized for the boost at sf, 1.14 V. No kit resistor is used in the macro. The MIM kick capacitor of ``wl_boost`` is the only kit passive. Its cap corner follows the MOS corner (wcs with ss, bcs with ff), and the opposite pairing, passives against transistors, was not run.
+Every sample had its neighbours and its cell under test in the assumed states, and every row of the cell bench is met at every crossing. The cell of attempt 6 took up to 1.05 ns to write a 0 at 1.14 V and 85 C, because node B rose slowly through the long P12, and the shorter P12 of attempt 7 brings that to 0.69 ns. The word line peaks highest at 1.32 V and -40 C. The ss process with the slow capacitor corner gives the highest vwl there, 1.497 V (nominal, ``--corner ss --at vdd=1.32 --at temp=-40``), which sets the kick capacitor, and sf gives 1.480 V. At 1.14 V the word line reaches 1.250 to 1.295 V, 0.10 to 0.14 VDD above the supply, and the boost is weakest in volts where the supply is lowest, so the write-1 time at ss, 1.14 V, -40 C is the tightest figure of the cell. The MIM kick capacitor of ``wl_boost`` and the MIM hold capacitors of the sense amplifiers are the only kit passives, and their cap corner follows the MOS corner (wcs with ss, bcs with ff). The opposite pairing was run on the nominal sample outside CI: ss with bcs gives a write-1 of 2.155 ns, and fs, ff and sf 1.32 V with wcs give word-line peaks of 1.475, 1.465 and 1.497 V, all with the kick of 3.08 um that came before the present 3.00 um.
 
-The whole-macro pattern was run once at each crossing after the sense delay was moved to the replica word line (``signoff sim signoff/sram.toml macro --corner X --at temp=T --at vdd=V``, extracted array). It read back 0 errors at ss 1.14 V 85 C, ff 1.14 V 85 C, fs 1.14 V 85 C and sf 1.32 V -40 C.
+``make crossings`` runs the whole-macro pattern at the four crossings on the extracted array and records each run in doc/records/macro_crossings.csv, where a run that ngspice stops counts as failed. On commit 826b683 it read back 0 errors at all four. On commit 201ac75, with the whole-macro benches solved by Sparse, the run at ss 1.14 V 85 C stopped at 174.733 ns (see the design failures).
 
 Periphery
 ---------
@@ -631,7 +700,7 @@ Standby leakage budget
 
 ``python3 benches/leakage.py`` solves each block alone as a DC operating point at ff, 85 C, 1.32 V in the state the standby bench leaves (clk low, every word, bypass, boost and enable line low, bitlines precharged, VL1 lifted), and then the whole macro in one operating point as a check of the split. Figures are from the schematic periphery and the schematic array, folders under ``build/leakage``.
 
-.. list-table:: Standby budget, ff, 85 C, 1.32 V, DC
+.. list-table:: Standby budget, ff, 85 C, 1.32 V, DC, ``python3 benches/leakage.py``
    :header-rows: 1
 
    * - Block
@@ -639,25 +708,25 @@ Standby leakage budget
      - vdda (pA)
      - pA per bit
    * - Control, ce high
-     - 77426
+     - 77767
      - 0
-     - 302.4
+     - 303.8
    * - Row decoder with word-line, replica and bypass drivers
-     - 76788
+     - 88010
      - 0
-     - 300.0
+     - 343.8
    * - Word-line boost
-     - 10605
+     - 11710
      - 0
-     - 41.4
+     - 45.7
    * - Sense delay
-     - 8989
+     - 9346
      - 0
-     - 35.1
+     - 36.5
    * - 16 sense amplifiers with output latches (8 holding 0, 8 holding 1)
-     - 150532
+     - 138848
      - 350
-     - 589.3
+     - 543.7
    * - 16 write drivers, din high
      - 31969
      - 10128
@@ -668,20 +737,20 @@ Standby leakage budget
      - 9.2
    * - Bitlines and access devices
      - 0
-     - 63595
-     - 248.4
+     - 76019
+     - 296.9
    * - 256 cells
      - 0
-     - 114043
-     - 445.5
+     - 112196
+     - 438.3
    * - Total
-     - 356309
-     - 190469
-     - 2135.9
+     - 357650
+     - 201046
+     - 2182.4
 
-About a quarter of the periphery figure is gate current in devices that are on in standby. With din low the write drivers leak 40.7 nA more (159 pA per bit). The standby bench reads a 0 before its standby, so all 16 output latches hold 0, their worst state. At ff on the extracted array it measured 2153 pA per bit with 0 errors in ``make test`` before the pattern started its rows from power-up, and 2154 pA per bit after (commit 07940b6). The sum of the blocks with all 16 latches at 0 is 2170 pA per bit on the schematic array, 0.8% above it, and the extracted array leaks about 8 pA per bit less than the schematic one.
+Every device wider than 5 um is now drawn in fingers of at most 5 um with ``ng``, because the kit's model of one wide finger leaks far less per um than the same width in fingers. ``cells/generate/gates.py`` splits the generated devices, and the hand-written ones (the word-line rail header, the sae driver and the sense-amplifier tails) carry their fingers in the netlist. The fingered header alone leaks about 13 nA. The whole macro in one operating point gives the same 2182.4 pA per bit as the sum of the blocks. About a quarter of the periphery figure is gate current in devices that are on in standby. With din low the write drivers leak 40.7 nA more (159 pA per bit). The standby bench reads a 0 before its standby, so all 16 output latches hold 0, their worst state.
 
-The cell by state, in pA (share of the supply current):
+The cell of attempt 7 by state, in pA (share of the supply current, VL1 at 52 mV):
 
 .. list-table::
    :header-rows: 1
@@ -690,22 +759,22 @@ The cell by state, in pA (share of the supply current):
      - Holding 0
      - Holding 1
    * - M13, access
-     - 473.6 (492.6 from the bitline)
-     - 8.4
+     - 565.6 (588.7 from the bitline)
+     - 10.4
    * - M11, node-A pull-down
-     - 62.6 (gate 65.2)
-     - 167.5
+     - 37.7
+     - 125.4
    * - P11, node-A pull-up
-     - 115.8
+     - 115.7
      - 21.0 (gate)
    * - P12, node-B pull-up
-     - 33.8 (gate)
-     - 55.9
+     - 17.1
+     - 120.8
    * - M12 stack
-     - 371.2
+     - 377.8
      - 43.6 (gates)
 
-The array sets the floor. It leaks 695 pA per bit on the extracted array and 703 on the schematic, so the macro cannot meet the 700 pA limit with this cell whatever the periphery does. The largest single path is M13 of a 0-cell leaking from the precharged bitline (241 pA per bit averaged over both states), then the M12 stack (207 pA per bit). In the periphery the largest path is the clocked tail stack of each sense amplifier, 3.7 nA per amplifier. Three periphery changes that leave the timing alone were measured on copies and save about 14 nA in all (54 pA per bit): a switched rail for the first stage of the word-line drivers (7.6 nA), stacked output-latch keepers in the sense amplifiers (4.5 nA) and stacked feedback devices in the input latches (1.9 nA). They are not in the design yet.
+The array sets the floor. It leaks 744.4 pA per bit on the schematic with the bitlines precharged, so the macro cannot meet the 700 pA limit with this cell whatever the periphery does. The largest single path is M13 of a 0-cell leaking from the precharged bitline, then the M12 stack. With the precharge source cut from vdda the bitlines float down to 81.8 mV, VL1 settles at 32.9 mV and the array leaks 543.7 pA per bit (same run), against the 480 pA per bit that a sleep mode behind a periphery header would need. In the periphery the largest path is the clocked tail stack of each sense amplifier, 2.8 nA per amplifier.
 
 Model
 -----
@@ -723,7 +792,7 @@ Every sigma comes from one-sigma shifts of each device that bears on the figure,
 * read current: the settled current of a 0-cell in an all-zero row with its bitline at the sense level, and the leakage of an unselected 0-cell, in a 2 ns transient with every cell at 0 from .ic;
 * sense offset: twelve steps of bisection between -0.2 and +0.2 V on copies of the amplifier, nominal and with each bitline-side device shifted;
 * sense resolution: the read-0 and read-1 runs above, on copies of the amplifier;
-* write-1: a one-cell row with the extracted word-line, bitline and VL1 loads, the row's write driver and word-line driver, the boost stepped to its level at the measured kick time, and a secant search on 1/t of the level;
+* write-1: a one-cell row with the extracted word-line, bitline and VL1 loads, the word-line to VL1 coupling, the 24 ohm vss return, the row's write driver and word-line driver, started from the states that a row run from the clear phase through the bypass fall leaves, with the control bench's own write word line replayed and its kick scaled to the searched level, and a secant search on 1/t of the level;
 * disturb: a read of an all-zero row on the schematic row with the extracted column and VL1 loads, and the DC trip point of the cell inverter;
 * the transistor read it is compared with: the read bench's circuit (extracted array, schematic periphery) on a short pattern that reads row 15 (0xFFFF), row 0 (0x0000) and row 15 again, so that every dout bit falls and then rises. Rows 15 and 0 start holding their words from power-up, and the first read comes at the first edge.
 
@@ -852,15 +921,40 @@ The probabilities lie far below what 100 samples resolve, so the model bench als
 
 The read-0 margin differs most, by 4.5 to 6.9 mV, and there the simulated margin is always the larger, so the model is pessimistic. Where the model is optimistic, the differences are small against the sigmas: the disturb margin at 4 sigma is up to 2.4 mV smaller than predicted (ss), a sixth of its 14.9 mV sigma, and the write-1 margin up to 1.1 mV smaller (sf), under a twentieth of its sigma.
 
-The model and the cell bench disagree at ss
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Write-1 time against the cell bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ss, 1.14 V the model gives a write-1 margin of 41 mV with a sigma of 28.5 mV, so the stretch target of 1e-6 bit failures is missed (0.073). The cell bench's 100 samples at ss all write within 2.27 ns, and the two disagree on two counts.
+The model's write deck holds one cell and its row's footer and bypass, with the extracted loads, the word-line to VL1 coupling and the 24 ohm vss return. It starts from the states that a row run from the clear phase of the previous write through the bypass fall leaves (VL1 at -0.13 V and the node between the two M12 devices at -0.39 V at ss), and replays the write word line of the control circuit with the kick scaled to the searched level. In that timing deck the written word line carries a row of schematic cells and its wire, because the replica that the control bench hangs on every word line is heavier than a row, and the boost settled on it about 18 mV lower at ss.
 
-* The model's write deck, one cell with lumped loads and the boosted rail stepped to the level and at the time that the timing run measures, writes its nominal cell in 2.43 ns, against 2.25 ns for the cell bench's nominal run, which has the whole row, the decoder's row-0 devices and the kick capacitor itself.
-* The samples' mean (1.77 ns) lies well below the cell bench's own nominal run. One cell-bench sample at ss (seed 1), run outside CI with threshold mismatch alone, wrote in 1.93 ns with VL1 starting the write at -14 mV, where the nominal run starts at -66 mV, left by the bypass of the preceding read. With current-factor mismatch alone or width and length mismatch alone the same sample wrote in 2.22 and 2.23 ns. Threshold mismatch in the 16 bypass fingers and footers thus lifts the level from which VL1 starts, which speeds every write 1, and a model that is linear about the nominal device does not see it.
+.. list-table:: Nominal write-1 time, model bench against cell bench, schematic, commit 826b683 (``signoff sim ... model`` and ``signoff sim ... cell --samples 0``)
+   :header-rows: 1
 
-Both make the model's figure at ss pessimistic against the sampled bench. The stretch row stays open with the model's figure.
+   * - Corner
+     - Model (ns)
+     - Cell bench (ns)
+     - Difference
+   * - tt
+     - 0.890
+     - 0.916
+     - -2.9%
+   * - ss
+     - 1.827
+     - 1.862
+     - -1.9%
+   * - ff
+     - 0.524
+     - 0.539
+     - -2.9%
+   * - sf
+     - 1.393
+     - 1.455
+     - -4.2%
+   * - fs
+     - 0.613
+     - 0.634
+     - -3.3%
+
+The model is fast at every corner, and at sf and fs by more than 3%. The difference is the boost level. The control circuit with its full decoder settles the written word line 6 mV (ss) and 8 mV (sf) above the cell bench, whose decoder keeps only row 0 and the loads of the idle rows. With the replica as the load it settled 18 mV below, and the model was 4.5% slow at ss. Before the boost was made faster the model agreed within 1.3% at every corner. The item stays open in signoff/pending (model_write_time). The model's sigma of the write-1 level at ss is 22.4 mV from one-sigma device shifts, against 25.9 mV from 20 mismatch samples of the same search (``make write-sigma``, doc/records/write_sigma.csv), within what 20 samples resolve.
 
 Planted fault
 ~~~~~~~~~~~~~
@@ -925,8 +1019,11 @@ The boost overshot with one driver on its rail
 Multiplied instances shared one mismatch draw
    The idle rows of the cell bench were first one instance with m=15, which gives all 15 copies the same mismatch. Each idle row now has its own devices.
 
-ngspice stopped on vref at ss -40 C
-   The 16 sampling switches kick vref at every sense, and with a bare 200 ohm source ngspice stopped with a timestep too small on vref. The harness now decouples vref with 1 pF.
+Whole-macro runs stopped with a timestep too small on vref
+   Runs stopped at the rise of sae at corners and crossings that moved with every small change of the netlist (ss -40 C on an early netlist, ss 1.14 V 85 C at 165 ns and sf 1.32 V -40 C at 54 ns on later ones, ff 1.14 V 85 C at 143.918 ns with the sense tails in fingers). At ff 1.14 V 85 C every solution that ngspice tried was NaN, at steps down to 3e-22 s, while each of the 3199 MOS devices, evaluated alone at the last accepted voltages, gave finite currents. vref is named only because it is the first node that no source sets. Three changes were tried and none mends it. Decoupling vref with 1 pF and adding 10 ohm in series with it only moved the stop (tool notes). Solving with Sparse instead of KLU passed the ff point and read back 0 errors there, but on the netlists of commit 201ac75 the ss 1.14 V 85 C crossing then stopped at 174.733 ns (``make crossings``), where KLU runs through, and Sparse costs about 1.4 times the CPU. The benches stay on KLU, the cause is not found, and signoff/pending keeps the item with the crossing record.
+
+The model's write-1 deck started from an operating point
+   The model's write-1 time was 12% fast at tt and 4% slow at ss against the cell bench. The cell bench starts from the state the macro leaves: the write-0 of the previous cycle couples the node between the two M12 devices to about -0.38 V at ss, -40 C, the bypass fall leaves VL1 at -0.13 V, and the word line couples into VL1 through 4.5 fF of wire. The model now simulates its row from the clear phase through the bypass fall and carries those states into its write deck as .ic. It replays the control bench's word line with the kick scaled to the searched level, and adds the word-line to VL1 coupling and the 24 ohm vss return.
 
 Copied decoder devices drifted from the decoder
    The cell bench copies row 0 of the decoder, and the decoder changed twice while the bench was being written. ``tests/test_cell_bench.py`` now fails whenever a copied device differs from the decoder.
@@ -982,10 +1079,40 @@ The model's transistor read took half of the model bench
 The model's loads and leakage came from cells at their metastable point
    The first load deck was an AC run, and the read-current deck an operating point with .nodeset on the cells. The operating point left every idle cell at its metastable point (node A at 0.57 V, node B at 0.54 V at ss), where an AC run sees the positive feedback of the cell and not its held state. A VL1 rail of 16 schematic cells then read 16.4 fF against 17.5 fF for a single cell, and the write-1 deck added 15 fF where the rail and its 15 other cells hold 25 fF. The leakage of an unselected 0-cell read 47 fA against 55 fA with the cell held at 0 (ss). Both decks now start every cell from .ic in a transient, the load deck in the 1 state of the cell bench's write-1 and the read-current deck at 0, and the capacitance is the charge that a 10 mV step draws, less the current before the step. At ss the write deck's VL1 load went from 15 to 25 fF, which slows its nominal write-1 from 2.26 to 2.43 ns.
 
+The cell bench started its write-1 from the wrong state
+   The first bench wrote its neighbours in a set phase of 1.45 ns, while the macro gives at least 3.04 ns. At ss no cell flipped in it, and in each sample 4 to 11 of the 15 neighbours fell back to 0, so VL1 started the measured write-1 at -6 to -34 mV instead of about -66 mV, and the sampled mean (1.77 ns) lay 0.5 ns below the nominal run (2.25 ns). The bench now takes every phase from the macro's control, clocked at the 4 ns minimum high phase, and prints the state that each measurement assumes. A sample whose neighbours are not all at 1, or whose cell under test does not hold the opposite value before each write, fails its row.
+
+Write-0 was measured over a 0
+   The same bench wrote its single 0 into a cell that never held 1, so write0_time at ss read 0.43 to 0.51 ns against 0.79 to 0.86 ns over a real 1 on the cell of attempt 6. The single-0 write now follows the set phase in which the cell under test flips to 1, and the bench checks that it holds 1 when wr_clr rises.
+
+A long P12 slowed write-1 through its gate
+   The gate of P12 sits on node A, and the 1.0 um P12 of attempt 6 has twice the gate area of the present one. As node A rises in a write-1, that gate lifts node B to about 1.34 V at ss before the cell flips, which holds M11 on against the write. With the macro's own set phase the cell of attempt 6 took 2.44 ns at ss nominal, and its write-0 over a 1 took 1.18 ns at ss 85 C against the 1.0 ns row (cell bench, schematic). P12 is now 0.5 um long.
+
+Columns 0 and 8 had the heaviest bitlines
+   A vdda strap on Metal3 ran 0.35 um beside the bitlines of columns 0 and 8, which carried 12.90 fF against 9.14 fF for the others, and they were the slowest columns of the extracted read. The substrate ties now sit in columns one cell pitch wide that repeat the cell's wiring, and the vdda straps run at the array's ends, so every bitline has the same neighbours.
+
+The word-line drivers leaked through their output stages
+   The output PMOS of every word-line driver sat on vwl, and in standby the 17 of them leaked about 180 nA at ff 85 C. They now sit on a rail behind a header that is off between accesses, in series with them. The header is 24 um in six fingers and leaks about 13 nA (``benches/leakage.py``).
+
+row_en rose late
+   xwg_p1, which ends the access and is on in standby, was first 0.6/0.2 um and took 0.23 ns from wl_en to row_en at ss 85 C. Its channel leakage does not count in standby, so it is now 1.2/0.13 um.
+
+The start gate took ce late
+   Two inverters between ce_node and the start gate put ce 0.23 ns behind clk at ss -40 C, so a ce that met a 0.1 ns setup started the access 0.12 ns late. The start gate now takes ce_node itself.
+
+The write-driver latch closed late
+   The write-driver latches took the loaded lat_en, which closed them 0.48 ns after clk at ss -40 C, so a din that changed at the stated hold time reached the latch node. They now take lat_open and lat_close straight from the control, two gates after clk.
+
+A keeper that stayed on slowed the write-driver latch
+   With the keeper always on, a rising din at ss -40 C took 0.43 ns to flip qb, more than the 0.3 ns setup time. The keeper is now clocked, on only while the latch is closed. Its clock devices sit at the rails and are off in standby.
+
+The kick landed a nanosecond after the word line at ss
+   With the cell of attempt 7 and the replica loaded like the new access device, write-1 took 2.11 ns at ss nominal, and 100 samples left mean plus four sigma near 3.0 ns. The word line crossed half the supply at 21.89 ns, boost rose at 22.27 ns through the four series pull-ups of its NOR gate, and the plate moved at 22.6 to 22.9 ns after the hold release and four arming stages (cell bench, nominal, waveforms saved by hand). The boost pull-ups are now 3 um wide, the hold release has a 1.2 um pull-down and an 8 um pull-up, and two arming stages remain, so the kick lands about 0.3 ns earlier. A kick with no arming stage took 2.65 ns, because part of it leaked back to vdd through the hold device. The kick capacitor grew from 3.00 to 3.10 um, the most that keeps vwl below 1.5 V at ss, 1.32 V, -40 C (1.497 V), and write-1 at ss now takes 1.86 ns nominal.
+
 Standby leakage, attempts
 -------------------------
 
-Six cells have been tried. Leakage is the cell and its share of the bitline at ff, 85 C, 1.32 V (``benches/leakage.py``, DC, schematic, a 16-cell row in checkerboard). Window margins are four-sigma margins from ``benches/window.py`` at the worst corner. Attempts 1 to 3 came before the boost, attempts 4 to 6 with it.
+Nine cells have been tried. Leakage is the cell and its share of the bitline at ff, 85 C, 1.32 V (``benches/leakage.py``, DC, schematic, a 16-cell row in checkerboard), with the bitlines precharged and, from attempt 6 on, with them floating as they would in a sleep mode. Window margins are four-sigma margins from ``benches/window.py`` at the worst corner. Attempts 1 to 3 came before the boost, attempts 4 to 9 with it. Attempts 7 to 9 were made against the write-1 time at ss with the bench that takes its phases from the macro's control. Figures marked as estimates come from a DC run of two cells (one holding each value) with the bitline at 0.08 V and VL1 at 0.05 V, which gives 549 pA per bit for attempt 6 against the 538 of ``benches/leakage.py``.
 
 .. list-table::
    :header-rows: 1
@@ -996,6 +1123,7 @@ Six cells have been tried. Leakage is the cell and its share of the bitline at f
      - P11, P12
      - Footer
      - Leakage per bit (pA)
+     - Bitlines floating (pA)
      - Worst write margin
      - Worst read margin
      - Write-1 and read-0, transient
@@ -1005,6 +1133,7 @@ Six cells have been tried. Leakage is the cell and its share of the bitline at f
      - 0.15/0.13, 0.3/0.6
      - 10 um
      - 11200
+     - not run
      - +0.064 V (sf, no boost)
      - +0.112 V (ff)
      - 1.29 ns, read-0 margin 0.136 V (100 samples, five corners)
@@ -1014,6 +1143,7 @@ Six cells have been tried. Leakage is the cell and its share of the bitline at f
      - 0.15/0.13, 0.15/1.0
      - 2 um
      - 1680
+     - not run
      - -0.009 V (sf, no boost)
      - +0.075 V
      - not run, the window was closed
@@ -1023,6 +1153,7 @@ Six cells have been tried. Leakage is the cell and its share of the bitline at f
      - 0.15/0.13, 0.15/1.0
      - 1 um
      - 1090
+     - not run
      - -0.069 V (sf, no boost)
      - +0.042 V
      - not run, the window was closed
@@ -1032,6 +1163,7 @@ Six cells have been tried. Leakage is the cell and its share of the bitline at f
      - 0.15/0.5, 0.15/1.0
      - 1 um
      - about 515
+     - not run
      - -0.007 V (sf, boost 0.155 V, 30 samples)
      - not run
      - not run, the window was closed
@@ -1041,20 +1173,54 @@ Six cells have been tried. Leakage is the cell and its share of the bitline at f
      - 0.15/0.5, 0.15/2.0
      - 1 um
      - about 658
+     - not run
      - +0.095 V (sf, boost 0.12 VDD)
      - +0.059 V (fs)
      - write-0 0.97 ns at ss nominal against 1.0 ns, so not carried further
-   * - 6, chosen
+   * - 6
      - 0.4/0.2
      - two of 0.2/0.13
      - 0.15/0.5, 0.15/1.0
      - 1 um
      - 694
+     - 538
      - +0.036 V (sf, boost 0.12 VDD)
      - +0.145 V (ff)
      - see the cell bench
+   * - 7, chosen
+     - 0.5/0.2, M11 0.3/0.13
+     - two of 0.2/0.13
+     - 0.15/0.5, 0.15/0.5
+     - 1 um
+     - 744
+     - 544 (estimate 563)
+     - +0.043 V (sf, boost 0.12 VDD)
+     - +0.096 V (ff)
+     - write-1 at ss 2.130 / 0.215 ns, mean + 4 sigma 2.99 ns (100 samples)
+   * - 8
+     - 0.6/0.2, M11 0.3/0.13
+     - two of 0.2/0.13
+     - 0.15/0.5, 0.15/0.5
+     - 1 um
+     - not run
+     - estimate 589
+     - not run
+     - not run
+     - write-1 at ss 1.977 / 0.166 ns, mean + 4 sigma 2.64 ns (20 samples, kick of 3.08 um, without the vss return)
+   * - 9
+     - 0.3/0.13, M11 0.3/0.13
+     - two of 0.2/0.13
+     - 0.15/0.5, 0.15/0.5
+     - 1 um
+     - not run
+     - estimate 462
+     - not run
+     - not run
+     - no write within 3 ns at ss, nominal
 
 Attempt 6 keeps a write window at every corner and crossing with the boost and leaks 694 pA per bit in the cell and bitline alone, just under the 700 pA limit before any periphery is counted. Attempt 4 leaks less but has no write window at sf even with a boost that reaches the 1.5 V limit at 1.32 V. Attempt 5 buys write margin with a longer P12 and loses it in the clear phase.
+
+With the macro's own set phase attempt 6 took 2.44 ns to write a 1 at ss nominal, and its write-0 over a 1 took 1.18 ns at ss 85 C. Attempt 7 shortens P12, whose gate coupled node A into node B, narrows M11, which fights the written 1, and widens M13. It meets write-1 at ss with 100 samples (2.99 ns against 3 ns, mean plus four sigma) and leaks 544 pA per bit with floating bitlines. Attempt 8 writes faster but leaks about 26 pA per bit more, and attempt 9, with the 0.3/0.13 access device that would meet the 480 pA sleep budget, does not write at ss at all. None of the three meets both the 2.6 ns aim and the sleep budget, and attempt 7 is carried on as the one that meets the write rows with the least leakage. Single changes were tried at ss nominal while attempt 7 was settled: a narrower M11 (0.3 against 0.4 um) gained 0.1 ns, 20 fF of coupling from the word line into VL1 gained 0.15 ns, a switched footer gained nothing, and a shorter delay before the kick lost time, because part of the kick leaked back to vdd.
 
 CPU budget
 ----------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was read against its specification before any circuit was drawn. Each fault below comes with the case that shows it, how serious it is, the change that answers it and the bench case or row that covers it. Cases 1 to 11 came from the first reading of the plan and cases 12 to 16 from a second one, both by hand without simulation. Cases 17 to 23 came from the review of the first landing, which used the landed benches and runs of cases kept outside the project. Case 24 came from the extracted benches of the second landing, and cases 25 to 34 from building the model, the March C- engine and its flow, and from the runs that judged them.
+The plan of the macro was read against its specification before any circuit was drawn. Each fault below comes with the case that shows it, how serious it is, the change that answers it and the bench case or row that covers it. Cases 1 to 11 came from the first reading of the plan and cases 12 to 16 from a second one, both by hand without simulation. Cases 17 to 23 came from the review of the first landing, which used the landed benches and runs of cases kept outside the project. Case 24 came from the extracted benches of the second landing, and cases 25 to 34 from building the model, the March C- engine and its flow, and from the runs that judged them. Cases 35 to 40 came from the review of the fourth landing, which reran the cell bench from the macro's own state and kept whole-macro patterns outside the project.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,33 @@ The plan of the macro was read against its specification before any circuit was 
      - high
      - The fault is judged on model_sense_offset, a model row at ff alone; the two sign-off configurations run side by side; the words and standby patterns start their rows' words from power-up instead of writing them all.
      - CI time in the design notes.
+   * - 35
+     - The cell bench's first write had a set phase of 1.45 ns against the macro's 3.04 ns. At ss 4 to 11 of the 15 neighbours fell back to 0 in each sample, VL1 started the measured write-1 at -6 to -34 mV instead of -66 mV, and the sampled mean lay 0.5 ns below the nominal run. write0_time at ss was measured on a cell that never held 1.
+     - high
+     - The bench takes every phase from the macro's control, sense delay and boost, and prints the state that each measurement assumes. A sample whose neighbours are not all at 1, or whose cell under test does not hold the opposite value before a write, fails.
+     - Rows zeros_before_read, cut_high_before_write0, cut_low_before_write1, neighbours_at_one and write0_in_window at five corners, every sample; ``tests/test_stimulus.py``.
+   * - 36
+     - With the repaired bench, 100 samples at ss gave a write-1 time of 2.262 ns mean and 0.224 ns sigma, 3.157 ns for mean plus four sigma against 3 ns.
+     - high
+     - A new cell (attempt 7: M13 0.5/0.2, M11 0.3/0.13, P12 0.15/0.5) and a faster kick. Three cells were tried against both the write-1 time and the sleep leakage with floating bitlines, and they are in the attempts table of the design notes. The kick capacitor is sized so that vwl stays below 1.5 V at ss, 1.32 V, -40 C.
+     - write1 rows at five corners, 100 samples; write1_sf_high_supply rows and wl_peak_sf_high_supply at sf, 1.32 V, -40 C.
+   * - 37
+     - The kit's model of one wide finger leaks far less per um than the same width in fingers, and six project devices were wider than 5 um in one finger, so the leakage budget understated the periphery.
+     - medium
+     - Every device wider than 5 um is drawn in fingers of at most 5 um with ng, by the gate generator or in the netlist.
+     - Leakage budget of the design notes (``benches/leakage.py``).
+   * - 38
+     - Columns 0 and 8 carried 12.90 fF of bitline against 9.14 fF, from a vdda strap beside them, and the cell bench tested column 0 with 9.2 fF.
+     - medium
+     - The tie columns are one cell pitch wide and repeat the cell's wiring, and the vdda straps run at the array's ends. The cell bench takes the wire of the worst column.
+     - bitline_spread row of ``signoff/array.toml`` (``benches/array_bitline.sp``, extracted array).
+   * - 39
+     - With the rail's resistance VL1 rises to 89 mV at ff in an all-zero read, against 65 mV with capacitance only, and the row's netlist stated 40 mV.
+     - medium
+     - The extra rise comes from the vss return of the bypass fingers. The cell bench carries it as 24 ohm in the row's vss.
+     - read0 rows at five corners.
+   * - 40
+     - Whole-macro patterns stopped with a timestep too small on vref in three of twelve runs (ss 85 C at 165 ns, sf 1.32 V -40 C at 54 ns, a March C- run at ss -40 C at 1525 ns). A check that stops is a failure, and the next netlist change can stop CI.
+     - high
+     - Not mended. Every solution at the stop is NaN while every device alone gives finite currents, and the stop moves with any small change of the netlist. Decoupling vref, a series resistor and the Sparse solver each moved it elsewhere. The crossings are run and recorded, a stop counts as a failed case, and the item stays open.
+     - ``make crossings`` (macro bench at ss 85 C, ff 1.14 V 85 C, fs 1.14 V 85 C and sf 1.32 V -40 C, doc/records/macro_crossings.csv) and the whole-macro benches of ``make test`` at five corners.

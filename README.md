@@ -72,7 +72,8 @@ The whole-macro benches simulate the extracted array (capacitance only) with sch
 | Engine through the stock flow: routing violations | 0 | 0 | | flow bench in `make test` |
 | Engine setup and hold slack, 10 ns clock, 5% derate | at least 0 | setup 4.433 ns, hold 0.114 ns | slow and fast | routed and extracted engine, same run |
 | Drawn array | DRC and LVS clean | clean, 1824 devices | | `signoff run signoff/array.toml` in `make test` |
-| LU.b distance to a substrate tie | at most 20 um | 13.71 um | | drawn array, rules bench in `make test` |
+| LU.b distance to a substrate tie | at most 20 um | 14.44 um | | drawn array, rules bench in `make test` |
+| Bitline capacitance spread, project's own row | at most 2% | 0.38% | ff | extracted array, bitline bench in `make test` |
 
 ## Using the project
 
@@ -80,12 +81,14 @@ You need ngspice, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD, KLayout, GNU m
 
 | Command | What it does |
 |---|---|
-| `make` | Runs the macro bench at the typical corner and prints its results. |
+| `make` | Installs the Python packages if they are missing, draws the array and runs the macro bench at the typical corner on it (about 5 minutes), printing progress and then its results. |
 | `make test` | Draws the array, runs the tests of the benches and measurement code, then `signoff run` on every configuration in signoff/. |
 | `make bist` | Runs the March C- engine against the behavioural macro in Icarus Verilog. |
 | `make flow` | Takes the engine through the stock OpenROAD flow and times it at the slow and fast corners. |
 | `make model` | Runs the model bench at the typical corner. |
 | `make model-sweep` | Runs the model bench at every corner and at 1.14, 1.2, 1.26 and 1.32 V (20 runs, too long for CI) and writes doc/records/model_supply.csv. |
+| `make crossings` | Runs the macro bench at ss 1.14 V 85 C, ff 1.14 V 85 C, fs 1.14 V 85 C and sf 1.32 V -40 C side by side and writes doc/records/macro_crossings.csv; a run that stops counts as failed. |
+| `make write-sigma` | Searches the write-1 level of 20 mismatch samples of the model's write deck at ss and writes doc/records/write_sigma.csv beside the model's own sigma. |
 | `make plots` | Draws the datasheet's plots from the records in doc/records. |
 | `make layout-picture` | Draws doc/layout.png from the array script. |
 
