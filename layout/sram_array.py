@@ -95,6 +95,42 @@ class Drawing:
         self.box(METAL3, x - 100, 410, x + 100, VL1_RAIL[1] + 45)
         self.box(VIA3, x - 95, VL1_RAIL[0] + 5, x + 95, VL1_RAIL[1] - 5)
 
+    def bitline_stack(self):
+        self.box(METAL1, 145, 1250, 355, 1700)
+        self.via1(250, 1495)
+        self.box(METAL2, 50, 1290, 450, 1650)
+        self.via2(250, 1495)
+
+    def bypass_stack(self, bottom):
+        self.box(METAL1, 2270, bottom, 2780, 530)
+        self.via1(2635, 425)
+        for metal, via in ((METAL2, VIA2), (METAL3, VIA3), (METAL4, VIA4)):
+            self.box(metal, 2275, 325, 2995, 525)
+            self.box(via, 2540, 330, 2730, 520)
+        self.box(METAL5, 2275, 325, 2995, 525)
+
+    def node_b(self, drain_bottom, lead_top):
+        self.box(POLY, 1050, 1830, 1180, 2315)
+        self.box(POLY, 1130, 1760, 1430, 2060)
+        self.contact(1280, 1910)
+        self.box(METAL1, 1150, 1830, 3100, 1990)
+        self.box(METAL1, 2940, drain_bottom, 3100, 1990)
+        self.box(METAL1, 2410, 1830, 2570, lead_top)
+
+    def node_a(self, gate_top, lead_right):
+        # The contact sits under P12's gate between its source and drain leads, with Via1
+        # stacked on it, because both leads leave no room for the two side by side.
+        self.box(POLY, 2100, 1470, 2800, 2315)
+        self.box(POLY, 1935, 2125, 2235, gate_top)
+        self.contact(2085, 2275)
+        self.box(METAL1, 1800, 2170, 2230, 2380)
+        self.via1(2085, 2275)
+        self.box(METAL2, 685, 2175, 2230, 2375)
+        self.box(METAL1, 750, 1650, 910, 2440)
+        self.box(METAL1, 725, 2130, 935, 2440)
+        self.via1(830, 2275)
+        self.box(METAL1, 530, 2440, lead_right, 2600)
+
     def pin(self, layer, name, left, bottom, right, top):
         self.box(PIN[layer], left, bottom, right, top)
         index = self.layout.layer(*PIN[layer])
@@ -180,12 +216,7 @@ def draw_cell(layout, devices):
     # The rail runs well inside the row to keep it off the mirrored row's bypass rail.
     draw.box(POLY, 2250, 250, 2550, 560)
     draw.contact(2400, 410)
-    draw.box(METAL1, 2270, 320, 2780, 530)
-    draw.via1(2635, 425)
-    for metal, via in ((METAL2, VIA2), (METAL3, VIA3), (METAL4, VIA4)):
-        draw.box(metal, 2275, 325, 2995, 525)
-        draw.box(via, 2540, 330, 2730, 520)
-    draw.box(METAL5, 2275, 325, 2995, 525)
+    draw.bypass_stack(320)
     draw.box(METAL5, 2535, 325, 2735, BYPASS_RAIL[1])
 
     # access M13 and pull-down M11 sharing node A
@@ -199,10 +230,7 @@ def draw_cell(layout, devices):
     draw.via1(540, 920)
 
     # bitline stack on the M13 source
-    draw.box(METAL1, 145, 1250, 355, 1700)
-    draw.via1(250, 1495)
-    draw.box(METAL2, 50, 1290, 450, 1650)
-    draw.via2(250, 1495)
+    draw.bitline_stack()
 
     # VL1 lead from M11 to the bypass drain
     draw.box(METAL1, 1290, 430, 1450, 1350)
@@ -221,26 +249,10 @@ def draw_cell(layout, devices):
     draw.box(NWELL, 0, NWELL_BOTTOM, CELL_WIDTH, CELL_HEIGHT + 200)
 
     # node B: gates of M11 and P11 by poly, drains of M12a and P12 by metal
-    draw.box(POLY, 1050, 1830, 1180, 2315)
-    draw.box(POLY, 1130, 1760, 1430, 2060)
-    draw.contact(1280, 1910)
-    draw.box(METAL1, 1150, 1830, 3100, 1990)
-    draw.box(METAL1, 2940, 1380, 3100, 1990)
-    draw.box(METAL1, 2410, 1830, 2570, 2440)
+    draw.node_b(1380, 2440)
 
     # node A: gates of M12a, M12b and P12 by poly, then Metal2 across to the drains
-    # The contact sits under P12's gate between its source and drain leads, with Via1
-    # stacked on it, because both leads leave no room for the two side by side.
-    draw.box(POLY, 2100, 1470, 2800, 2315)
-    draw.box(POLY, 1935, 2125, 2235, 2315)
-    draw.contact(2085, 2275)
-    draw.box(METAL1, 1800, 2170, 2230, 2380)
-    draw.via1(2085, 2275)
-    draw.box(METAL2, 685, 2175, 2230, 2375)
-    draw.box(METAL1, 750, 1650, 910, 2440)
-    draw.box(METAL1, 725, 2130, 935, 2440)
-    draw.via1(830, 2275)
-    draw.box(METAL1, 530, 2440, 910, 2600)
+    draw.node_a(2315, 910)
     return cell
 
 
@@ -263,18 +275,10 @@ def draw_tap(layout, devices):
     draw.via1(x, 0)
     draw.box(METAL2, x - 250, -150, x + 250, 150)
     draw.via2(x, 0)
-    draw.box(METAL1, 145, 1250, 355, 1700)
-    draw.via1(250, 1495)
-    draw.box(METAL2, 50, 1290, 450, 1650)
-    draw.via2(250, 1495)
+    draw.bitline_stack()
 
     # bypass landing, on vss
-    draw.box(METAL1, 2270, 0, 2780, 530)
-    draw.via1(2635, 425)
-    for metal, via in ((METAL2, VIA2), (METAL3, VIA3), (METAL4, VIA4)):
-        draw.box(metal, 2275, 325, 2995, 525)
-        draw.box(via, 2540, 330, 2730, 520)
-    draw.box(METAL5, 2275, 325, 2995, 525)
+    draw.bypass_stack(0)
 
     # VL1 landing without its via to the rail, on vss through the substrate tie
     draw.box(METAL1, 950, 0, 1260, 615)
@@ -291,24 +295,10 @@ def draw_tap(layout, devices):
     draw.box(METAL1, 2580, 1120, 2940, 1280)
 
     # node B, on vdda
-    draw.box(POLY, 1050, 1830, 1180, 2315)
-    draw.box(POLY, 1130, 1760, 1430, 2060)
-    draw.contact(1280, 1910)
-    draw.box(METAL1, 1150, 1830, 3100, 1990)
-    draw.box(METAL1, 2940, 1120, 3100, 1990)
-    draw.box(METAL1, 2410, 1830, 2570, CELL_HEIGHT)
+    draw.node_b(1120, CELL_HEIGHT)
 
     # node A, on vdda through the well tie
-    draw.box(POLY, 2100, 1470, 2800, 2315)
-    draw.box(POLY, 1935, 2125, 2235, 2425)
-    draw.contact(2085, 2275)
-    draw.box(METAL1, 1800, 2170, 2230, 2380)
-    draw.via1(2085, 2275)
-    draw.box(METAL2, 685, 2175, 2230, 2375)
-    draw.box(METAL1, 750, 1650, 910, 2440)
-    draw.box(METAL1, 725, 2130, 935, 2440)
-    draw.via1(830, 2275)
-    draw.box(METAL1, 530, 2440, 1420, 2600)
+    draw.node_a(2425, 1420)
     draw.box(METAL1, 1420, 2700, 1630, CELL_HEIGHT)
     return cell
 
