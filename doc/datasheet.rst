@@ -146,7 +146,7 @@ Power-up leaves every cell and dout in no defined state. Write a word before you
 Reference and supplies
 ----------------------
 
-vdd and vdda must be at the same level, between 1.14 and 1.32 V. vref must sit 150 mV below vdda within 25 mV, so it must follow vdda. It feeds only the gates of the sense amplifiers through 16 sampling switches, and it draws no current except the charge of those switches at each read. The benches drive vref from a 200 ohm source with 1 pF to vss at the pin, so give it at least that decoupling. The read bench was run once at each end of the tolerance at the corner where that end is worst (vdda - 125 mV at ff 85 C, vdda - 175 mV at fs 85 C, extracted array, outside CI), and read back 0 errors in both.
+vdd and vdda must be at the same level, between 1.14 and 1.32 V. vref must sit 150 mV below vdda within 25 mV, so it must follow vdda. It feeds only the gates of the sense amplifiers through 16 sampling switches, and it draws no current except the charge of those switches at each read. The benches drive vref from a 200 ohm source with 1 pF to vss at the pin, so give it at least that decoupling. The read bench was run at each end of the tolerance at the corner where that end is worst (vdda - 125 mV at ff, vdda - 175 mV at fs, each at -40 and 85 C, extracted array, ``signoff sim signoff/sram.toml read --at vref_drop=...`` on commit 46d0e2b, outside CI), and read back 0 errors in all four runs. The smallest sampled read-1 margin was 87 mV (ff, 85 C, vdda - 125 mV).
 
 Operating conditions
 --------------------
@@ -213,81 +213,93 @@ Figures marked ``make test`` come from the ``make test`` run of the last landing
    * - Read access, tACC
      - ss, 1.14 V
      - at most 5 ns
-     - 3.59 ns at 85 C, 3.24 ns at -40 C
+     - 3.53 ns at 85 C, 3.17 ns at -40 C
      - extracted array
      - read bench, ``make test``
    * - Read access, tACC
      - tt
      - 2.5 ns (target)
-     - 2.64 ns (not met)
+     - 2.59 ns (not met)
      - extracted array
      - read bench, ``make test``
    * - Read access (model)
      - each corner
      - within 15% of the transistors
-     - within 1.3% (ss), 3.22 ns at ss
+     - within 2.04% (sf), 3.20 ns at ss
      - model, against the extracted array
      - model bench, ``make test``
    * - Read margin (model), smaller of read 0 and read 1
      - each corner
      - at least 6 sigma (project's own)
-     - 9.95 sigma (fs)
+     - 10.45 sigma (fs)
      - model
      - model bench, ``make test``
    * - Read energy, one access
      - tt
      - at most 6 pJ
-     - 4.17 pJ
+     - 4.12 pJ
      - extracted array
      - read bench, ``make test``
    * - Write-1 time, mean + 4 sigma
      - worst of five
      - within 3 ns
-     - 2.38 ns (ss)
+     - 2.83 ns (ss)
+     - schematic
+     - cell bench, ``make test``
+   * - Write-1 time, mean + 4 sigma
+     - sf, 1.32 V, -40 C
+     - within 3 ns (project's own)
+     - 0.98 ns (20 samples)
+     - schematic
+     - cell bench, ``make test``
+   * - Write-0 inside the clear window, every sample
+     - worst of five
+     - at least 0 ns to spare (project's own)
+     - 0.39 ns (ff)
      - schematic
      - cell bench, ``make test``
    * - Write-0 time, every sample
      - worst of five
      - at most 1.0 ns
-     - 0.84 ns
+     - 0.56 ns (ss)
      - schematic
      - cell bench, ``make test``
    * - Read-0 disturb margin, trip point less mean + 4 sigma of the peak
      - worst of five
      - above 0
-     - 0.231 V
+     - 0.161 V
      - schematic
      - cell bench, ``make test``
    * - Boosted word-line peak
-     - fs, 1.32 V
+     - sf, 1.32 V, -40 C
      - at most 1.5 V
-     - 1.495 V
+     - 1.476 V (1.474 V at fs, 1.32 V, 85 C)
      - schematic
      - cell bench, ``make test``
    * - Sense offset sigma (model)
      - ff, 1.32 V
      - at most 12.5 mV (project's own)
-     - 6.8 mV; 100 full mismatch samples gave 11.0 mV (``benches/sense_offset.sp``, outside CI)
+     - 6.7 mV; 100 full mismatch samples gave 11.0 mV (``benches/sense_offset.sp``, outside CI)
      - model; samples on the schematic
      - model bench, ``make test``
    * - Bit failure probability (model)
      - ss, 1.14 V
      - 1e-6 (target)
-     - 0.073 (not met), nearly all from write 1
+     - 3.3e-5 (not met), nearly all from write 1
      - model
      - model bench, ``make test``
    * - Standby current per bit, vdd and vdda
      - ff, 85 C, 1.32 V
      - at most 700 pA
-     - 2154 pA (not met), 551 nA for the macro
+     - 2210 pA (not met), 566 nA for the macro
      - extracted array
      - standby bench, ``make test``
    * - Standby current per bit, vdd and vdda
      - tt
      -
-     - 146 pA, 37 nA for the macro
+     - 128 pA, 33 nA for the macro
      - extracted array
-     - standby bench, ``signoff sim`` on commit 3db505c
+     - standby bench, ``signoff sim`` on commit 46d0e2b
    * - Retention after standby
      - ff, 85 C, 1.32 V
      - 0 errors
@@ -323,7 +335,7 @@ Read access against supply
 The model
 ~~~~~~~~~
 
-The model (``model/``) predicts read access as the control delay, plus the sense delay, plus the time the sense amplifier takes to resolve the input present at sae, plus the output delay, and the failure probability of one bit as the sum of the Gaussian tails of its read-0, read-1, write-1 and disturb margins, each in volts. Its parameters come from runs of the blocks on the schematic cells with the extracted array's loads at each corner, and it is judged against a transistor read of the extracted array in the same bench. The table gives it at each corner's own supply (``make model-sweep`` on commit f3eb541, doc/records/model_supply.csv, which the model bench of ``make test`` repeats at the five corners).
+The model (``model/``) predicts read access as the control delay, plus the sense delay, plus the time the sense amplifier takes to resolve the input present at sae, plus the output delay, and the failure probability of one bit as the sum of the Gaussian tails of its read-0, read-1, write-1 and disturb margins, each in volts. Its parameters come from runs of the blocks on the schematic cells with the extracted array's loads at each corner, and it is judged against a transistor read of the extracted array in the same bench. The table gives it at each corner's own supply (the commands of ``make model-sweep`` on commit 46d0e2b, doc/records/model_supply.csv, which the model bench of ``make test`` repeats at the five corners).
 
 .. list-table:: Model and transistor read at each corner's own supply
    :header-rows: 1
@@ -336,58 +348,58 @@ The model (``model/``) predicts read access as the control delay, plus the sense
      - Write-1 margin (mV)
      - Bit failure
    * - tt, 1.2 V, 27 C
-     - 2.581
-     - 2.560
-     - 0.81
-     - 14.1
-     - 281
-     - 3.4e-23
+     - 2.568
+     - 2.534
+     - 1.32
+     - 14.4
+     - 290
+     - 1.6e-37
    * - ss, 1.14 V, -40 C
-     - 3.219
-     - 3.178
-     - 1.28
-     - 15.4
-     - 41
-     - 0.073
+     - 3.198
+     - 3.140
+     - 1.83
+     - 15.7
+     - 99.5
+     - 3.3e-05
    * - ff, 1.32 V, 85 C
-     - 1.979
-     - 1.993
-     - 0.66
-     - 10.6
-     - 481
-     - 8.7e-27
+     - 1.974
+     - 1.952
+     - 1.11
+     - 11.1
+     - 437
+     - 3.9e-29
    * - sf, 1.14 V, -40 C
-     - 2.735
-     - 2.722
-     - 0.46
-     - 14.8
-     - 106
-     - 1.2e-05
+     - 2.716
+     - 2.662
+     - 2.04
+     - 15.2
+     - 133
+     - 2.6e-10
    * - fs, 1.32 V, 85 C
-     - 2.283
-     - 2.285
-     - 0.08
-     - 9.95
-     - 481
-     - 1.2e-23
+     - 2.271
+     - 2.243
+     - 1.25
+     - 10.4
+     - 454
+     - 7.6e-26
 
-At ss, 1.14 V the model puts a bit's failure probability at 0.073, nearly all of it from a write-1 margin of 41 mV against a sigma of 28.5 mV. The cell bench's 100 mismatch samples at that corner all write within 2.27 ns, and the design notes show why the model, linear about the nominal device, is pessimistic there. Treat the figure as an upper bound until a sampled run settles it.
+At ss, 1.14 V the model puts a bit's failure probability at 3.3e-5, nearly all of it from a write-1 margin of 99.5 mV against a sigma of 25.0 mV (4.0 sigma). 20 sampled searches of the same margin give a sigma of 26.0 mV. The cell bench's 100 mismatch samples at that corner all write within 2.97 ns of the 3 ns limit, the slowest at 4.6 sigma above the mean, which agrees with a margin of about four sigma.
 
 Write-1 time
 ~~~~~~~~~~~~
 
 .. figure:: write1_distribution.png
 
-   Write-1 time of each of the 100 mismatch samples at each corner, from the word line at 50% to node A at 90% of vdd (schematic, cell bench, ``make test`` on commit 2a6d89f, doc/records/write1_samples.csv). The dotted lines mark mean + 4 sigma, and the dashed line the 3 ns limit.
+   Write-1 time of each of the 100 mismatch samples at each corner, from the word line at 50% to node A at 90% of vdd (schematic, cell bench, ``make test`` on commit 46d0e2b, doc/records/write1_samples.csv). The dotted lines mark mean + 4 sigma, and the dashed line the 3 ns limit.
 
 Standby current against temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. figure:: standby_temperature.png
 
-   Standby current per bit against temperature at tt, 1.2 V and at ff, 1.32 V (extracted array, schematic periphery, ``signoff sim signoff/sram.toml standby --corner C --at temp=-40,27,85`` on commit 3db505c, doc/records/standby_temperature.csv). The solid lines count vdd and vdda, and the dashed lines vdda alone, which feeds the cells and the precharge. The dashed black line is the 700 pA limit.
+   Standby current per bit against temperature at tt, 1.2 V and at ff, 1.32 V (extracted array, schematic periphery, standby bench at tt at -40, 27 and 85 C and at ff at 27 C by ``signoff sim`` on commit 46d0e2b, and at ff, 85 C in ``make test`` on the same commit, doc/records/standby_temperature.csv). The solid lines count vdd and vdda, and the dashed lines vdda alone, which feeds the cells and the precharge. The dashed black line is the 700 pA limit.
 
-.. list-table:: Standby current per bit, standby bench on the extracted array, commit 3db505c (pA)
+.. list-table:: Standby current per bit, standby bench on the extracted array, commit 46d0e2b (pA)
    :header-rows: 1
 
    * - Corner
@@ -397,36 +409,31 @@ Standby current against temperature
      - Retention errors
    * - tt, 1.2 V
      - -40 C
-     - 81
-     - 10
+     - 74
+     - 4
      - 0
    * - tt, 1.2 V
      - 27 C
-     - 146
-     - 37
+     - 128
+     - 19
      - 0
    * - tt, 1.2 V
      - 85 C
-     - 440
-     - 133
+     - 448
+     - 136
      - 0
    * - ff, 1.32 V
-     - -40 C
-     - no figure, the run stopped
-     -
-     -
-   * - ff, 1.32 V
      - 27 C
-     - 504
-     - 122
+     - 497
+     - 112
      - 0
    * - ff, 1.32 V
      - 85 C
-     - 2153
-     - 735
+     - 2210
+     - 777
      - 0
 
-The standby bench starts rows 1 to 15 holding a checkerboard from power-up, reads a row of 0s and writes row 0 to complete the checkerboard, holds ce low with clk stopped low for 1400 ns and reads every row back. The temperature record above was made on commit 3db505c, when the bench still wrote all 16 rows before the standby. The current is averaged from 800 ns into the standby, with all 16 output latches at 0, their leakiest state. VL1 lifts more slowly below ff, 85 C, so in the other runs it is still moving at the end of the window, and the current falls by 4 to 12% from the first half of the window to the second (read from the runs' waveforms). Those figures read a little high. At ff, -40 C ngspice stopped at 1683 ns, in the read-back after the standby, with a timestep too small on vref, so that run gives no figure.
+The standby bench starts rows 1 to 15 holding a checkerboard from power-up, reads a row of 0s and writes row 0 to complete the checkerboard, holds ce low with clk stopped low for 1400 ns and reads every row back. The current is averaged from 800 ns into the standby, with all 16 output latches at 0, their leakiest state. VL1 lifts more slowly below ff, 85 C, so in the other runs it is still moving at the end of the window. Those figures read a little high. The run at ff, -40 C was not repeated on this netlist.
 
 Layout
 ------
@@ -453,7 +460,7 @@ Views
    * - rtl/march_c.sv
      - March C- self-test engine that drives the macro's ports.
 
-The behavioural model has the macro's ports, with vref, vdda, vdd and vss as inout wires that it ignores, so it drops into the macro's place in your netlist. A read updates dout ACCESS_NS after the rising edge (3.6 ns by default, near the 3.59 ns of the read bench at ss 85 C), and a write leaves dout as it was. Cells and dout start unknown. An unknown ce, we or address at an edge makes the word or the words it could have touched unknown, and makes dout unknown if the cycle could have been a read. The model does not check setup, hold or the clock phases, so your timing analysis must.
+The behavioural model has the macro's ports, with vref, vdda, vdd and vss as inout wires that it ignores, so it drops into the macro's place in your netlist. A read updates dout ACCESS_NS after the rising edge (3.6 ns by default, just above the 3.53 ns of the read bench at ss 85 C), and a write leaves dout as it was. Cells and dout start unknown. An unknown ce, we or address at an edge makes the word or the words it could have touched unknown, and makes dout unknown if the cycle could have been a read. The model does not check setup, hold or the clock phases, so your timing analysis must.
 
 The March C- engine runs the six elements of March C- over the 16 words with all-0 and all-1 words, which is 160 accesses, one a cycle. A rising start begins a run, done rises once the last read is compared, and fail stays high with fail_addr holding the first address that read back wrong until the next run. rst_n is an asynchronous reset, active low. The engine compares each read at the second rising edge after it issues the command, so dout must be valid within one period of the macro's edge, which tACC gives. Its ce, we, addr and din come straight from flip-flops clocked by the same clk, so the path from them to the macro must keep the 0.15 ns hold against the clock skew at the macro. Put your own multiplexer between the engine and the functional path to the macro.
 
@@ -464,10 +471,9 @@ What is not met
 
 The macro is not signed off. These are the open items that affect you.
 
-* Standby current is 2154 pA per bit at ff, 85 C, 1.32 V against the 700 pA limit, 551 nA for the macro. The array alone leaks 695 pA per bit (``benches/leakage.py``, DC, extracted array), mostly through the access device of each 0-cell from the precharged bitline, and the periphery adds about 1430 pA per bit, of which the 16 sense amplifiers give 589. Plan your standby power on the measured figure.
-* Read access at tt is 2.64 ns against the 2.5 ns target. The 5 ns limit at ss is met.
-* The model's bit-failure probability at ss, 1.14 V is 0.073 against the 1e-6 target, from the write-1 margin. The sampled cell bench does not show it (see The model above).
-* Outside the five corners, at 1.14 V and 85 C in the ss and fs corners, a write of 0 took up to 1.05 ns against 1.0 ns in the cell bench (20 samples), and at sf, 1.32 V, -40 C the boosted word line peaks at 1.503 V, 3 mV over the devices' 1.5 V limit. The kit's MIM capacitors were simulated only with the capacitor corner that goes with each MOS corner, never with the opposite pairing.
-* At the fast corners at 85 C the clear phase of a write is only 5 to 10% longer than the slowest write of 0 among the cell-bench samples.
-* Three whole-macro runs on earlier netlists, and the standby run at ff, -40 C above, stopped in ngspice with a timestep too small on vref. The cause is not found. If you simulate the transistor netlist, you may meet it.
+* Standby current is 2210 pA per bit at ff, 85 C, 1.32 V against the 700 pA limit, 566 nA for the macro. The array alone leaks 744 pA per bit (``benches/leakage.py``, DC, schematic array), mostly through the access device of each 0-cell from the precharged bitline, and the periphery adds about 1440 pA per bit, of which the 16 sense amplifiers give 544. Plan your standby power on the measured figure.
+* Read access at tt is 2.59 ns against the 2.5 ns target. The 5 ns limit at ss is met.
+* The model's bit-failure probability at ss, 1.14 V is 3.3e-5 against the 1e-6 target, from a write-1 margin of 4.0 sigma. The cell bench's write-1 time at ss reaches 2.83 ns for mean plus four sigma, and its slowest of 100 samples took 2.97 ns against the 3 ns limit, so the write window at ss, 1.14 V, -40 C is thin.
+* The model's write-1 time is 1.9 to 4.2% faster than the cell bench's at the five corners, against 3%, because its boost level comes from a fuller decoder (see the design notes).
+* Whole-macro runs on earlier netlists stopped in ngspice with a timestep too small on vref, and with the Sparse solver the run at ss, 1.14 V, 85 C stopped the same way. The cause is not found. Every whole-macro run of ``make test`` and of ``make crossings`` finishes on this netlist, but if you simulate the transistor netlist you may meet it.
 * The periphery has no layout, so no GDS or abstract of the whole macro exists.

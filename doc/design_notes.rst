@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes record how the macro was sized and what went wrong on the way. Every figure names the run that made it and says whether it comes from the schematic or from the extracted array. Simulations use ngspice 45 with the kit's models. The cell was redesigned for standby leakage in the second pass (attempt 6 of the attempts table), the array was drawn, and the whole-macro benches now simulate the extracted array with schematic periphery. The third pass added the access and failure model, the March C- engine with its flow, and the datasheet.
+These notes record how the macro was sized and what went wrong on the way. Every figure names the run that made it and says whether it comes from the schematic or from the extracted array. Simulations use ngspice 45 with the kit's models. The cell was redesigned for standby leakage in the second pass (attempt 6 of the attempts table), the array was drawn, and the whole-macro benches now simulate the extracted array with schematic periphery. The third pass added the access and failure model, the March C- engine with its flow, and the datasheet. The fourth pass rebuilt the cell bench so that it starts every measurement from the state that the macro leaves, resized the cell (attempt 7) and sped up the boost to meet write-1 at ss on that bench, gave every bitline the same neighbours and split every device wider than 5 um into fingers.
 
 Cell and row sizes
 ------------------
@@ -269,7 +269,67 @@ A sample takes about 9 s of CPU at ss (``signoff sim``, one thread). The bench i
      - 1.299 / 0.003
      - 1.305
 
-The sampled mean of the write-1 time now lies 4.6% above the nominal run, where the first bench put it 21% below. The distribution has a long upper tail, because the write-1 time grows without bound as a sample's margin falls to zero: the slowest sample took 2.966 ns, 4.6 sigma above the mean. The run before, with a 3.00 um kick capacitor and a different draw (the boost's device list had changed), had one sample of 100 that took 3.06 ns, so the row is met at ss with little to spare. Every sample at every corner had its 15 neighbours at 1 and the cell under test in the assumed state. The figures of all five corners come from ``make test`` (CI).
+The sampled mean of the write-1 time now lies 4.6% above the nominal run, where the first bench put it 21% below. The distribution has a long upper tail, because the write-1 time grows without bound as a sample's margin falls to zero: the slowest sample took 2.966 ns, 4.6 sigma above the mean. The run before, with a 3.00 um kick capacitor and a different draw (the boost's device list had changed), had one sample of 100 that took 3.06 ns, so the row is met at ss with little to spare. Every sample at every corner had its 15 neighbours at 1 and the cell under test in the assumed state. The five corners come from ``make test`` (clean CI run on commit 46d0e2b).
+
+.. list-table:: Cell bench at the five corners, schematic, 100 samples each, ``make test`` on commit 46d0e2b
+   :header-rows: 1
+
+   * - Corner
+     - Write-1 nominal (ns)
+     - Write-1 mean / sigma (ns)
+     - Write-1 mean + 4 sigma (ns)
+     - Read-0 peak mean / sigma (V)
+     - Trip point less read-0 mean + 4 sigma (V)
+     - Slowest write-0 (ns)
+     - Least time left in the clear window (ns)
+     - Word-line peak, nominal (V)
+   * - tt
+     - 0.916
+     - 0.923 / 0.046
+     - 1.107
+     - 0.281 / 0.009
+     - 0.251
+     - 0.483
+     - 0.572
+     - 1.351
+   * - ss
+     - 1.862
+     - 1.947 / 0.220
+     - 2.826
+     - 0.242 / 0.011
+     - 0.298
+     - 0.560
+     - 0.789
+     - 1.303
+   * - ff
+     - 0.539
+     - 0.544 / 0.023
+     - 0.637
+     - 0.347 / 0.008
+     - 0.184
+     - 0.425
+     - 0.392
+     - 1.462
+   * - sf
+     - 1.455
+     - 1.487 / 0.147
+     - 2.075
+     - 0.255 / 0.011
+     - 0.305
+     - 0.484
+     - 0.646
+     - 1.285
+   * - fs
+     - 0.634
+     - 0.636 / 0.027
+     - 0.744
+     - 0.327 / 0.008
+     - 0.193
+     - 0.469
+     - 0.481
+     - 1.474
+
+The locked goals take the worst mean and the worst sigma of all corners together: write-1 2.826 ns against 3 ns, and a read-0 disturb margin of 0.161 V (the lowest trip point, at fs, less the highest read-0 mean, at ff, and four of the highest sigma). At sf, 1.32 V, -40 C, 20 samples give 0.830 / 0.037 ns for write-1 and a word-line peak of 1.476 V.
 
 Crossings
 ---------
@@ -484,7 +544,7 @@ The phase budgets are those of the architecture for ss at 1.14 V and both temper
      - 1.289
      - 1.489
 
-The slowest write-0 times come from the cell bench (40 samples at the named corners, 20 at the crossings, in the Cell bench and Crossings sections). In every run the word line is below 11 uV when the bypass, the write drivers or the precharge are released (``wl_at_release_v``), the bypass of the written row stays below 6 uV while wr_set is high (``byp_in_set_v``), no other word line rises above 0.3 V, sae stays low outside the reads, and a read sees at most 10 mV of boost on vwl.
+The table was made on the netlists before the fourth pass, whose faster boost and resized cell moved the boost and word-line rows. The control rows at the five corners are met on the present netlists (``make test`` on commit 46d0e2b). The slowest write-0 times in the table came from the cell bench of that time (40 samples at the named corners, 20 at the crossings). The cell bench now takes its clear window from the control itself, and write-0 ends at least 0.39 ns before the word line falls in every sample (ff, 100 samples). In every run the word line is below 11 uV when the bypass, the write drivers or the precharge are released (``wl_at_release_v``), the bypass of the written row stays below 6 uV while wr_set is high (``byp_in_set_v``), no other word line rises above 0.3 V, sae stays low outside the reads, and a read sees at most 10 mV of boost on vwl.
 
 Four changes to the control generator made these figures. They were measured against the same bench on the design before them, and the table of the earlier runs is kept with the run logs outside the project.
 
@@ -583,7 +643,7 @@ The earlier figure of 8.9 mV came from 20 samples at tt. At ff 85 C the amplifie
 
 The input pair went from 3.0 to 4.0 um, which lowers its own threshold sigma and speeds the first part of the sense enough to pay for the longer latch PMOS. The tail went from 6.0 to 5.8 um, because the wider pair lifts the tail node in standby. The largest remaining terms at ff 85 C are the length mismatch of the latch PMOS (about 4 mV a device) and the threshold mismatch of the input and NMOS latch devices (3.8 and 3.9 mV a device).
 
-Standby leakage of the 16 amplifiers with their output latches, at ff, 85 C, 1.32 V (DC operating points in the standby state of ``benches/leakage.py``, 8 holding 0 and 8 holding 1), falls from 153.5 nA to 150.9 nA, or from 599.6 to 589.4 pA per bit. The bitline load of one amplifier with sae low (AC at 10 MHz, bitline at VDD) rises from 8.3 to 10.2 fF at ss -40 C and from 8.6 to 9.5 fF at ff 85 C, because of the wider input pair.
+Standby leakage of the 16 amplifiers with their output latches, at ff, 85 C, 1.32 V (DC operating points in the standby state of ``benches/leakage.py``, 8 holding 0 and 8 holding 1), falls from 153.5 nA to 150.9 nA, or from 599.6 to 589.4 pA per bit. With the tails drawn in two fingers each the kit's model gives 543.7 pA per bit (``benches/leakage.py``, fourth pass). The bitline load of one amplifier with sae low (AC at 10 MHz, bitline at VDD) rises from 8.3 to 10.2 fF at ss -40 C and from 8.6 to 9.5 fF at ff 85 C, because of the wider input pair.
 
 Resolution is the time from sae at 50% to a difference of VDD/2 between the two latch outputs. The bench prints it (t_resolve_ns) for the steps of its first cycles, which are meant to be 100 mV. At ss 85 C the read-0 step comes out at only 80 mV, so the resolution was also taken at inputs set to within 2 mV of 80 and 100 mV by adjusting the steps. The table gives the slower of the two directions.
 
@@ -748,7 +808,7 @@ Standby leakage budget
      - 201046
      - 2182.4
 
-Every device wider than 5 um is now drawn in fingers of at most 5 um with ``ng``, because the kit's model of one wide finger leaks far less per um than the same width in fingers. ``cells/generate/gates.py`` splits the generated devices, and the hand-written ones (the word-line rail header, the sae driver and the sense-amplifier tails) carry their fingers in the netlist. The fingered header alone leaks about 13 nA. The whole macro in one operating point gives the same 2182.4 pA per bit as the sum of the blocks. About a quarter of the periphery figure is gate current in devices that are on in standby. With din low the write drivers leak 40.7 nA more (159 pA per bit). The standby bench reads a 0 before its standby, so all 16 output latches hold 0, their worst state.
+Every device wider than 5 um is now drawn in fingers of at most 5 um with ``ng``, because the kit's model of one wide finger leaks far less per um than the same width in fingers. ``cells/generate/gates.py`` splits the generated devices, and the hand-written ones (the word-line rail header, the sae driver and the sense-amplifier tails) carry their fingers in the netlist. The fingered header alone leaks about 13 nA. The whole macro in one operating point gives the same 2182.4 pA per bit as the sum of the blocks. About a quarter of the periphery figure is gate current in devices that are on in standby. With din low the write drivers leak 40.7 nA more (159 pA per bit). The standby bench reads a 0 before its standby, so all 16 output latches hold 0, their worst state. With all 16 at 0 the sum of the blocks is 2218 pA per bit on the schematic array, and the standby bench measured 2210 pA per bit at ff on the extracted array with 0 errors (``make test`` on commit 46d0e2b).
 
 The cell of attempt 7 by state, in pA (share of the supply current, VL1 at 52 mV):
 
@@ -796,9 +856,9 @@ Every sigma comes from one-sigma shifts of each device that bears on the figure,
 * disturb: a read of an all-zero row on the schematic row with the extracted column and VL1 loads, and the DC trip point of the cell inverter;
 * the transistor read it is compared with: the read bench's circuit (extracted array, schematic periphery) on a short pattern that reads row 15 (0xFFFF), row 0 (0x0000) and row 15 again, so that every dout bit falls and then rises. Rows 15 and 0 start holding their words from power-up, and the first read comes at the first edge.
 
-The figures below are from ``make model-sweep`` on commit f3eb541, at the corner's own supply (the model rows of ``make test`` run the same code). The transistor read's access and its sampled margins (in brackets) come from the extracted array; every other figure is the model's, from block runs on the schematic cells.
+The figures below are from the commands of ``make model-sweep`` on commit 46d0e2b, at the corner's own supply (the model rows of ``make test`` run the same code). The transistor read's access and its sampled margins (in brackets) come from the extracted array; every other figure is the model's, from block runs on the schematic cells.
 
-.. list-table:: Model at each corner's own supply, ``make model-sweep`` on commit f3eb541 (transistor read in brackets, extracted array)
+.. list-table:: Model at each corner's own supply, commands of ``make model-sweep`` on commit 46d0e2b (transistor read in brackets, extracted array)
    :header-rows: 1
 
    * - Corner
@@ -814,71 +874,71 @@ The figures below are from ``make model-sweep`` on commit f3eb541, at the corner
      - Disturb margin (mV)
      - Bit failure
    * - tt, 1.2 V, 27 C
-     - 2.581
-     - 2.560
-     - 0.81
-     - 388 (348)
-     - 103 (153)
-     - 7.3
-     - 14.1
-     - 281
-     - 28.5
-     - 332
-     - 3.4e-23
-   * - ss, 1.14 V, -40 C
-     - 3.219
-     - 3.178
-     - 1.28
-     - 281 (269)
-     - 104 (172)
-     - 6.8
-     - 15.4
-     - 41
-     - 28.5
-     - 399
-     - 0.073
-   * - ff, 1.32 V, 85 C
-     - 1.979
-     - 1.993
-     - 0.66
-     - 470 (426)
-     - 72 (141)
-     - 6.8
-     - 10.6
-     - 481
-     - 34.1
-     - 247
-     - 8.7e-27
-   * - sf, 1.14 V, -40 C
-     - 2.735
-     - 2.722
-     - 0.46
-     - 346 (338)
-     - 103 (169)
-     - 7.0
-     - 14.8
-     - 106
-     - 25.0
-     - 402
-     - 1.2e-05
-   * - fs, 1.32 V, 85 C
-     - 2.283
-     - 2.285
-     - 0.08
-     - 401 (346)
-     - 72 (134)
+     - 2.568
+     - 2.534
+     - 1.32
+     - 381 (366)
+     - 104 (179)
      - 7.2
-     - 9.95
-     - 481
-     - 35.8
-     - 258
-     - 1.2e-23
+     - 14.4
+     - 290
+     - 22.7
+     - 284
+     - 1.6e-37
+   * - ss, 1.14 V, -40 C
+     - 3.198
+     - 3.140
+     - 1.83
+     - 274 (272)
+     - 106 (177)
+     - 6.7
+     - 15.7
+     - 99.5
+     - 25.0
+     - 341
+     - 3.3e-05
+   * - ff, 1.32 V, 85 C
+     - 1.974
+     - 1.952
+     - 1.11
+     - 465 (451)
+     - 75 (133)
+     - 6.7
+     - 11.1
+     - 437
+     - 26.8
+     - 210
+     - 3.9e-29
+   * - sf, 1.14 V, -40 C
+     - 2.716
+     - 2.662
+     - 2.04
+     - 337 (340)
+     - 105 (176)
+     - 6.9
+     - 15.2
+     - 133
+     - 21.5
+     - 350
+     - 2.6e-10
+   * - fs, 1.32 V, 85 C
+     - 2.271
+     - 2.243
+     - 1.25
+     - 400 (375)
+     - 75 (132)
+     - 7.1
+     - 10.4
+     - 454
+     - 26.4
+     - 214
+     - 7.6e-26
 
-The model is within 1.3% of the transistor read at every corner, against the 15% of model_access. The read margins keep at least 9.95 sigmas, and the smallest is the read 1 at the fast corners, where the unselected 0-cells leak most. The write-1 margin sets the bit-failure probability at ss and sf and is far from it elsewhere.
+The model is within 2.04% of the transistor read at every corner, against the 15% of model_access. The read margins keep at least 10.4 sigmas, and the smallest is the read 1 at the fast corners, where the unselected 0-cells leak most. The write-1 margin sets the bit-failure probability at ss and sf and is far from it elsewhere.
 
-The transistor read-1 margin is larger than the model's (for example 153 mV against 103 mV at tt) because the model counts both neighbours falling their full swing, and no neighbour falls in a read of 0xFFFF. The model's read-0 margin lies 2.5 to 16% above the transistor read's, most at fs (401 against 346 mV). That is the model's optimistic side; against about 45 mV for six sigmas of the offset it changes no verdict.
+The transistor read-1 margin is larger than the model's (for example 179 mV against 104 mV at tt) because the model counts both neighbours falling their full swing, and no neighbour falls in a read of 0xFFFF. The model's read-0 margin lies from 0.9% below to 6.7% above the transistor read's, most above at fs (400 against 375 mV). That is the model's optimistic side; against about 45 mV for six sigmas of the offset it changes no verdict.
 
-The model's offset sigma is also optimistic. It shifts the threshold of the seven bitline-side devices and the current factor of the input and latch NMOS, one at a time, and gives 6.8 mV at ff, where 100 full mismatch samples of the amplifier gave 11.0 mV (``benches/sense_offset.sp``, schematic, the run recorded under the sense amplifier's design failures). The samples also draw width and length mismatch, which the 0.14 um latch PMOS turn into several mV each, and the model leaves those out. With the sampled 11.0 mV the smallest read margin, the read 1 at fs (72 mV), is 6.5 sigma instead of 9.95, still above the row's 6. The offset row that catches the planted fault (model_sense_offset, at most 12.5 mV at ff) holds for the sampled figure too.
+The model's offset sigma is also optimistic. It shifts the threshold of the seven bitline-side devices and the current factor of the input and latch NMOS, one at a time, and gives 6.7 mV at ff, where 100 full mismatch samples of the amplifier gave 11.0 mV (``benches/sense_offset.sp``, schematic, the run recorded under the sense amplifier's design failures). The samples also draw width and length mismatch, which the 0.14 um latch PMOS turn into several mV each, and the model leaves those out. With the sampled 11.0 mV the smallest read margin, the read 1 at fs (75 mV), is 6.8 offset sigmas instead of 10.4, still above the row's 6. The offset row that catches the planted fault (model_sense_offset, at most 12.5 mV at ff) holds for the sampled figure too.
 
 Check on the tails
 ~~~~~~~~~~~~~~~~~~
@@ -894,32 +954,32 @@ The probabilities lie far below what 100 samples resolve, so the model bench als
      - Write 1, M13
      - Disturb, M11
    * - tt, 1.2 V, 27 C
-     - 5.7
+     - 4.5
      - 0.1
-     - 0.5
-     - 1.3
+     - 0.1
+     - 2.4
    * - ss, 1.14 V, -40 C
+     - 3.0
+     - 0.1
+     - 2.8
+     - 3.2
+   * - ff, 1.32 V, 85 C
      - 4.5
      - 0.1
      - 1.1
-     - 2.4
-   * - ff, 1.32 V, 85 C
-     - 6.9
-     - 0.0
-     - 0.6
-     - 0.7
+     - 1.4
    * - sf, 1.14 V, -40 C
-     - 6.6
-     - 0.1
-     - 1.1
-     - 2.3
-   * - fs, 1.32 V, 85 C
      - 5.1
+     - 0.0
+     - 1.6
+     - 3.1
+   * - fs, 1.32 V, 85 C
+     - 3.7
      - 0.2
-     - 4.0
-     - 0.7
+     - 0.8
+     - 1.5
 
-The read-0 margin differs most, by 4.5 to 6.9 mV, and there the simulated margin is always the larger, so the model is pessimistic. Where the model is optimistic, the differences are small against the sigmas: the disturb margin at 4 sigma is up to 2.4 mV smaller than predicted (ss), a sixth of its 14.9 mV sigma, and the write-1 margin up to 1.1 mV smaller (sf), under a twentieth of its sigma.
+The read-0 margin differs most, by 3.0 to 5.1 mV, against a read-0 margin of 274 mV or more. The write-1 margin differs by at most 2.8 mV (ss), about a ninth of its 25 mV sigma, and the disturb margin by at most 3.2 mV (ss), a fifth of its 16 mV sigma. The table gives the size of each difference, not its sign.
 
 Write-1 time against the cell bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -954,7 +1014,7 @@ The model's write deck holds one cell and its row's footer and bypass, with the 
      - 0.634
      - -3.3%
 
-The model is fast at every corner, and at sf and fs by more than 3%. The difference is the boost level. The control circuit with its full decoder settles the written word line 6 mV (ss) and 8 mV (sf) above the cell bench, whose decoder keeps only row 0 and the loads of the idle rows. With the replica as the load it settled 18 mV below, and the model was 4.5% slow at ss. Before the boost was made faster the model agreed within 1.3% at every corner. The item stays open in signoff/pending (model_write_time). The model's sigma of the write-1 level at ss is 22.4 mV from one-sigma device shifts, against 25.9 mV from 20 mismatch samples of the same search (``make write-sigma``, doc/records/write_sigma.csv), within what 20 samples resolve.
+The model is fast at every corner, and at sf and fs by more than 3%. The difference is the boost level. The control circuit with its full decoder settles the written word line 6 mV (ss) and 8 mV (sf) above the cell bench, whose decoder keeps only row 0 and the loads of the idle rows. With the replica as the load it settled 18 mV below, and the model was 4.5% slow at ss. Before the boost was made faster the model agreed within 1.3% at every corner. The item stays open in signoff/pending (model_write_time). The model's sigma of the write-1 level at ss is 25.0 mV from one-sigma device shifts, against 26.0 mV from 20 mismatch samples of the same search (``model/write_sigma.py`` on the model run at ss of ``make test`` on commit 46d0e2b, doc/records/write_sigma.csv), well within what 20 samples resolve.
 
 Planted fault
 ~~~~~~~~~~~~~
@@ -993,7 +1053,7 @@ Design failures
 ---------------
 
 Standby leakage is three times the limit
-   The first cell's long M12 had the low threshold of a long channel in this kit and leaked 14.5 nA per bit. The redesigned cell leaks 695 pA per bit with its bitline, and the periphery adds about 1430 pA per bit. The macro measures 2154 pA per bit (standby bench at ff, extracted array, ``make test`` on commit 07940b6), and the row stays open in signoff/pending with that figure.
+   The first cell's long M12 had the low threshold of a long channel in this kit and leaked 14.5 nA per bit. The cell of attempt 6 leaked 695 pA per bit with its bitline, and the macro measured 2154 pA per bit (standby bench at ff, extracted array, ``make test`` on commit 07940b6). The cell of attempt 7, which meets write-1 at ss, leaks 744 pA per bit in the schematic array, and the macro measures 2210 pA per bit (``make test`` on commit 46d0e2b). The row stays open in signoff/pending.
 
 The word line coupled into VL1 on neighbouring Metal2 tracks
    The first drawing ran each row's VL1 rail beside its word line on Metal2, so every word-line edge kicked VL1. VL1 now runs on Metal4 above the cell, and the extracted coupling is 4.5 fF.
@@ -1236,6 +1296,8 @@ With the model and the flow added, the clean run on commit a8a97ca took 42 minut
 Steps of up to 0.5 ns in the macro and read patterns were tried too (``signoff sim`` of both benches on their corners, outside CI). The read run at ss -40 C stopped with a timestep too small on vref at 735 ns, and the other runs took longer than at 0.25 ns (about 7.2 against 6 minutes for a read run, 10.7 against 8 for a macro run), so the patterns keep 0.25 ns.
 
 The clean run on commit 07940b6 took 34 minutes 41 s and 235.9 CPU-minutes, still over both limits. The fault check fell from 764 to 257 s and the words and standby runs from about 12 to about 9 and 8 minutes, but the same runs were slower throughout: the 505 cell-bench samples took 11.6 minutes of the machine against 9.2, a macro run about 11.5 minutes against 8 and a read run 8.8 against 6, with nothing else on the machine in either run. The simulation phase took 30.3 minutes against 28.9. The work removed (four model runs, 11 words cycles and 16 standby cycles) is about 28 CPU-minutes at the speed of the first run, which would have brought it to about 199. The next clean run, on commit fbc2685 (the same benches, with the model's read figures taken from the read bench's own function), took 31 minutes 39 s and 208.9 CPU-minutes with the same figures, the simulation phase 27 minutes and the fault check 273 s. The CI limits stay unmet, and signoff/pending says so (ci_time). What is left below would take a few more minutes off; the rest of the time is in benches that the locked rows ask for at every corner (macro at five corners, read at three, 505 cell samples), and in the order in which signoff starts them.
+
+The clean run on commit 46d0e2b took 34 minutes 50 s and 224.1 CPU-minutes, with SIGNOFF OPEN and only standby_leakage failing. The sram configuration's rows took 31.5 minutes of it and its planted faults 193 s. The cell bench now simulates the macro's control, sense delay and boost through three clock cycles (25 ns), which takes about 9 s of CPU a sample at ss against about 6 s for the old 12.4 ns bench, and it runs 526 times instead of 505, for the 20 samples and the nominal run at sf, 1.32 V, -40 C. A read of the row between the two writes was left out, which saved about a quarter of a sample. Solving the whole-macro benches with Sparse, tried against the stops on vref, would have cost about 1.4 times their CPU, and it was not kept. The CI limits stay unmet, and signoff/pending says so (ci_time).
 
 Each bench was also timed once at one corner while other simulations shared the machine, so these figures run high. One cell-bench sample took 8.7 s of CPU there (505 samples in CI), a macro run 276 s (five), a read run 366 s (three), the words run 583 s, a timing run 186 s (three), the standby run 598 s, a control run 111 s before its step cap (ten with the fault) and the whole array configuration 135 s. The cell bench is the largest item, and the words and standby runs, near 10 minutes each, set the wall time when they start late.
 

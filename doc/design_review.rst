@@ -150,8 +150,8 @@ The plan of the macro was read against its specification before any circuit was 
    * - 28
      - At ss the model's write-1 margin (41 mV, 1.45 sigma) predicts a bit-failure probability of 0.073, while 100 cell-bench samples all write within 2.27 ns. The model's one-cell write deck is slower than the cell bench's nominal run, and threshold mismatch lifts the level from which VL1 starts a write, which the linear model does not see.
      - medium
-     - Recorded in the design notes, with the runs that show the cause. The model's figure stands as the pessimistic one.
-     - ``model_bit_fail`` stretch row, open in signoff/pending.
+     - The cell bench's samples started from the wrong state (case 35), which explained the low sampled mean. The model's write deck now starts from the state that the macro leaves and replays the control circuit's word line. Its nominal write-1 time lies within 1.9 to 4.2% of the cell bench's, and its sigma of the write-1 level at ss (25.0 mV) agrees with 20 sampled searches (26.0 mV).
+     - ``model_bit_fail`` stretch row and model_write_time, open in signoff/pending; doc/records/write_sigma.csv.
    * - 29
      - The engine drives the macro straight from flip-flops on the same clock, so its ce, we, addr and din must keep the macro's 0.15 ns hold against the clock skew at the macro, and it compares a read two edges after it issues it, so dout must come within one period.
      - high

@@ -54,19 +54,22 @@ The whole-macro benches simulate the extracted array (capacitance only) with sch
 | Pattern written and read back, whole macro | 0 errors | 0 | all five | extracted array, macro bench in `make test` |
 | Distinct word at each of the 16 addresses | 0 errors | 0 | tt | extracted array, words bench in `make test` |
 | Inputs exactly at setup and hold | 0 errors | 0 | ss at -40 and 85 C, ff | extracted array, timing bench in `make test` |
-| Read access, clock to output | at most 5 ns | 3.59 ns at 85 C, 3.24 ns at -40 C | ss, 1.14 V | extracted array, read bench in `make test` |
-| Read access, stretch | at most 2.5 ns | 2.64 ns (not met) | tt | extracted array, same bench |
-| Read energy | at most 6 pJ | 4.17 pJ | tt | extracted array, same run |
-| Write-1 time, mean + 4 sigma | within 3 ns | 2.38 ns | worst of five corners, 100 samples each | schematic, cell bench in `make test` |
-| Read-0 disturb margin, trip point less mean + 4 sigma of the peak | above 0 | 0.231 V | worst of five corners | schematic, same run |
-| Write-0 time, every sample | at most 1.0 ns | 0.84 ns | worst of five corners | schematic, same run |
-| Word-line peak | at most 1.5 V | 1.495 V | fs, 1.32 V | schematic, same run |
-| Standby leakage, both supplies | at most 700 pA per bit | 2154 pA per bit (not met) | ff, 85 C, 1.32 V | extracted array, standby bench in `make test` |
+| Pattern written and read back at the crossings | 0 errors | 0 | ss 1.14 V 85 C, ff 1.14 V 85 C, fs 1.14 V 85 C, sf 1.32 V -40 C | extracted array, `make crossings` on commit 826b683, outside CI |
+| Read access, clock to output | at most 5 ns | 3.53 ns at 85 C, 3.17 ns at -40 C | ss, 1.14 V | extracted array, read bench in `make test` |
+| Read access, stretch | at most 2.5 ns | 2.59 ns (not met) | tt | extracted array, same bench |
+| Read energy | at most 6 pJ | 4.12 pJ | tt | extracted array, same run |
+| Write-1 time, mean + 4 sigma | within 3 ns | 2.83 ns | worst of five corners (ss), 100 samples each | schematic, cell bench in `make test` |
+| Write-1 time at sf, 1.32 V, -40 C, mean + 4 sigma, project's own row | within 3 ns | 0.98 ns | 20 samples | schematic, same run |
+| Read-0 disturb margin, trip point less mean + 4 sigma of the peak | above 0 | 0.161 V | worst of five corners | schematic, same run |
+| Write-0 time, every sample | at most 1.0 ns | 0.56 ns | worst of five corners (ss) | schematic, same run |
+| Write-0 ends inside the macro's clear window, every sample, project's own row | at least 0 ns to spare | 0.39 ns | worst of five corners (ff) | schematic, same run |
+| Word-line peak | at most 1.5 V | 1.476 V at sf, 1.32 V, -40 C; 1.474 V at fs | five corners and sf, 1.32 V, -40 C | schematic, same run |
+| Standby leakage, both supplies | at most 700 pA per bit | 2210 pA per bit (not met) | ff, 85 C, 1.32 V | extracted array, standby bench in `make test` |
 | Retention after standby | 0 errors | 0 | ff, 85 C, 1.32 V | extracted array, same run |
-| Model read access against the transistor read | within 15% | within 1.3% (ss) | every corner | model and extracted array, model bench in `make test` |
-| Model read margin, smaller of read 0 and read 1 | at least 6 sigma | 9.95 sigma (fs) | every corner | model, same run |
-| Model sense offset sigma, project's own row | at most 12.5 mV | 6.8 mV (100 full mismatch samples gave 11.0 mV outside CI) | ff, 85 C, 1.32 V | model, same run |
-| Model bit-failure probability, stretch | at most 1e-6 | 0.073 (not met) | ss, 1.14 V | model, same run |
+| Model read access against the transistor read | within 15% | within 2.04% (sf) | every corner | model and extracted array, model bench in `make test` |
+| Model read margin, smaller of read 0 and read 1 | at least 6 sigma | 10.45 sigma (fs) | every corner | model, same run |
+| Model sense offset sigma, project's own row | at most 12.5 mV | 6.7 mV (100 full mismatch samples gave 11.0 mV outside CI) | ff, 85 C, 1.32 V | model, same run |
+| Model bit-failure probability, stretch | at most 1e-6 | 3.3e-5 (not met) | ss, 1.14 V | model, same run |
 | March C- engine against the behavioural macro, with 12 injected faults | 0 errors | 0 | | Icarus, bist bench in `make test` |
 | Unknown engine outputs after reset | 0 | 0 | | Icarus, same run |
 | Engine through the stock flow: routing violations | 0 | 0 | | flow bench in `make test` |
