@@ -110,7 +110,7 @@ CROSSINGS := ss:1.14:85 ff:1.14:85 fs:1.14:85 sf:1.32:-40
 crossings: setup stimulus layout
 	@rm -rf build/sim/crossings
 	@mkdir -p build/sim/crossings
-	@echo "[crossings] simulating the whole macro at $(CROSSINGS) (corner:V:C) on the extracted array, about 6 minutes on $(words $(CROSSINGS)) cores"
+	@echo "[crossings] simulating the whole macro at $(CROSSINGS) (corner:V:C) on the extracted array, about 10 minutes on $(words $(CROSSINGS)) cores"
 	@start=$$(date +%s); pids=""; \
 	for crossing in $(CROSSINGS); do \
 		corner=$${crossing%%:*}; rest=$${crossing#*:}; vdd=$${rest%%:*}; temp=$${rest#*:}; \
