@@ -79,13 +79,19 @@ def write1_samples(folder, corners):
     return rows
 
 
+def runs_under(folder, marker, kind):
+    """The run folders below a folder, each found by the file that every run of its bench leaves."""
+    runs = [found.parent for found in sorted(Path(folder).rglob(marker))]
+    if not runs:
+        raise RecordError(f"{folder}: no {kind} run")
+    return runs
+
+
 def standby_runs(folders):
     """Leakage per bit of each standby run, with the conditions its deck states."""
     rows = []
     for folder in folders:
-        runs = [deck.parent for deck in sorted(Path(folder).rglob("run.sp"))]
-        if not runs:
-            raise RecordError(f"{folder}: no standby run")
+        runs = runs_under(folder, "run.sp", "standby")
 
         # A run that ngspice stopped has no post.log, and is refused rather than left out.
         void = [str(run) for run in runs if not (run / "post.log").is_file()]
@@ -129,9 +135,7 @@ def model_runs(folders):
     """Read access, bit-failure probability and margins of each model run."""
     rows = []
     for folder in folders:
-        runs = [log.parent for log in sorted(Path(folder).rglob("command.log"))]
-        if not runs:
-            raise RecordError(f"{folder}: no model run")
+        runs = runs_under(folder, "command.log", "model")
         for run in runs:
             corner, vdd, temp = header_conditions(run / "header.spice")
             log = run / "command.log"
@@ -149,9 +153,7 @@ def crossing_runs(folders):
     """Result of each whole-macro run at a crossing, with a run that ngspice stopped as a failed case."""
     rows = []
     for folder in folders:
-        runs = [deck.parent for deck in sorted(Path(folder).rglob("run.sp"))]
-        if not runs:
-            raise RecordError(f"{folder}: no macro run")
+        runs = runs_under(folder, "run.sp", "macro")
         for run in runs:
             corner, vdd, temp = conditions(run / "run.sp")
             log = run / "run.log"
