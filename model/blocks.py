@@ -3,6 +3,7 @@
 import json
 import math
 import re
+from bisect import bisect_left
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -463,7 +464,7 @@ def resample(points, start, stop):
     grid = [start + LINE_STEP_NS * index for index in range(int(round((stop - start) / LINE_STEP_NS)) + 1)]
     found = []
     for time in grid:
-        index = min(max(next((i for i, t in enumerate(times) if t >= time), len(times) - 1), 1), len(times) - 1)
+        index = min(max(bisect_left(times, time), 1), len(times) - 1)
         (t1, v1), (t2, v2) = (times[index - 1], levels[index - 1]), (times[index], levels[index])
         found.append((time, v1 + (v2 - v1) * (time - t1) / (t2 - t1) if t2 != t1 else v2))
     return found
@@ -555,11 +556,12 @@ def write_times(sim, vdd, timing_found, loads, state, levels, alters=(), name="w
     c_couple = max(loads["c_wl_vl1"] - loads["c_wl_vl1_cell"], 0)
     c_vl1 = max(loads["c_vl1"] - loads["c_vl1_cell"] - c_couple, 0)
     stop = LINE_LEAD_NS + WRITE_LIMIT_NS + 0.3
+    resistance = vss_return()
+    bitlines = " ".join("vdd" for _ in range(15))
     lines = [cell_row_text(sim), "vsupply vdd 0 {vdd}"]
     for index, level in enumerate(levels):
-        bitlines = " ".join("vdd" for _ in range(15))
         lines += [f"xrow{index} {bitlines} bl{index} wl{index} 0 vl1_{index} vdd row_vss{index} model_row",
-                  f"rvss_return{index} row_vss{index} 0 {vss_return():g}",
+                  f"rvss_return{index} row_vss{index} 0 {resistance:g}",
                   f"cvl1_{index} vl1_{index} 0 {c_vl1:.4g}",
                   f"cwl_vl1_{index} wl{index} vl1_{index} {c_couple:.4g}",
                   f"cbl{index} bl{index} 0 {c_bl:.4g}",
