@@ -1170,7 +1170,7 @@ The kick landed a nanosecond after the word line at ss
    With the cell of attempt 7 and the replica loaded like the new access device, write-1 took 2.11 ns at ss nominal, and 100 samples left mean plus four sigma near 3.0 ns. The word line crossed half the supply at 21.89 ns, boost rose at 22.27 ns through the four series pull-ups of its NOR gate, and the plate moved at 22.6 to 22.9 ns after the hold release and four arming stages (cell bench, nominal, waveforms saved by hand). The boost pull-ups are now 3 um wide, the hold release has a 1.2 um pull-down and an 8 um pull-up, and two arming stages remain, so the kick lands about 0.3 ns earlier. A kick with no arming stage took 2.65 ns, because part of it leaked back to vdd through the hold device. The kick capacitor grew from 3.00 to 3.10 um, the most that keeps vwl below 1.5 V at ss, 1.32 V, -40 C (1.497 V), and write-1 at ss now takes 1.86 ns nominal.
 
 The replica kept the old access device
-   After the resize the 16 gates of ``wl_replica`` were still 0.4/0.2 um and its wire 15.5 fF, so the replica word line rose faster than a real row of 0.5/0.2 um access devices with 16.8 fF of extracted wire. The gates now match M13 and the wire is the extracted word line's. The heavier replica delays boost, and it was this change that moved write-1 at ss from 2.08 to 2.11 ns before the boost was made faster.
+   After the resize the 16 gates of ``wl_replica`` were still 0.4/0.2 um and its wire 15.5 fF, so the replica word line rose faster than a real row of 0.5/0.2 um access devices with 16.8 fF of extracted wire. The gates now match M13 and the wire is the extracted word line's. The heavier replica delays boost, and together with the redrawn wire loads it moved write-1 at ss from 2.08 to 2.11 ns before the boost was made faster (cell bench, nominal).
 
 Unequal access and pull-down widths could not share a contact
    With M13 at 0.5 um and M11 at 0.3 um the two PCells' node-A contacts had to coincide, which put M13's diffusion 40 nm from M11's gate end cap against the 70 nm of Gat.d in every cell. M11 is now a copy of its PCell without its node-A contact and uses M13's, and the inverter stack moved 30 nm to keep Act.b.
