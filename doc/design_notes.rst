@@ -1309,7 +1309,7 @@ Steps of up to 0.5 ns in the macro and read patterns were tried too (``signoff s
 
 The clean run on commit 07940b6 took 34 minutes 41 s and 235.9 CPU-minutes, still over both limits. The fault check fell from 764 to 257 s and the words and standby runs from about 12 to about 9 and 8 minutes, but the same runs were slower throughout: the 505 cell-bench samples took 11.6 minutes of the machine against 9.2, a macro run about 11.5 minutes against 8 and a read run 8.8 against 6, with nothing else on the machine in either run. The simulation phase took 30.3 minutes against 28.9. The work removed (four model runs, 11 words cycles and 16 standby cycles) is about 28 CPU-minutes at the speed of the first run, which would have brought it to about 199. The next clean run, on commit fbc2685 (the same benches, with the model's read figures taken from the read bench's own function), took 31 minutes 39 s and 208.9 CPU-minutes with the same figures, the simulation phase 27 minutes and the fault check 273 s. The CI limits stay unmet, and signoff/pending says so (ci_time). What is left below would take a few more minutes off; the rest of the time is in benches that the locked rows ask for at every corner (macro at five corners, read at three, 505 cell samples), and in the order in which signoff starts them.
 
-The clean run on commit 46d0e2b took 34 minutes 50 s and 224.1 CPU-minutes, with SIGNOFF OPEN and only standby_leakage failing. The sram configuration's rows took 31.5 minutes of it and its planted faults 193 s. The cell bench now simulates the macro's control, sense delay and boost through three clock cycles (25 ns), which takes about 9 s of CPU a sample at ss against about 6 s for the old 12.4 ns bench, and it runs 526 times instead of 505, for the 20 samples and the nominal run at sf, 1.32 V, -40 C. A read of the row between the two writes was left out, which saved about a quarter of a sample. Solving the whole-macro benches with Sparse, tried against the stops on vref, would have cost about 1.4 times their CPU, and it was not kept. The CI limits stay unmet, and signoff/pending says so (ci_time).
+The clean run on commit 46d0e2b took 34 minutes 50 s and 224.1 CPU-minutes, with SIGNOFF OPEN and only standby_leakage failing. The sram configuration's rows took 31.5 minutes of it and its planted faults 193 s. The cell bench now simulates the macro's control, sense delay and boost through three clock cycles (25 ns), which takes about 9 s of CPU a sample at ss against about 6 s for the old 12.4 ns bench, and it runs 526 times instead of 505, for the 20 samples and the nominal run at sf, 1.32 V, -40 C. A read of the row between the two writes was left out, which saved about a quarter of a sample. Solving the whole-macro benches with Sparse, tried against the stops on vref, would have cost about 1.4 times their CPU, and it was not kept. A second clean run, on commit d99a539 after a layout-script cleanup that leaves the GDS unchanged and two refactors of the records and the model's write deck, took 33 minutes 35 s and 225.5 CPU-minutes with the same figures and verdicts. The CI limits stay unmet, and signoff/pending says so (ci_time).
 
 Each bench was also timed once at one corner while other simulations shared the machine, so these figures run high. One cell-bench sample took 8.7 s of CPU there (505 samples in CI), a macro run 276 s (five), a read run 366 s (three), the words run 583 s, a timing run 186 s (three), the standby run 598 s, a control run 111 s before its step cap (ten with the fault) and the whole array configuration 135 s. The cell bench is the largest item, and the words and standby runs, near 10 minutes each, set the wall time when they start late.
 
